@@ -8,7 +8,7 @@ ipd 0 pdsrc dc 0 ac 1
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vdd) v(outp) v(outn) v(xdut.vtrim) i(vdd) v(xdut.xcore.vt) v(xdut.xcore.vr) v(xdut.dp) v(xdut.dn) v(xdut.xcore.xpost.tail)
+save v(vdd) v(outp) v(outn) v(xdut.vtrim) i(vdd) v(xdut.xopen.xcore.vt) v(xdut.xopen.xcore.vr) v(xdut.xopen.dp) v(xdut.xopen.dn) v(xdut.xopen.xcore.xpost.tail)
 
 * dc levels from power-on
 tran 2n 2u
@@ -36,7 +36,7 @@ else
   echo "operating point wrong, no figures: output common mode $vcm_dc V (op $&vcm_op), vtrim $trim_dc V, supply current $idd_dc A"
   quit
 end
-let tail_op = v(xdut.xcore.xpost.tail)
+let tail_op = v(xdut.xopen.xcore.xpost.tail)
 set tail_op = "$&tail_op"
 
 ac dec 50 1meg 30g
@@ -44,7 +44,7 @@ let zt = db(v(outp) - v(outn))
 set wr_singlescale
 set wr_vecnames
 wrdata ac.txt zt
-let ap = db(v(xdut.dp) - v(xdut.dn)) - db(v(xdut.xcore.vt) - v(xdut.xcore.vr))
+let ap = db(v(xdut.xopen.dp) - v(xdut.xopen.dn)) - db(v(xdut.xopen.xcore.vt) - v(xdut.xopen.xcore.vr))
 meas ac tz find zt at=100meg
 meas ac ap_db find ap at=100meg
 meas ac bw when zt=tz-3 fall=1 from=100meg

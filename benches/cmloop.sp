@@ -1,20 +1,11 @@
 durmast-tia cmloop: output common-mode loop by Tian's method, broken in place at vtrim
 .include cells/core.spice
+.include cells/durmast_tia.spice
 .include benches/pd.spice
 .include benches/la_load.spice
 
-* the macro's wiring with vtrim split: y is the trim gate in the core, x the amplifier output
-xcore iin dp dn lp ln y vcms vbp en_buf en_b vdd 0 core
-xbias ibias en vcms x vbp en_b en_buf pre vdd 0 bias
-xstartup pre vdd 0 startup
-xl1p lp vdd 0 coil l=5n
-xl1n ln vdd 0 coil l=5n
-xl2p dp outp 0 coil l=3n
-xl2n dn outn 0 coil l=3n
-cwire_vtrim y 0 5f
-cwire_vcms vcms 0 5f
-cwire_outp outp 0 8f
-cwire_outn outn 0 8f
+* the macro with vtrim split: y is the trim gate in the core, x the amplifier output
+xopen iin iin rin rin y x outp outn en ibias vdd 0 durmast_tia_open
 vprobe y x dc 0 ac 1
 iprobe 0 y dc 0 ac 0
 

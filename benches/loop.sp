@@ -1,26 +1,11 @@
 durmast-tia loop: each tia's shunt-feedback loop by Tian's method, broken in place at its feedback return
+.include cells/core.spice
+.include cells/durmast_tia.spice
 .include benches/pd.spice
 .include benches/la_load.spice
 
-* the macro's wiring, with each feedback return brought out to a probe
-xmain y_main x_main vt vbp en_b vdd 0 tia
-xreplica y_replica x_replica vr vbp en_b vdd 0 tia
-xdummy y_replica 0 pd_dummy
-xpost vt vr dp dn lp ln vtrim vcms en_buf vdd 0 postamp
-cwire_in y_main 0 3f
-cwire_rin y_replica 0 3f
-cwire_vt vt 0 4f
-cwire_vr vr 0 4f
-xbias ibias en vcms vtrim vbp en_b en_buf pre vdd 0 bias
-xstartup pre vdd 0 startup
-xl1p lp vdd 0 coil l=5n
-xl1n ln vdd 0 coil l=5n
-xl2p dp outp 0 coil l=3n
-xl2n dn outn 0 coil l=3n
-cwire_vtrim vtrim 0 5f
-cwire_vcms vcms 0 5f
-cwire_outp outp 0 8f
-cwire_outn outn 0 8f
+* the macro with each feedback return brought out to a probe
+xopen y_main x_main y_replica x_replica vtrim vtrim outp outn en ibias vdd 0 durmast_tia_open
 
 * probes: voltage from the gate side (y) to the return (x), current into y
 vprobe_main y_main x_main dc 0 ac 1

@@ -12,14 +12,14 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save v(outp) v(outn) v(xdut.vtrim) v(xdut.pre) i(vdd)
+save v(outp) v(outn) v(xdut.vtrim) v(xdut.xopen.pre) i(vdd)
 
 * settled power-down at the start
 op
 let ok_trim = v(xdut.vtrim) lt 0.05
 let ok_out = (v(outp) gt vsupply - 0.05) & (v(outn) gt vsupply - 0.05)
 let ok_idle = -i(vdd) lt 50e-6
-let ok_pre = v(xdut.pre) lt 0.1
+let ok_pre = v(xdut.xopen.pre) lt 0.1
 if ok_trim & ok_out & ok_idle & ok_pre
   echo "powered-down start good"
 else

@@ -13,17 +13,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save v(vdd) v(outp) v(outn) v(xdut.vbp) v(xdut.vtrim) v(xdut.pre)
+save v(vdd) v(outp) v(outn) v(xdut.xopen.vbp) v(xdut.vtrim) v(xdut.xopen.pre)
 
 * 100 ns ramp, enable tied to the supply
 tran 1n 9u 0 5n
 meas tran outp_end avg v(outp) from=8.8u to=9u
 meas tran outn_end avg v(outn) from=8.8u to=9u
 meas tran trim_end avg v(xdut.vtrim) from=8.8u to=9u
-meas tran pre_end max v(xdut.pre) from=8.8u to=9u
+meas tran pre_end max v(xdut.xopen.pre) from=8.8u to=9u
 let vcm_end = (outp_end + outn_end) / 2
 if (vcm_end ge 0.7) & (vcm_end le 0.9) & (trim_end gt 0.1) & (trim_end lt vsupply - 0.1) & (pre_end lt 0.1)
-  wrdata startup_fast.txt v(vdd) v(xdut.vbp) v(outp) v(outn)
+  wrdata startup_fast.txt v(vdd) v(xdut.xopen.vbp) v(outp) v(outn)
 else
   echo "final state wrong after the 100 ns ramp: output common mode $&vcm_end V, vtrim $&trim_end V, pre $&pre_end V"
 end
@@ -36,10 +36,10 @@ tran 1n 10u 0 5n
 meas tran outp_end avg v(outp) from=9.8u to=10u
 meas tran outn_end avg v(outn) from=9.8u to=10u
 meas tran trim_end avg v(xdut.vtrim) from=9.8u to=10u
-meas tran pre_end max v(xdut.pre) from=9.8u to=10u
+meas tran pre_end max v(xdut.xopen.pre) from=9.8u to=10u
 let vcm_end = (outp_end + outn_end) / 2
 if (vcm_end ge 0.7) & (vcm_end le 0.9) & (trim_end gt 0.1) & (trim_end lt vsupply - 0.1) & (pre_end lt 0.1)
-  wrdata startup_slow.txt v(vdd) v(xdut.vbp) v(outp) v(outn)
+  wrdata startup_slow.txt v(vdd) v(xdut.xopen.vbp) v(outp) v(outn)
 else
   echo "final state wrong after the 1 us ramp: output common mode $&vcm_end V, vtrim $&trim_end V, pre $&pre_end V"
 end

@@ -10,12 +10,12 @@ ipd 0 pdsrc dc 0
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(outp) v(outn) v(xdut.vtrim) v(xdut.pre) i(vdd)
+save v(outp) v(outn) v(xdut.vtrim) v(xdut.xopen.pre) i(vdd)
 tran 1n 11u 0 5n
 
 * powered down after power-on, with pre released
 meas tran idd_off avg i(vdd) from=9.2u to=9.5u
-meas tran pre_off max v(xdut.pre) from=9.2u to=9.5u
+meas tran pre_off max v(xdut.xopen.pre) from=9.2u to=9.5u
 * enabled
 meas tran idd_on avg i(vdd) from=10.3u to=10.6u
 meas tran outp_on avg v(outp) from=10.3u to=10.6u

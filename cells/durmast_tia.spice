@@ -1,5 +1,11 @@
 .subckt durmast_tia iin outp outn en ibias vdd vss
-xcore iin dp dn lp ln vtrim vcms vbp en_buf en_b vdd vss core
+* feedback returns joined to the tia inputs beside the core's edge
+xopen iin iin rin rin vtrim vtrim outp outn en ibias vdd vss durmast_tia_open
+.ends durmast_tia
+
+* the stability benches break the three loops at these ports
+.subckt durmast_tia_open iin iin_fb rin rin_fb trim_gate vtrim outp outn en ibias vdd vss
+xcore iin iin_fb rin rin_fb dp dn lp ln trim_gate vcms vbp en_buf en_b vdd vss core
 xbias ibias en vcms vtrim vbp en_b en_buf pre vdd vss bias
 xstartup pre vdd vss startup
 
@@ -10,8 +16,10 @@ xl2p dp outp vss coil l=3n
 xl2n dn outn vss coil l=3n
 
 * wire loads to the coils and bias
+cwire_fb iin_fb vss 1f
+cwire_rfb rin_fb vss 1f
 cwire_vtrim vtrim vss 5f
 cwire_vcms vcms vss 5f
 cwire_outp outp vss 8f
 cwire_outn outn vss 8f
-.ends durmast_tia
+.ends durmast_tia_open

@@ -15,13 +15,13 @@ from pathlib import Path
 from meas.wrdata import MeasureError
 
 GROUPS = [
-    ("tia_main", "xdut.xcore.xmain."),
-    ("tia_replica", "xdut.xcore.xreplica."),
-    ("dummy", "xdut.xcore.xdummy."),
-    ("postamp", "xdut.xcore.xpost."),
-    ("bias", "xdut.xbias."),
-    ("startup", "xdut.xstartup."),
-    ("coils", "xdut.xl"),
+    ("tia_main", "xdut.xopen.xcore.xmain."),
+    ("tia_replica", "xdut.xopen.xcore.xreplica."),
+    ("dummy", "xdut.xopen.xcore.xdummy."),
+    ("postamp", "xdut.xopen.xcore.xpost."),
+    ("bias", "xdut.xopen.xbias."),
+    ("startup", "xdut.xopen.xstartup."),
+    ("coils", "xdut.xopen.xl"),
     ("photodiode", "xpd."),
     ("load", "xload."),
 ]

@@ -58,8 +58,8 @@ def main(argv=None):
     for name in args.data:
         path = Path(os.environ.get("SIGNOFF_DIR", ".")) / name
         try:
-            columns = wrdata.read(path, ["time", "v(vdd)", "v(xdut.vbp)", "v(outp)", "v(outn)"])
-            result = start_time(columns["time"], columns["v(vdd)"], columns["v(xdut.vbp)"],
+            columns = wrdata.read(path, ["time", "v(vdd)", "v(xdut.xopen.vbp)", "v(outp)", "v(outn)"])
+            result = start_time(columns["time"], columns["v(vdd)"], columns["v(xdut.xopen.vbp)"],
                                 columns["v(outp)"], columns["v(outn)"], args.vmin, args.final)
         except wrdata.MeasureError as error:
             print(f"startup: {name}: {error}", file=sys.stderr)

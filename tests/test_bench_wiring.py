@@ -1,66 +1,35 @@
-"""The loop benches rebuild the macro's wiring around their probes; it must stay the macro's."""
+"""The macro's wiring lives in cells/durmast_tia.spice alone; benches reach its loops through ports."""
 
-from collections import Counter
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+BLOCKS = {"core", "tia", "pd_dummy", "postamp", "bias", "startup", "coil"}
 
 
-def subckt(path, name):
-    body, ports, inside = [], None, False
-    for line in (ROOT / path).read_text().splitlines():
+def instantiated(path):
+    names = []
+    for line in path.read_text().splitlines():
         words = line.split()
-        if not words or words[0].startswith("*"):
+        if not words or words[0][0].lower() != "x":
             continue
-        if words[0].lower() == ".subckt" and words[1] == name:
-            ports, inside = words[2:], True
-        elif words[0].lower().startswith(".ends"):
-            inside = False
-        elif inside:
-            body.append(words)
-    return ports, body
+        positional = [word for word in words[1:] if "=" not in word]
+        names.append(positional[-1])
+    return names
 
 
-def instances(path):
-    lines = []
-    for line in (ROOT / path).read_text().splitlines():
-        words = line.split()
-        if words and words[0][0].lower() in "xc" and not line.startswith("*"):
-            lines.append(words)
-    return lines
+def test_no_bench_rebuilds_the_macro():
+    for deck in sorted((ROOT / "benches").glob("*.sp")):
+        assert not BLOCKS & set(instantiated(deck)), deck.name
 
 
-def device(words, rename):
-    """Name, nodes (with the value or subcircuit name) and parameters of one line."""
-    positional = [word for word in words[1:] if "=" not in word]
-    parameters = tuple(word for word in words[1:] if "=" in word)
-    return words[0], tuple(rename.get(word, word) for word in positional), parameters
+def test_loop_benches_open_the_macro():
+    for name in ("loop.sp", "cmloop.sp"):
+        assert "durmast_tia_open" in instantiated(ROOT / "benches" / name)
 
 
-def flat_top(expand_core):
-    ports, body = subckt("cells/durmast_tia.spice", "durmast_tia")
-    rename = {"vss": "0"}
-    result = []
-    for words in body:
-        if expand_core and words[0] == "xcore":
-            core_ports, core_body = subckt("cells/core.spice", "core")
-            mapping = dict(zip(core_ports, words[1:1 + len(core_ports)]))
-            mapping = {key: rename.get(value, value) for key, value in mapping.items()}
-            result += [device(inner, mapping) for inner in core_body]
-        else:
-            result.append(device(words, rename))
-    return Counter(result)
-
-
-def bench(path, rename):
-    skip = {"xpd", "xload"}
-    return Counter(device(words, rename) for words in instances(path) if words[0] not in skip)
-
-
-def test_loop_bench_is_the_macro_but_for_the_probes():
-    rename = {"y_main": "iin", "x_main": "iin", "y_replica": "rin", "x_replica": "rin"}
-    assert bench("benches/loop.sp", rename) == flat_top(expand_core=True)
-
-
-def test_cmloop_bench_is_the_macro_but_for_the_probe():
-    assert bench("benches/cmloop.sp", {"x": "vtrim", "y": "vtrim"}) == flat_top(expand_core=False)
+def test_macro_closes_every_loop():
+    text = (ROOT / "cells" / "durmast_tia.spice").read_text()
+    top = text.split(".ends durmast_tia")[0]
+    line = next(line for line in top.splitlines() if line.startswith("xopen"))
+    iin, iin_fb, rin, rin_fb, trim_gate, vtrim = line.split()[1:7]
+    assert (iin, rin, trim_gate) == (iin_fb, rin_fb, vtrim)

@@ -14,8 +14,8 @@ def listing(tmp_path, lines, name="noise.txt"):
     return path
 
 
-MAIN = "n.xdut.xcore.xmain.xrf.nr1"
-POST = "n.xdut.xcore.xpost.xmp1.nsg13_lv_nmos"
+MAIN = "n.xdut.xopen.xcore.xmain.xrf.nr1"
+POST = "n.xdut.xopen.xcore.xpost.xmp1.nsg13_lv_nmos"
 
 
 def test_known_answer_three_four_five(tmp_path):

@@ -53,7 +53,7 @@ def test_command_names_each_ramp(tmp_path, monkeypatch, capsys):
     for name, bias_tau in [("startup_fast.txt", 50e-9), ("startup_slow.txt", 150e-9)]:
         time, supply, vbp, outp, outn = record(bias_tau=bias_tau)
         rows = np.column_stack([time, supply, vbp, outp, outn])
-        header = " time v(vdd) v(xdut.vbp) v(outp) v(outn)\n"
+        header = " time v(vdd) v(xdut.xopen.vbp) v(outp) v(outn)\n"
         (tmp_path / name).write_text(header + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main(["startup_fast.txt", "startup_slow.txt"]) == 0
