@@ -1,8 +1,9 @@
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 CONFIG := signoff/durmast_tia.toml
 CORNER ?= tt
 
-.PHONY: setup main sim test pytest signoff prbs plots clean
+.PHONY: setup main sim test pytest signoff prbs plots layout layout-png clean
 
 # python packages the benches' scripts and tests import
 setup:
@@ -28,6 +29,13 @@ signoff:
 # datasheet plots from the run folders of the last whole signoff run
 plots:
 	$(PYTHON) doc/plots.py
+
+# the drawn core, from its script, and its picture
+layout:
+	$(PYTHON_EXE) layout/core.py build/layout/core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) doc/layout_png.py build/layout/core.gds doc/layout.png
 
 prbs:
 	$(PYTHON) -m meas.prbs > benches/prbs7.inc

@@ -21,10 +21,4 @@ xmt tail vtrim vss vss sg13_lv_nmos w=60u l=0.13u ng=15 $ trim, puts vtrim near 
 xrsp dp vcms vss rppd w=0.5u l=39u $ 20 kohm, light on the load
 xrsn dn vcms vss rppd w=0.5u l=39u $ matches xrsp
 
-* wire loads
-cwdp dp vss 5f $ wire load
-cwdn dn vss 5f $ wire load
-cwlp lp vss 2f $ wire load
-cwln ln vss 2f $ wire load
-cwt tail vss 5f $ wire load
 .ends postamp

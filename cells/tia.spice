@@ -12,8 +12,4 @@ xrf out fb vss rppd w=2u l=4.3u ; about 590 ohm, zt1 near 450 ohm at tt and abov
 * power-down
 xpull out en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ; smallest useful, only pulls out and in to vss when off
 
-* wire loads
-cwin in vss 5f
-cwout out vss 8f
-cwtop top vss 2f
 .ends
