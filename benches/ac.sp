@@ -8,7 +8,7 @@ ipd 0 pdsrc dc 0 ac 1
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(vdd) v(outp) v(outn) v(xdut.vtrim) i(vdd) v(xdut.xopen.xcore.vt) v(xdut.xopen.xcore.vr) v(xdut.xopen.dp) v(xdut.xopen.dn) v(xdut.xopen.xcore.xpost.tail)
+save v(vdd) v(outp) v(outn) v(xdut.vtrim) i(vdd) v(xdut.xopen.xcore.vt) v(xdut.xopen.xcore.vr) v(xdut.xopen.dp) v(xdut.xopen.dn) v(xdut.xopen.xcore.xpost_tail)
 
 * dc levels from power-on
 tran 2n 2u
@@ -36,7 +36,7 @@ else
   echo "operating point wrong, no figures: output common mode $vcm_dc V (op $&vcm_op), vtrim $trim_dc V, supply current $idd_dc A"
   quit
 end
-let tail_op = v(xdut.xopen.xcore.xpost.tail)
+let tail_op = v(xdut.xopen.xcore.xpost_tail)
 set tail_op = "$&tail_op"
 
 ac dec 50 1meg 30g

@@ -297,7 +297,7 @@ def resistor_group(center, y, size, nets):
 y_vt2, y_vr2 = y_ntap + 1.0, y_ntap + 1.8
 y_res_tap = y_ntap + 2.2
 Y_RES = y_res_tap + 2.2
-tap("ptap1", TIA_LEFT, TIA_RIGHT + 18.0, y_res_tap)
+tap("ptap1", TIA_LEFT, TIA_RIGHT + 2.5, y_res_tap)
 rd = resistor_group(TIA_AXIS - 10.0, Y_RES, TIA_RD, ["a", "b", "b", "a"])
 rf = resistor_group(TIA_AXIS + 10.0, Y_RES, TIA_RF, ["a", "b", "b", "a"])
 y_top_a, y_top_b, y_fb_a, y_fb_b = (Y_RES + TIA_RD[1] + 1.2 + 0.8 * k for k in range(4))
@@ -322,29 +322,29 @@ hbar("m4", rd["b"][0][0][0], x_vr, y_vr2)
 drop(x_vt, y_vt, "m4", y_vt2, "m4")
 drop(x_vr, y_vr, "m4", y_vr2, "m4")
 
-# dummy photodiode network beside the replica input
+# dummy photodiode network beside the replica input, above its resistors
 x_diode = TIA_RIGHT + 3.0
-rsil_x = x_diode + 4.0
-bottom, top_end = resistor("rsil", rsil_x, Y_RES, DIODE_RSIL)
-rect("m1", bottom[0] - 0.3, y_res_tap + 0.5, bottom[0] + 0.3, bottom[1])
-cap_x, cap_y = x_diode + 2.2, top_end[1] + 2.0
+x_vss = TIA_RIGHT + 2.0
+bottom, top_end = resistor("rsil", x_vss - DIODE_RSIL[0] / 2, y_fb_b + 2.0, DIODE_RSIL)
+drop(x_vss, y_res_tap + 0.5, "m1", bottom[1], "m1")
+cap_x, cap_y = x_diode - 1.7 - DIODE_CAP, top_end[1] + 1.5
 place("cmim", {"w": um(DIODE_CAP), "l": um(DIODE_CAP)}, cap_x, cap_y)
-rect("m5", top_end[0] - 0.5, top_end[1] - 0.5, top_end[0] + 0.5, cap_y)
-stack(top_end[0], top_end[1], "m1", "m5")
+rect("m5", x_vss - 0.5, top_end[1] - 0.5, x_vss + 0.5, cap_y)
+stack(x_vss, top_end[1], "m1", "m5")
 
 y_island = cap_y + DIODE_CAP / 2
 drop(x_diode, y_rin, "m2", y_island, "m4")
 stack(x_diode, y_island, "m4", "m5")
 rect("m5", x_diode - 0.5, y_island - 0.5, x_diode + 0.5, y_island + 0.5)
 rect("tv1", x_diode - 0.21, y_island - 0.21, x_diode + 0.21, y_island + 0.21)
-rect("tm1", x_diode - 1.0, y_island - 1.0, cap_x + 2.0, y_island + 1.0)
+rect("tm1", cap_x + DIODE_CAP - 2.0, y_island - 1.0, x_diode + 1.0, y_island + 1.0)
 
 
 # post-amplifier: cross-quad pair
 
-P_AXIS = TIA_RIGHT + 40.0
 quad_width = row_width([PAIR, PAIR])
 tail_width = row_width([FOOTER, TRIM])
+P_AXIS = TIA_RIGHT + 10.0 + max(quad_width, tail_width) / 2
 P_LEFT = P_AXIS - max(quad_width, tail_width) / 2 - 3.0
 P_RIGHT = P_AXIS + max(quad_width, tail_width) / 2 + 8.0
 tap("ptap1", TIA_LEFT, P_RIGHT, Y_IN - 1.8)
@@ -416,8 +416,8 @@ for net, x in (("p", sense_p), ("n", sense_n)):
 for net, y in (("p", y_dp2), ("n", y_dn2)):
     for key in (net, "s" + net):
         drop(ends[key][0][0], ends[key][0][1], "m1", y, "m4")
-hbar("m4", x_dp, ends["n"][0][0], y_dp2)
-hbar("m4", ends["p"][0][0], x_dn, y_dn2)
+hbar("m4", x_dp, P_RIGHT, y_dp2)
+hbar("m4", ends["p"][0][0], P_RIGHT, y_dn2)
 y_vcms = Y_L + SENSE[1] + 1.5
 for key in ("sp", "sn"):
     drop(ends[key][1][0], ends[key][1][1], "m1", y_vcms, "m4")
@@ -443,12 +443,10 @@ for key in ("p", "n"):
     rect("tm1", x_lead - 1.0, y_lead - 1.0, x_lead + 1.0, Y_TOP)
     x_plate = ends["c" + key][0]
     rect("m5", x_plate - 1.0, cap_y, x_plate + 1.0, Y_TOP - 1.0)
-vbar("m3", x_dp, y_dp2, Y_TOP - 0.2, 0.4)
-vbar("m3", x_dn, y_dn2, Y_TOP - 0.2, 0.4)
 
 x_vdd = TIA_LEFT + 0.5
 drop(x_vdd, y_ntap + 0.5, "m1", Y_TOP - 1.0, "m5")
-for x, y in ((TIA_RIGHT + 2.0, y_res_tap + 0.5), (P_LEFT + 0.5, Y_P2 + 1.3)):
+for x, y in ((x_vss, y_res_tap + 0.5), (P_LEFT + 0.5, Y_P2 + 1.3)):
     drop(x, y, "m1", Y_IN - 1.3, "m1")
 
 # port labels
@@ -458,7 +456,7 @@ for name, layer, x, y in (
         ("iin_fb", "m4", rf["a"][0][1][0], y_fb_a), ("rin_fb", "m4", rf["b"][0][1][0], y_fb_b),
         ("en_buf", "m2", P_RIGHT, y_enbuf), ("vtrim", "m2", P_RIGHT, y_vtrim),
         ("vcms", "m4", ends["sp"][1][0], y_vcms),
-        ("dp", "m3", x_dp, Y_TOP - 0.2), ("dn", "m3", x_dn, Y_TOP - 0.2),
+        ("dp", "m4", P_RIGHT, y_dp2), ("dn", "m4", P_RIGHT, y_dn2),
         ("lp", "tm1", ends["p"][1][0], Y_TOP - 0.5), ("ln", "tm1", ends["n"][1][0], Y_TOP - 0.5),
         ("vdd", "m5", TIA_LEFT + 1.0, Y_TOP - 1.0), ("vss", "m1", TIA_LEFT + 1.0, Y_IN - 1.3)):
     label(name, layer, x, y)
