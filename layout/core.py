@@ -24,7 +24,6 @@ FOOTER = (2.0, 0.13, 20)
 TRIM = (4.0, 0.13, 15)
 SENSE = (0.5, 39.0)
 
-SIZE = (150.0, 120.0)
 GAP = 1.0                       # between devices in a row
 
 LAYERS = {
