@@ -14,16 +14,26 @@ from pathlib import Path
 
 from meas.wrdata import MeasureError
 
+CORE = "xdut.xopen.xcore."
+
 GROUPS = [
-    ("tia_main", "xdut.xopen.xcore.xmain."),
-    ("tia_replica", "xdut.xopen.xcore.xreplica."),
-    ("dummy", "xdut.xopen.xcore.xdummy."),
-    ("postamp", "xdut.xopen.xcore.xpost."),
+    ("tia_main", CORE + "xmain."),
+    ("tia_replica", CORE + "xreplica."),
+    ("dummy", CORE + "xdummy."),
+    ("postamp", CORE + "xpost."),
     ("bias", "xdut.xopen.xbias."),
     ("startup", "xdut.xopen.xstartup."),
     ("coils", "xdut.xopen.xl"),
     ("photodiode", "xpd."),
     ("load", "xload."),
+]
+
+# an extracted core is flat, so its devices are told apart by the nets they touch
+NETS = [
+    ("dummy", ("xdummy_",), ()),
+    ("postamp", ("xpost_",), ("dp", "dn", "lp", "ln", "vcms")),
+    ("tia_main", ("xmain_",), ("iin", "iin_fb", "vt")),
+    ("tia_replica", ("xreplica_",), ("rin", "rin_fb", "vr")),
 ]
 
 LINE = re.compile(r"^onoise_total(?:_(?P<name>.+?))?\s*=\s*(?P<value>\S+)\s*$")
@@ -69,16 +79,56 @@ def device_totals(entries):
     return {name: value for name, value in entries.items() if name not in sources}
 
 
-def group_of(device):
+def core_groups(path):
+    """Block of each device of a flat core netlist, by its instance name."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"{path}: {error.strerror}") from None
+    groups, inside = {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == "core"
+            continue
+        if words[0].lower().startswith(".ends"):
+            inside = False
+            continue
+        if not inside or words[0][0].lower() not in "xrc":
+            continue
+        nets = [word.lower() for word in words[1:] if "=" not in word][:-1]
+        if not nets:
+            raise MeasureError(f"{path}: unreadable device line: {line!r}")
+        groups[words[0].lower()] = net_group(nets)
+    if not groups:
+        raise MeasureError(f"{path}: no core subcircuit")
+    return groups
+
+
+def net_group(nets):
+    for group, prefixes, names in NETS:
+        if any(net.startswith(prefixes) or net in names for net in nets):
+            return group
+    return "other"
+
+
+def group_of(device, core=None):
     # ngspice prefixes each instance path with the device letter, "n." for OSDI devices
     path = device.split(".", 1)[1] if "." in device else device
     for group, prefix in GROUPS:
         if path.startswith(prefix):
             return group
+    if core is not None and path.startswith(CORE):
+        instance = path[len(CORE):].split(".", 1)[0]
+        if instance not in core:
+            raise MeasureError(f"{device}: no such device in the core netlist")
+        return core[instance]
     return "other"
 
 
-def shares(total, entries, tolerance=0.05):
+def shares(total, entries, tolerance=0.05, core=None):
     devices = device_totals(entries)
     power = sum(value ** 2 for value in devices.values())
     if abs(power / total ** 2 - 1) > tolerance:
@@ -86,7 +136,7 @@ def shares(total, entries, tolerance=0.05):
     result = {group: 0.0 for group, _ in GROUPS}
     result["other"] = 0.0
     for device, value in devices.items():
-        result[group_of(device)] += 100 * value ** 2 / total ** 2
+        result[group_of(device, core)] += 100 * value ** 2 / total ** 2
     largest = max(devices, key=devices.get)
     return result, largest, 100 * devices[largest] ** 2 / total ** 2
 
@@ -94,10 +144,12 @@ def shares(total, entries, tolerance=0.05):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("listing")
+    parser.add_argument("--netlist", help="cells netlist of the run, for a flat extracted core")
     args = parser.parse_args(argv)
-    path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.listing
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        result, largest, largest_pct = shares(*read(path))
+        core = core_groups(folder / args.netlist) if args.netlist else None
+        result, largest, largest_pct = shares(*read(folder / args.listing), core=core)
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1

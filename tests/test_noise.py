@@ -73,3 +73,47 @@ def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasureError):
         noise.read(tmp_path / "absent.txt")
     assert noise.main([str(tmp_path / "absent.txt")]) == 1
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+FLAT = "n.xdut.xopen.xcore.{}.nsg13_lv_nmos"
+
+
+def test_flat_core_grouped_by_nets():
+    core = noise.core_groups(CASES / "core_flat.spice")
+    assert core == {"x0": "tia_main", "x1": "tia_main", "x2": "tia_replica", "x3": "dummy",
+                    "x4": "postamp", "x5": "other", "cw0": "postamp"}
+
+
+def test_flat_core_shares(tmp_path):
+    # the pair's gate sits on vt, yet its drain makes it the post-amplifier's
+    core = noise.core_groups(CASES / "core_flat.spice")
+    path = listing(tmp_path, [
+        "onoise_total = 5.0e-03",
+        f"onoise_total_{FLAT.format('x0')} = 4.0e-03",
+        f"onoise_total_{FLAT.format('x4')} = 3.0e-03",
+    ])
+    result, largest, _ = noise.shares(*noise.read(path), core=core)
+    assert result["tia_main"] == pytest.approx(64)
+    assert result["postamp"] == pytest.approx(36)
+    assert largest == FLAT.format("x0")
+
+
+def test_flat_core_device_not_in_netlist_fails(tmp_path):
+    core = noise.core_groups(CASES / "core_flat.spice")
+    path = listing(tmp_path, ["onoise_total = 4.0e-03", f"onoise_total_{FLAT.format('x9')} = 4.0e-03"])
+    with pytest.raises(MeasureError):
+        noise.shares(*noise.read(path), core=core)
+
+
+def test_flat_core_netlist_missing_or_garbled_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        noise.core_groups(tmp_path / "absent.spice")
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text(".subckt core a b\nX0 rppd\n.ends\n")
+    with pytest.raises(MeasureError):
+        noise.core_groups(garbled)
+    other = tmp_path / "other.spice"
+    other.write_text(".subckt bias a b\nX0 a b rppd\n.ends\n")
+    with pytest.raises(MeasureError):
+        noise.core_groups(other)
