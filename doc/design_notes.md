@@ -7,12 +7,26 @@ signoff/durmast_tia.toml` on the committed netlists. Figures marked "scratch run
 from ngspice runs of the whole macro with one value changed, made while sizing and not kept
 in the project.
 
+## Current and gain split
+
+Each TIA runs M1 (96 um at 0.15 um, drawn as two 48 um halves) at 3.3 mA at tt. A PMOS
+source of 128 um on `vbp`, 32 times the bias diode, carries 2.9 mA of it and RD the
+rest. Rf is 655 ohm. The post-amplifier pair is 60 um a side at 0.2 um, with 336 ohm loads,
+so the 2/3 VDD common mode sets about 1.2 mA a side at tt. The macro draws 11.0 mW at tt
+(supply testbench, signoff sim at tt).
+
+| Figure | tt | Worst | Source |
+|---|---|---|---|
+| TIA transimpedance Zt1 | 565 ohm | 490 ohm (ss_bcs) | ac testbench, tz_dbohm less ap_db |
+| post-amplifier gain Ap | 10.3 dB | 8.5 dB (ss_bcs) | ac testbench, ap_db |
+| TIA loop gain at low frequency | 20.2 dB | 17.9 dB (ss_bcs) | loop testbench, dc_gain_db |
+| post-amplifier tail node | 0.096 V | 0.078 V (ss_bcs) | ac testbench, tail_v |
+
 ## Peaking network sizing
 
-The post-amplifier drives RL (about 277 ohm rppd, 260 ohm with the pair's output
-resistance) through L1 to `vdd`, bridged by CB, and L2 in series to the limiting-stage load.
-Equation (5) of "Bandwidth Extension Techniques for CMOS Amplifiers" (Section III) was
-evaluated with the real capacitances.
+The post-amplifier drives RL through L1 to `vdd`, bridged by CB, and L2 in series to the
+limiting-stage load. Equation (5) of "Bandwidth Extension Techniques for CMOS Amplifiers"
+(Section III) was evaluated with the real capacitances of the first post-amplifier.
 
 | Quantity | Value | Source |
 |---|---|---|
@@ -23,22 +37,121 @@ evaluated with the real capacitances.
 
 At the paper's values (m1 = 8, m2 = 2.4, kB = 0.3) the network needs L1 = 0.62 nH,
 L2 = 2.1 nH and CB = 22 fF. Equation (5) then extends the post-amplifier alone to about
-30 GHz but gives -0.2 dB at 3 GHz and -0.4 dB at 4 GHz. That is no help, because the
-receiver's corner is set by the TIA's output pole near 3 GHz, not by the post-amplifier.
-The network was therefore retuned to lift the response at the TIA's corner.
+30 GHz but gives no lift at 3 to 4 GHz. That is no help, because the receiver's corner is
+set by the TIA's output pole, not by the post-amplifier. The network is instead tuned to
+lift the response at the TIA's corner. With RL now about 285 ohm with the pair's output
+resistance in parallel, and C taken as 73 fF, f0 is about 7.6 GHz.
 
-| Element | Value | Normalised | Equation (5), lift at 3 / 4 GHz |
-|---|---|---|---|
-| L1 | 5 nH | m1 = 0.99 | |
-| L2 | 3 nH | m2 = 1.64 | |
-| CB | 70 fF | kB = 0.96 | 1.65 / 3.3 dB (lossless) |
+| Element | Value | Normalised |
+|---|---|---|
+| L1 | 5 nH | m1 = 1.2 |
+| L2 | 3 nH | m2 = 2.0 |
+| CB | 220 fF | kB = 3.0 |
 
-The lossless equation overstates the lift, because the coils' series resistance (Q = 8 at
-4 GHz) and the pair's output resistance damp it. The retune was done on transistors with
-scratch runs at ss_hot (least bandwidth) and ff_cold (most peaking). L1 is the main lever:
-from 4 to 6 nH the bandwidth at ss_hot rose from 3.11 to 3.36 GHz and the peaking at
-ff_cold from 0.87 to 1.55 dB. 5 nH keeps both rows with margin. The signoff run gives 3.25
-to 4.59 GHz and 0.43 to 1.24 dB over the five corners.
+Far outside the paper's range, CB and L1 form a tank near 4.7 GHz (with the coil's port
+capacitance), which raises the load impedance just above the TIA's corner. The coils'
+series resistance (Q = 8 at 4 GHz) and the pair's output resistance damp it. The values
+were chosen on transistors by scratch runs at ss_hot (least bandwidth), ff_cold and ff_wcs
+(most peaking) and ss_bcs. Resistors and capacitors at bcs shift the lift upwards, so
+peaking rises at ff_cold while bandwidth stays lowest at ss_hot with wcs passives. These
+scratch runs had the pair at 0.15 um. L1 moves both ends together: at 6 nH and 11 um of CB side the bandwidth at ss_hot was 3.89 GHz
+but the peaking at ff_cold 1.20 dB. CB is the more efficient lever up to about 12 um of side.
+Beyond it the tank falls into the band. With a 13 um side the bandwidth at ss_hot no longer
+rose and the peaking at ff_cold reached 0.99 dB, and a 14.5 um side gave 1.67 dB. A 12 um
+side (220 fF) sits below that edge: 11 um gives 3.66 GHz at ss_hot and 12 um 3.84 GHz,
+with 0.46 and 0.59 dB at ff_cold.
+
+## Margin resizing
+
+Before the core is drawn, every corner and crossing (`sweeps/crossings.toml`) is held to
+61.5 dBohm, 3.6 GHz, 1.2 dB of peaking and 1.0 uA rms of noise on the schematic with wire
+loads, with at most 12 mW at tt. The first receiver (7.1 mW) had 60.04 dBohm at ss_bcs,
+60.5 dBohm at ff_hot_low and 3.25 GHz at ss_hot. Each attempt below was judged by `signoff
+sim` of the ac testbench at every corner and crossing, with the worst figures given.
+
+1. More TIA current and a larger RL. The PMOS source went from 48 to 96 um, RL from 277 to
+   about 340 ohm (raising the pair's gm/Id at the same drop) and L1 from 5 to 6.5 nH. The
+   result was 60.99 dBohm at ss_bcs, 61.43 dBohm at ff_hot_low, 3.53 GHz at ss_hot and
+   1.51 dB of peaking at ff_cold. Transimpedance, bandwidth and peaking were missed. The
+   spread between ss_hot and ff_cold was too wide for L1 to close, because a larger L1
+   raised the peaking at ff_cold faster than the bandwidth at ss_hot.
+2. A wider M1 to damp the TIA. M1 went to 96 um, the source to 128 um, Rf from 590 to
+   655 ohm, the pair to 0.15 um long, CB to 250 fF and L1 back to 5 nH. A wide M1 gave more
+   loop gain and less peaking at ff_cold for the same bandwidth at ss_hot. The result was
+   63.11 dBohm at ss_bcs, 3.65 GHz at ss_hot, 0.66 dB at ff_cold and 0.82 uA rms at ss_bcs
+   (noise testbench). Every target was met, but with 0.05 GHz of bandwidth margin.
+3. A narrower pair. The pair went from 70 to 60 um a side and CB to 220 fF, which gave
+   62.80 dBohm at ss_bcs, 3.85 GHz at ss_hot and 0.59 dB at ff_cold. `vtrim` had risen to
+   0.79 V at ss_bcs with the lower TIA output level, so the trim NMOS was widened from 60 to
+   88 um.
+4. Offset reduction, described under Output offset. M1 and the source became two
+   instances each, the pair went back to 0.2 um and RL to 6 um wide. This is the committed
+   sizing.
+
+The committed sizing gives the figures below (signoff sim of each testbench at each corner,
+schematic with wire loads).
+
+| Corner | Transimpedance (dBohm) | Bandwidth (GHz) | Peaking (dB) | Noise (uA rms) |
+|---|---|---|---|---|
+| tt | 65.33 | 4.31 | 0.26 | 0.67 |
+| ss_cold | 66.65 | 3.95 | 0.15 | 0.54 |
+| ss_hot | 64.64 | 3.80 | 0.08 | 0.69 |
+| ff_hot | 63.89 | 4.60 | 0.37 | 0.80 |
+| ff_cold | 65.88 | 4.64 | 0.67 | 0.63 |
+| ss_bcs | 62.34 | 4.51 | 0.33 | 0.83 |
+| ff_wcs | 68.11 | 4.01 | 0.14 | 0.52 |
+| ff_hot_low | 62.62 | 4.54 | 0.26 | 0.81 |
+| ss_cold_high | 67.99 | 4.06 | 0.27 | 0.54 |
+
+The active power is 11.0 mW at tt. The TIA loops keep at least 71.6 degrees (ff_cold) at
+tt, ss_hot, ff_cold, ss_bcs and ff_wcs, and the common-mode loop at least 60 degrees
+(ff_cold) at tt, ss_cold, ss_hot, ff_cold and ss_bcs. Other corners of these two testbenches
+were not run. The plan's 0.2 V on the post-amplifier
+tail node is still missed (see the design failure below).
+
+## Output offset
+
+The untrimmed output offset comes from mismatch between the main and replica TIAs and
+between the halves of the post-amplifier. Its contributions were computed at tt from the
+kit's local mismatch parameters: a threshold sigma of 3.9 mV um (NMOS) and 2.2 mV um
+(PMOS) and a gain-factor sigma of 0.5 % um and 0.33 % um over the root of the gate area, a
+length sigma of 2 nm for each instance, and for rppd 1.5 % um of sheet resistance over
+the root of the area plus 0.01 um^1.5 of width and length. The sensitivity of the output
+offset to each device was found by operating points of the whole macro at tt with one side
+shifted (1 mV in series with one gate, 2 nm on one length, 1 % on one resistor). Each
+sensitivity times its sigma, times the root of the number of independent instances,
+gives the contribution. The input-referred figure divides by the transimpedance at tt.
+
+| Device | Before (mV) | Before (uA) | Now (mV) | Now (uA) |
+|---|---|---|---|---|
+| M1 length | 7.70 | 5.19 | 5.54 | 3.00 |
+| pair threshold and gain factor | 4.83 | 3.25 | 5.26 | 2.85 |
+| M1 threshold and gain factor | 6.00 | 4.04 | 4.39 | 2.38 |
+| pair length | 2.75 | 1.86 | 2.80 | 1.51 |
+| PMOS source length | 1.73 | 1.17 | 1.58 | 0.86 |
+| RL | 1.72 | 1.16 | 1.03 | 0.56 |
+| PMOS source threshold and gain factor | 0.96 | 0.64 | 0.76 | 0.41 |
+| RD | 0.28 | 0.19 | 0.13 | 0.07 |
+| header | 0.02 | 0.01 | 0.01 | 0.00 |
+| root sum of squares | 11.5 | 7.8 | 9.5 | 5.1 |
+
+Rf carries no current at DC, and the sense resistors only load the output common mode, so
+neither adds to the offset. The length term dominates because 2 nm is large against
+0.15 um and the kit draws it once per instance. M1 and its PMOS source are therefore two
+instances each, the two halves that the common-centroid layout draws, which divides their
+length terms by the root of two. A longer M1 was rejected, because 0.17 um cost 0.18 GHz at
+ss_hot. The pair went back from 0.15 to 0.2 um, which halved its length sensitivity at a
+cost of 0.4 dB at ss_bcs. RL went from 4 to 6 um wide at the same squares. The "Before"
+columns are the first receiver's sizing (M1 and source 48 um, pair 70 um a side at 0.2 um,
+RL 4 um wide), computed the same way. M1's threshold term fell because its gate area
+doubled. The pair's threshold term rose because the pair is
+now narrower.
+
+Over 30 mismatch samples (psrr testbench, `offset_mv`, signoff sim with 30 samples) the
+offset sigma is 9.1 mV at tt, 7.5 mV at ss_hot, 11.2 mV at ff_cold and 11.5 mV at
+ss_cold_high, that is 4.9, 4.4, 5.7 and 4.6 uA referred to the input. The sizing of attempt
+3 gave 15.7 mV at tt on the same run. The remaining offset still needs the later
+offset-cancellation loop before a limiting stage can slice the output.
 
 ## Design failures
 
@@ -46,11 +159,12 @@ to 4.59 GHz and 0.43 to 1.24 dB over the five corners.
 
 With the planned RD of 350 ohm carrying all of M1's current, the drop on RD bounded A at
 about 5 at ss_hot, so the input pole (Rf + RD)/(1 + A) stayed low. A PMOS source on `vbp`
-now carries about 1.2 mA of M1's current, and RD was raised to about 1.19 kohm, which
+took over most of M1's current (2.9 mA of 3.3 mA at tt since the margin resizing), and RD was raised to about 1.19 kohm, which
 kept A between 6.5 and 9 over the corners in scratch runs of the TIA block with the
 photodiode and a post-amplifier load. Those runs were made with the first, wider
-post-amplifier and were not repeated. The `loop` testbench now gives 16.7 to 19.3 dB of
-loop gain at low frequency (signoff run).
+post-amplifier and were not repeated. With the larger M1 and source of the margin
+resizing below, the `loop` testbench gives 17.9 dB at ss_bcs and 21.8 dB at ff_wcs
+(signoff sim at each corner).
 
 ### TIA header leakage in power-down
 
@@ -65,16 +179,21 @@ The first post-amplifier pair (140 um a side) loaded the TIA outputs with its ga
 Miller capacitance, so the TIA's output pole set the receiver's corner at 2.27 GHz at ss_hot
 and 2.91 GHz at best (signoff run). Scratch runs at tt compared pair widths: 140 um gave
 2.61 GHz and 64.9 dBohm, 105 um 3.03 GHz and 64.3 dBohm, 70 um 3.68 GHz and 63.4 dBohm.
-The pair is now 70 um a side and the peaking network was retuned as described above. The
-transimpedance fell by about 1.5 dB and is 61.9 dBohm at its worst (ff_hot, signoff run).
+The pair was narrowed to 70 um a side and the peaking network retuned. The
+transimpedance fell by about 1.5 dB and was 61.9 dBohm at its worst (ff_hot, signoff run).
+The margin resizing below narrowed the pair again to 60 um a side.
 
 ### Post-amplifier tail node below 0.2 V
 
 The plan asks for at least 0.2 V on the tail node so that ripple at the TIA outputs turns
 into little tail current. It is 0.14 V at tt with the first pair and 0.086 V with the
 narrower pair (ac testbench, `tail_v`), because the narrower pair needs more gate-source
-voltage. This is not fixed. The supply-rejection rows are met with margin, 0.087 uA at
-ss_hot and 0.17 uA worst of 30 mismatch samples (signoff run), against 0.5 uA.
+voltage. This is not fixed. The tail node is set by the TIA output level (Vgs of M1,
+0.63 V at tt) less the pair's Vgs, and the wider M1 of the margin resizing lowered the
+first, so it is still 0.078 V at ss_bcs and 0.096 V at tt (ac testbench, `tail_v`). Raising
+it needs a narrower M1 or a wider pair, which cost bandwidth at ss_hot. The supply-rejection
+rows are met with margin, 0.079 uA at ss_hot and 0.125 uA worst of 30 mismatch samples
+(psrr testbench, signoff sim at ss_hot with 30 samples), against 0.5 uA.
 
 ### Supply-good detector never tripped
 
@@ -125,5 +244,8 @@ output 0.29 V of headroom at 1.08 V. At ss_hot the loop gain fell to 10 dB and i
 frequency to 9 MHz, and the output common mode sat 13 mV above the reference. The trim NMOS
 was widened from 40 to 60 um, which brings `vtrim` to 0.71 to 0.77 V. The loop now has
 18 dB and 13 MHz at ss_hot and 49 MHz at ff_cold (cmloop testbench, `make sim`). The
-unity-gain frequency at ss_hot is still below the plan's 20 MHz. The wake-up time there is
-47 ns.
+margin resizing moved the output level of the TIAs down and again raised `vtrim` to
+0.79 V at ss_bcs. The trim NMOS is now 88 um, which keeps `vtrim` between 0.52 and 0.69 V
+over the corners and crossings (ac testbench). The loop has 25 dB and 21.6 MHz at ss_hot,
+19.6 MHz at ss_bcs and 69 MHz with 60 degrees at ff_cold (cmloop testbench, signoff sim at
+each corner). The wake-up time is 38 ns at ss_hot.
