@@ -48,15 +48,19 @@ alter @ipd[acmag]=1
 ac dec 20 1meg 1.2g
 let zt = mag(v(outp) - v(outn))
 let referred = {$ripple_plot}.ripple / zt
+meas ac zt_100m find zt at=100meg
 meas ac worst max referred from=1meg to=1g
 meas ac at_1m find referred at=1meg
 meas ac at_1g find referred at=1g
 let in_ua = worst * 1e6
 let in_1m_ua = at_1m * 1e6
 let in_1g_ua = at_1g * 1e6
+let offset_ua = $offset * 1e-3 / zt_100m * 1e6
 echo "in_ua_pk = $&in_ua"
 echo "in_1mhz_ua = $&in_1m_ua"
 echo "in_1ghz_ua = $&in_1g_ua"
 echo "offset_mv = $offset"
+echo "offset_ua = $&offset_ua"
+echo "vcm_v = $vcm_dc"
 .endc
 .end
