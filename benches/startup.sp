@@ -43,5 +43,22 @@ if (vcm_end ge 0.7) & (vcm_end le 0.9) & (trim_end gt 0.1) & (trim_end lt vsuppl
 else
   echo "final state wrong after the 1 us ramp: output common mode $&vcm_end V, vtrim $&trim_end V, pre $&pre_end V"
 end
+
+* 10 us ramp, enable tied to the supply
+* the run ends 9 us after the ramp because pre is held up to 8.5 us after the supply is good
+alterparam ramp=10u
+alterparam en_start=0
+reset
+tran 2n 19u 0 10n
+meas tran outp_end avg v(outp) from=18.8u to=19u
+meas tran outn_end avg v(outn) from=18.8u to=19u
+meas tran trim_end avg v(xdut.vtrim) from=18.8u to=19u
+meas tran pre_end max v(xdut.xopen.pre) from=18.8u to=19u
+let vcm_end = (outp_end + outn_end) / 2
+if (vcm_end ge 0.7) & (vcm_end le 0.9) & (trim_end gt 0.1) & (trim_end lt vsupply - 0.1) & (pre_end lt 0.1)
+  wrdata startup_10us.txt v(vdd) v(xdut.xopen.vbp) v(outp) v(outn)
+else
+  echo "final state wrong after the 10 us ramp: output common mode $&vcm_end V, vtrim $&trim_end V, pre $&pre_end V"
+end
 .endc
 .end

@@ -49,13 +49,18 @@ def start_time(time, vdd, vbp, outp, outn, vmin, final_span, bias_tol=0.01, leve
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("data", nargs="+")
+    parser.add_argument("data", nargs="*")
+    parser.add_argument("--apart", action="append", default=[],
+                        help="a record judged by its own row: printed under its name only")
     parser.add_argument("--vmin", type=float, default=1.08)
     parser.add_argument("--final", type=float, default=200e-9)
     args = parser.parse_args(argv)
 
+    if not args.data and not args.apart:
+        parser.error("no record given")
+
     status = 0
-    for name in args.data:
+    for name in args.data + args.apart:
         path = Path(os.environ.get("SIGNOFF_DIR", ".")) / name
         try:
             columns = wrdata.read(path, ["time", "v(vdd)", "v(xdut.xopen.vbp)", "v(outp)", "v(outn)"])
@@ -65,7 +70,8 @@ def main(argv=None):
             print(f"startup: {name}: {error}", file=sys.stderr)
             status = 1
             continue
-        print(f"t_ns = {result['t_ns']:.6g}")
+        if name not in args.apart:
+            print(f"t_ns = {result['t_ns']:.6g}")
         print(f"{Path(name).stem}_ns = {result['t_ns']:.6g}")
     return status
 

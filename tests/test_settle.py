@@ -60,3 +60,40 @@ def test_command_names_each_ramp(tmp_path, monkeypatch, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["startup_fast_ns"]) == pytest.approx(10 + 230, abs=3)
     assert float(printed["startup_slow_ns"]) == pytest.approx(10 + 150 * np.log(100), abs=3)
+
+
+def test_slow_ramp_counts_the_rest_of_the_ramp():
+    # a 10 us ramp to 1.32 V passes 1.08 V at 8.18 us; a common mode of 2/3 of the supply
+    # comes within 10 mV of final once the supply is within 15 mV, at 9.886 us
+    time = np.arange(0, 14e-6, 2e-9)
+    supply = np.clip(time / 10e-6, 0, 1) * 1.32
+    vbp = supply - 0.45 * np.clip(supply / 1.0, 0, 1)
+    common = 2 / 3 * supply
+    result = settle.start_time(time, supply, vbp, common, common, vmin=1.08, final_span=200e-9)
+    assert result["supply_ns"] == pytest.approx(8182, abs=3)
+    assert result["t_ns"] == pytest.approx(9886 - 8182, abs=5)
+
+
+def test_record_apart_prints_no_row_figure(tmp_path, monkeypatch, capsys):
+    for name, bias_tau in [("startup_fast.txt", 50e-9), ("startup_10us.txt", 150e-9)]:
+        time, supply, vbp, outp, outn = record(bias_tau=bias_tau)
+        rows = np.column_stack([time, supply, vbp, outp, outn])
+        header = " time v(vdd) v(xdut.xopen.vbp) v(outp) v(outn)\n"
+        (tmp_path / name).write_text(header + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["startup_fast.txt", "--apart", "startup_10us.txt"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert [line.split(" = ")[0] for line in lines] == ["t_ns", "startup_fast_ns", "startup_10us_ns"]
+    printed = dict(line.split(" = ") for line in lines)
+    assert float(printed["t_ns"]) == pytest.approx(10 + 230, abs=3)
+    assert float(printed["startup_10us_ns"]) == pytest.approx(10 + 150 * np.log(100), abs=3)
+
+
+def test_command_fails_on_missing_record_apart(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert settle.main(["--apart", "startup_10us.txt"]) == 1
+
+
+def test_command_needs_a_record():
+    with pytest.raises(SystemExit):
+        settle.main([])
