@@ -2,7 +2,9 @@ PYTHON ?= python3
 CONFIG := signoff/durmast_tia.toml
 CORNER ?= tt
 
-.PHONY: setup main sim test pytest signoff prbs plots clean
+CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+
+.PHONY: setup main sim test pytest signoff prbs plots bursts crossings clean
 
 # python packages the benches' scripts and tests import
 setup:
@@ -28,6 +30,27 @@ signoff:
 # datasheet plots from the run folders of the last whole signoff run
 plots:
 	$(PYTHON) doc/plots.py
+
+# enable gaps from a settled enabled state and pulses from a settled power-down, five corners
+# a missed row is a result to record, so the runs go on; the table fails on a missing figure
+BURST_GAPS := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 3 --out build/bursts/gaps --at en_high=400n --at en_low=5n,20n,100n,1000n
+BURST_PULSES := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 3 --out build/bursts/pulses --at en_high=10n,30n,60n --at en_low=1u
+
+bursts:
+	$(BURST_GAPS) || true
+	$(BURST_PULSES) || true
+	$(PYTHON) -m meas.bursts build/bursts/gaps build/bursts/pulses --command "$(BURST_GAPS)" --command "$(BURST_PULSES)" > build/bursts/bursts.md
+	mv build/bursts/bursts.md doc/bursts.md
+
+# every testbench once at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_bcs,ff_wcs,ff_hot_low,ss_cold_high
+BENCHES := ac noise psrr wake wake_poweron burst supply loop cmloop startup rx
+CROSSINGS_RUN := signoff sim sweeps/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+
+crossings:
+	$(CROSSINGS_RUN) || true
+	$(PYTHON) -m meas.crossings build/crossings/spec/values.csv --command "$(CROSSINGS_RUN)" > build/crossings/crossings.md
+	mv build/crossings/crossings.md doc/crossings.md
 
 prbs:
 	$(PYTHON) -m meas.prbs > benches/prbs7.inc

@@ -1,4 +1,4 @@
-"""Wake-up time from the enable's rising edge.
+"""Wake-up time from the enable's rising edge, the first or, after a burst, the last.
 
 The photocurrent carries a small tone. Over a window of one tone period that
 slides along the record, the output's mean is the offset and the tone's
@@ -18,7 +18,7 @@ import numpy as np
 from meas import wrdata
 
 
-def rising_edge(time, enable):
+def rising_edge(time, enable, last=False):
     level = 0.5 * (enable.min() + enable.max())
     if enable.max() - enable.min() < 0.1:
         raise wrdata.MeasureError("enable never switches")
@@ -26,7 +26,7 @@ def rising_edge(time, enable):
     edges = np.nonzero(~above[:-1] & above[1:])[0]
     if len(edges) == 0:
         raise wrdata.MeasureError("enable has no rising edge")
-    index = edges[0]
+    index = edges[-1] if last else edges[0]
     fraction = (level - enable[index]) / (enable[index + 1] - enable[index])
     return time[index] + fraction * (time[index + 1] - time[index])
 
@@ -58,8 +58,8 @@ def windows(time, signal, tone, start, samples_per_period=200, steps_per_period=
     return np.array(ends), np.array(offsets), np.array(gains)
 
 
-def wake_time(time, signal, enable, tone, final_span, offset_tol=10e-3, gain_tol_db=0.5):
-    start = rising_edge(time, enable)
+def wake_time(time, signal, enable, tone, final_span, offset_tol=10e-3, gain_tol_db=0.5, last=False):
+    start = rising_edge(time, enable, last)
     if time[-1] - start < 2 * final_span + 2 / tone:
         raise wrdata.MeasureError("record too short after enable for two final spans")
     ends, offsets, gains = windows(time, signal, tone, start)
@@ -88,13 +88,14 @@ def main(argv=None):
     parser.add_argument("data", nargs="?", default="wake.txt")
     parser.add_argument("--tone", type=float, default=100e6)
     parser.add_argument("--final", type=float, default=200e-9, help="span of the final values (s)")
+    parser.add_argument("--last", action="store_true", help="time from the last rising edge of enable")
     args = parser.parse_args(argv)
 
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.data
     try:
         columns = wrdata.read(path, ["time", "v(outp)", "v(outn)", "v(en)"])
         result = wake_time(columns["time"], columns["v(outp)"] - columns["v(outn)"],
-                           columns["v(en)"], args.tone, args.final)
+                           columns["v(en)"], args.tone, args.final, last=args.last)
     except wrdata.MeasureError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1

@@ -63,3 +63,39 @@ def test_command_fails_on_missing_and_garbled_input(tmp_path, monkeypatch):
     assert wake.main(["wake.txt"]) == 1
     (tmp_path / "wake.txt").write_text(" time v(outp) v(outn) v(en)\n 0 1 1 0\n 1e-9 1 1\n 2e-9 1 1 0\n")
     assert wake.main(["wake.txt"]) == 1
+
+
+def burst(first_tau, last_tau, gap=100e-9, length=1200e-9):
+    # enable high at 20 ns, low for a gap 400 ns later, high again; each wake settles with its own tau
+    time = np.arange(0, length, STEP)
+    second = ENABLE + 400e-9 + gap
+    enable = np.where((time >= ENABLE) & ((time < ENABLE + 400e-9) | (time >= second)), 1.2, 0.0)
+    since_first = np.clip(time - ENABLE, 0, None)
+    since_second = np.clip(time - second, 0, None)
+    offset = np.where(time < second, 50e-3 * (1 - np.exp(-since_first / first_tau)),
+                      50e-3 * (1 - np.exp(-since_second / last_tau)))
+    offset = np.where(time < ENABLE, 0.3, offset)
+    signal = offset + 3e-3 * np.sin(2 * np.pi * TONE * time)
+    return time, signal, enable, second
+
+
+@pytest.mark.parametrize("first_tau,last_tau", [(5e-9, 20e-9), (20e-9, 5e-9)])
+def test_last_edge_is_timed_from_the_last_rise(first_tau, last_tau):
+    time, signal, enable, second = burst(first_tau, last_tau)
+    result = wake.wake_time(time, signal, enable, TONE, 200e-9, last=True)
+    assert result["enable_ns"] == pytest.approx(second * 1e9, abs=0.1)
+    expected = last_tau * np.log(5) * 1e9
+    assert expected <= result["t_ns"] <= expected + 11
+    first = wake.wake_time(time, signal, enable, TONE, 200e-9)
+    assert first["enable_ns"] == pytest.approx(ENABLE * 1e9, abs=0.1)
+
+
+def test_command_takes_the_last_edge(tmp_path, monkeypatch, capsys):
+    time, signal, enable, second = burst(3e-9, 20e-9)
+    rows = np.column_stack([time, signal, np.zeros_like(time), enable])
+    (tmp_path / "burst.txt").write_text(
+        " time v(outp) v(outn) v(en)\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert wake.main(["burst.txt", "--last"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert 20 * np.log(5) <= float(printed["t_ns"]) <= 20 * np.log(5) + 11
