@@ -94,7 +94,7 @@ def test_known_answer_table(tmp_path, capsys):
     assert "- transimpedance at ss_bcs: 59.5 dBohm" in text
     assert "- output_cm at ff_wcs: 0.905 V" in text
     assert "output_cm_mismatch" not in text.split("| Row |")[1]
-    assert "model_agreement have no testbench" in text
+    assert "without a testbench yet (model_agreement) are left out" in text
     assert "| ss_bcs | ss | 1.08 V | 85 C | bcs/bcs/bcs |" in text
 
 
