@@ -1,6 +1,7 @@
 """Start-up time after a supply ramp.
 
-Time runs from the supply first reaching its minimum. The bias (vdd - vbp)
+Time runs from the supply first reaching its minimum, and for comparison from
+the supply reaching 99% of its final value. The bias (vdd - vbp)
 must be within 1% of its final value and the output common mode and the
 differential output within 10 mV of theirs. Final values are the means over
 the last stretch of the run.
@@ -44,7 +45,11 @@ def start_time(time, vdd, vbp, outp, outn, vmin, final_span, bias_tol=0.01, leve
     times = [last_miss(time, drive, bias_tol * final_drive, final_span)[0],
              last_miss(time, 0.5 * (outp + outn), level_tol, final_span)[0],
              last_miss(time, outp - outn, level_tol, final_span)[0]]
-    return {"t_ns": max(0.0, (max(times) - start) * 1e9), "supply_ns": start * 1e9}
+    # from the supply within 1% of its final value too, to tell a slow ramp from a slow start
+    final_supply = vdd[time > time[-1] - final_span].mean()
+    top = crossing(time, vdd, 0.99 * final_supply)
+    return {"t_ns": max(0.0, (max(times) - start) * 1e9), "supply_ns": start * 1e9,
+            "after_ramp_ns": max(0.0, (max(times) - top) * 1e9)}
 
 
 def main(argv=None):
@@ -73,6 +78,7 @@ def main(argv=None):
         if name not in args.apart:
             print(f"t_ns = {result['t_ns']:.6g}")
         print(f"{Path(name).stem}_ns = {result['t_ns']:.6g}")
+        print(f"{Path(name).stem}_after_ramp_ns = {result['after_ramp_ns']:.6g}")
     return status
 
 

@@ -22,6 +22,7 @@ def test_known_answer_from_supply_minimum():
     result = settle.start_time(*record(), vmin=1.08, final_span=200e-9)
     assert result["t_ns"] == pytest.approx(10 + 230, abs=3)
     assert result["supply_ns"] == pytest.approx(90, abs=1)
+    assert result["after_ramp_ns"] == pytest.approx(1 + 230, abs=3)
 
 
 @pytest.mark.parametrize("bias_tau,level_tau,expected", [(50e-9, 150e-9, 10 + 150 * np.log(40)),
@@ -72,6 +73,7 @@ def test_slow_ramp_counts_the_rest_of_the_ramp():
     result = settle.start_time(time, supply, vbp, common, common, vmin=1.08, final_span=200e-9)
     assert result["supply_ns"] == pytest.approx(8182, abs=3)
     assert result["t_ns"] == pytest.approx(9886 - 8182, abs=5)
+    assert result["after_ramp_ns"] == 0
 
 
 def test_record_apart_prints_no_row_figure(tmp_path, monkeypatch, capsys):
@@ -83,7 +85,8 @@ def test_record_apart_prints_no_row_figure(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert settle.main(["startup_fast.txt", "--apart", "startup_10us.txt"]) == 0
     lines = capsys.readouterr().out.splitlines()
-    assert [line.split(" = ")[0] for line in lines] == ["t_ns", "startup_fast_ns", "startup_10us_ns"]
+    assert [line.split(" = ")[0] for line in lines] == ["t_ns", "startup_fast_ns", "startup_fast_after_ramp_ns",
+                                                        "startup_10us_ns", "startup_10us_after_ramp_ns"]
     printed = dict(line.split(" = ") for line in lines)
     assert float(printed["t_ns"]) == pytest.approx(10 + 230, abs=3)
     assert float(printed["startup_10us_ns"]) == pytest.approx(10 + 150 * np.log(100), abs=3)
