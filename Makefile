@@ -32,13 +32,13 @@ plots:
 	$(PYTHON) doc/plots.py
 
 # enable gaps from a settled enabled state and pulses from a settled power-down, five corners
-# a missed row is a result to record, so the runs go on; the table fails on a missing figure
+# a missed row (exit 1) is a result to record, so the table is still written; any other failure stops
 BURST_GAPS := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 3 --out build/bursts/gaps --at en_high=400n --at en_low=5n,20n,100n,1000n
 BURST_PULSES := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 3 --out build/bursts/pulses --at en_high=10n,30n,60n --at en_low=1u
 
 bursts:
-	$(BURST_GAPS) || true
-	$(BURST_PULSES) || true
+	$(BURST_GAPS) || test $$? -eq 1
+	$(BURST_PULSES) || test $$? -eq 1
 	$(PYTHON) -m meas.bursts build/bursts/gaps build/bursts/pulses --command "$(BURST_GAPS)" --command "$(BURST_PULSES)" > build/bursts/bursts.md
 	mv build/bursts/bursts.md doc/bursts.md
 
@@ -48,7 +48,7 @@ BENCHES := ac noise psrr wake wake_poweron burst supply loop cmloop startup rx
 CROSSINGS_RUN := signoff sim sweeps/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 
 crossings:
-	$(CROSSINGS_RUN) || true
+	$(CROSSINGS_RUN) || test $$? -eq 1
 	$(PYTHON) -m meas.crossings build/crossings/spec/values.csv --command "$(CROSSINGS_RUN)" > build/crossings/crossings.md
 	mv build/crossings/crossings.md doc/crossings.md
 
