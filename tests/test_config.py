@@ -1,0 +1,24 @@
+import pytest
+
+from meas import config
+
+
+def test_include_adds_rows_in_order(tmp_path):
+    (tmp_path / "base.toml").write_text('[[spec]]\nname = "a"\nmax = 1\n')
+    (tmp_path / "top.toml").write_text(f'include = "{tmp_path / "base.toml"}"\n\n[[spec]]\nname = "b"\nmin = 2\n')
+    loaded = config.load(tmp_path / "top.toml")
+    assert [row["name"] for row in loaded["spec"]] == ["a", "b"]
+    assert config.row(loaded, "b")["min"] == 2
+
+
+def test_missing_garbled_or_repeated_fails(tmp_path):
+    with pytest.raises(config.ConfigError):
+        config.load(tmp_path / "none.toml")
+    (tmp_path / "bad.toml").write_text("[[spec]\nname = \n")
+    with pytest.raises(config.ConfigError):
+        config.load(tmp_path / "bad.toml")
+    (tmp_path / "twice.toml").write_text('[[spec]]\nname = "a"\n\n[[spec]]\nname = "a"\n')
+    with pytest.raises(config.ConfigError):
+        config.row(config.load(tmp_path / "twice.toml"), "a")
+    with pytest.raises(config.ConfigError):
+        config.row(config.load(tmp_path / "twice.toml"), "c")
