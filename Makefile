@@ -1,23 +1,27 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
+
+# the drawn core is built from layout/core.py before any simulation of the macro
 CONFIG := signoff/durmast_tia.toml
 CORNER ?= tt
 
-.PHONY: setup main sim test pytest signoff prbs plots layout layout-png clean
+CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+
+.PHONY: setup main sim test pytest signoff prbs plots layout layout-png bursts crossings clean
 
 # python packages the benches' scripts and tests import
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy matplotlib pytest
 
 # the whole receiver from enable at one corner: PRBS eye and bit errors
-main: setup
+main: setup layout
 	signoff sim $(CONFIG) rx --corner $(CORNER)
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=ss_hot
-sim:
+sim: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-test: setup pytest signoff
+test: setup layout pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -36,6 +40,27 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/layout/core.gds doc/layout.png
+
+# enable gaps from a settled enabled state and pulses from a settled power-down, five corners
+# a missed row (exit 1) is a result to record, so the table is still written; any other failure stops
+BURST_GAPS := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 3 --out build/bursts/gaps --at en_high=400n --at en_low=5n,20n,100n,1000n
+BURST_PULSES := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 3 --out build/bursts/pulses --at en_high=10n,30n,60n --at en_low=1u
+
+bursts: layout
+	$(BURST_GAPS) || test $$? -eq 1
+	$(BURST_PULSES) || test $$? -eq 1
+	$(PYTHON) -m meas.bursts build/bursts/gaps build/bursts/pulses --command "$(BURST_GAPS)" --command "$(BURST_PULSES)" > build/bursts/bursts.md
+	mv build/bursts/bursts.md doc/bursts.md
+
+# every testbench once at the crossings of the specification's ranges, outside CI
+CROSSINGS := ss_bcs,ff_wcs,ff_hot_low,ss_cold_high
+BENCHES := ac noise psrr wake wake_poweron burst supply loop cmloop startup rx
+CROSSINGS_RUN := signoff sim sweeps/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
+
+crossings: layout
+	$(CROSSINGS_RUN) || test $$? -eq 1
+	$(PYTHON) -m meas.crossings build/crossings/spec/values.csv --command "$(CROSSINGS_RUN)" > build/crossings/crossings.md
+	mv build/crossings/crossings.md doc/crossings.md
 
 prbs:
 	$(PYTHON) -m meas.prbs > benches/prbs7.inc
