@@ -8,20 +8,20 @@ import klayout.db as db
 import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 # device sizes: finger width, length and fingers of one drawn device, in um
-TIA_INPUT = (2.0, 0.15, 12)     # half of xm1, two halves a side
-TIA_SOURCE = (2.0, 0.30, 12)    # half of xsrc, two halves a side
+TIA_INPUT = (2.0, 0.15, 24)     # xm1a or xm1b
+TIA_SOURCE = (2.0, 0.30, 32)    # xsrca or xsrcb
 TIA_HEAD = (4.0, 0.30, 6)
 TIA_PULL = (0.5, 0.13, 1)
 TIA_RD = (1.5, 13.5)            # half of xrd, two in parallel
-TIA_RF = (1.0, 4.3)             # half of xrf, two in parallel
+TIA_RF = (1.0, 4.8)             # half of xrf, two in parallel
 DIODE_CAP = 9.95
 DIODE_RSIL = (2.0, 4.5)
-PAIR = (2.5, 0.20, 14)          # each of xmp1 xmp2 xmn1 xmn2
-LOAD = (4.0, 4.0)
-BRIDGE_CAP = 6.8
+PAIR = (2.5, 0.20, 12)          # each of xmp1 xmp2 xmn1 xmn2
+LOAD = (6.0, 7.5)
+BRIDGE_CAP = 12.0
 TAIL = (4.0, 1.0)
 FOOTER = (2.0, 0.13, 20)
-TRIM = (4.0, 0.13, 15)
+TRIM = (4.0, 0.13, 22)
 SENSE = (0.5, 39.0)
 
 GAP = 1.0                       # between devices in a row
@@ -405,7 +405,7 @@ hbar("m4", footer.drain_at(0.3), bottom[0] - 1.0, y_foot)
 Y_L = y_dn2 + 1.5
 drop(x_dp, y_dp, "m4", y_dp2, "m4")
 drop(x_dn, y_dn, "m4", y_dn2, "m4")
-load_p, load_n = P_AXIS - 3.0 - LOAD[0] / 2, P_AXIS + 3.0 - LOAD[0] / 2
+load_p, load_n = P_AXIS - 1.0 - LOAD[0], P_AXIS + 1.0
 sense_p, sense_n = P_AXIS - 12.0, P_AXIS + 11.5
 ends = {}
 for net, x, size in (("p", load_p, LOAD), ("n", load_n, LOAD)):
