@@ -9,7 +9,7 @@ import sg13g2_pycell_lib  # noqa: F401, registers SG13_dev
 
 # device sizes: finger width, length and fingers of one drawn device, in um
 TIA_INPUT = (2.0, 0.15, 24)     # xm1a or xm1b
-TIA_SOURCE = (2.0, 0.30, 32)    # xsrca or xsrcb
+TIA_SOURCE = (2.0, 0.30, 16)    # half of xsrca or xsrcb, one in each source row
 TIA_HEAD = (4.0, 0.30, 6)
 TIA_PULL = (0.5, 0.13, 1)
 TIA_RD = (1.5, 13.5)            # half of xrd, two in parallel
@@ -135,12 +135,12 @@ class Mos:
             for x_strip in strips[0::2]:
                 self.box("m1", x_strip - 0.08, -rail, x_strip + 0.08, 0)
             self.drain_y = self.gy(h / 2)
-            self.strap(strips[1::2], h / 2, max(0.4, h / 2))
+            self.strap(strips[1::2], h / 2, min(max(0.4, h / 2), 1.0))
         else:
             self.source_y = self.gy(0.3 * h)
             self.drain_y = self.gy(0.7 * h)
-            self.strap(strips[0::2], 0.3 * h, 0.3 * h)
-            self.strap(strips[1::2], 0.7 * h, 0.3 * h)
+            self.strap(strips[0::2], 0.3 * h, 0.5)
+            self.strap(strips[1::2], 0.7 * h, 0.5)
 
     def gy(self, y):
         return self.y - y if self.flip else self.y + y
@@ -184,35 +184,6 @@ def dummy(kind, x, y, size, flip=False, rail=1.0):
     return device
 
 
-def row_width(sizes):
-    widths = [size[2] * (size[1] + 0.38) + 0.3 for size in sizes]
-    ends = [2 * (size[1] + 0.38) + 0.3 for size in (sizes[0], sizes[-1])]
-    return sum(widths) + sum(ends) + (len(sizes) + 1) * GAP + 2 * 0.5
-
-
-def row(kind, center, y, sizes, flip=False, source="rail"):
-    # devices left to right, gates on one line, a dummy at each end
-    tallest = max(size[0] for size in sizes)
-    sign = -1 if flip else 1
-
-    def base(size):
-        return y + sign * (tallest - size[0]), 1.0 + tallest - size[0]
-
-    x = center - row_width(sizes) / 2 + 0.5
-    devices = []
-    y_base, rail = base(sizes[0])
-    first = dummy(kind, x, y_base, sizes[0], flip, rail)
-    x += first.width + GAP
-    for size in sizes:
-        y_base, rail = base(size)
-        device = Mos(kind, x, y_base, size, source, flip, rail)
-        devices.append(device)
-        x += device.width + GAP
-    y_base, rail = base(sizes[-1])
-    dummy(kind, x, y_base, sizes[-1], flip, rail)
-    return devices
-
-
 def tap(kind, x0, x1, y):
     place(kind, {"w": um(x1 - x0), "l": "1u"}, x0, y)
 
@@ -230,47 +201,89 @@ def gate_to(device, y, layer="m2", fraction=0.5):
     stack(x, y, "m1", layer)
 
 
-# tia pair: input row, channel, source row
+def line(kind, y, items, flip=False, source="rail"):
+    # devices centred on the given x, gates on one line, a dummy beyond each end
+    tallest = max(size[0] for _, size in items)
+    sign = -1 if flip else 1
 
-TIA_AXIS = 33.0
+    def base(size):
+        return y + sign * (tallest - size[0]), 1.0 + tallest - size[0]
+
+    devices = []
+    for center, size in items:
+        width = size[2] * (size[1] + 0.38) + 0.3
+        y_base, rail = base(size)
+        devices.append(Mos(kind, center - width / 2, y_base, size, source, flip, rail))
+    for size, x in ((items[0][1], devices[0].x - GAP - 2 * (items[0][1][1] + 0.38) - 0.3),
+                    (items[-1][1], devices[-1].x + devices[-1].width + GAP)):
+        y_base, rail = base(size)
+        dummy(kind, x, y_base, size, flip, rail)
+    return devices
+
+
+def spine(x, points, width=0.5):
+    # metal3 riser through several straps, (y, layer) at each
+    ys = [y for y, _ in points]
+    vbar("m3", x, min(ys), max(ys), width)
+    for y, layer in points:
+        stack(x, y, layer, "m3")
+
+
+# tia pair: columns A B B A, each an input half under two source halves
+
+A_COLUMN, B_COLUMN = 23.02, 9.0
+columns = (-A_COLUMN, -B_COLUMN, B_COLUMN, A_COLUMN)
 Y_IN = 6.0
-tia_width = row_width([TIA_HEAD] + [TIA_SOURCE] * 4 + [TIA_HEAD])
-TIA_LEFT, TIA_RIGHT = TIA_AXIS - tia_width / 2 - 1.0, TIA_AXIS + tia_width / 2 + 1.0
-
-pull_a, in_a1, in_b1, in_b2, in_a2, pull_b = row(
-    "nmos", TIA_AXIS, Y_IN, [TIA_PULL] + [TIA_INPUT] * 4 + [TIA_PULL])
+in_a1, in_b1, pull_b, pull_a, in_b2, in_a2 = line("nmos", Y_IN, [
+    (-A_COLUMN, TIA_INPUT), (-B_COLUMN, TIA_INPUT), (-1.0, TIA_PULL),
+    (1.0, TIA_PULL), (B_COLUMN, TIA_INPUT), (A_COLUMN, TIA_INPUT)])
 
 gate_line = Y_IN + TIA_INPUT[0] + 0.48
 y_iin, y_rin, y_enb, y_vbp = (gate_line + 0.6 + 0.8 * k for k in range(4))
-y_vt, y_vr = y_iin + 0.4, y_enb + 0.4
-Y_SRC = y_vbp + 0.6 + 0.48 + max(TIA_SOURCE[0], TIA_HEAD[0])
-head_a, src_a1, src_b1, src_b2, src_a2, head_b = row(
-    "pmos", TIA_AXIS, Y_SRC, [TIA_HEAD] + [TIA_SOURCE] * 4 + [TIA_HEAD], flip=True)
+Y_SRC = y_vbp + 0.6 + 0.48 + TIA_HEAD[0]
+head_b, head_a, src_a1, src_b1, src_b2, src_a2 = line("pmos", Y_SRC, [
+    (-37.18, TIA_HEAD), (-31.8, TIA_HEAD)] + [(x, TIA_SOURCE) for x in columns], flip=True)
 y_ntap = Y_SRC + 0.8
+Y_SRC2 = y_ntap + 1.8
+src2_a1, src2_b1, src2_b2, src2_a2 = line(
+    "pmos", Y_SRC2, [(x, TIA_SOURCE) for x in columns])
+y_vbp2 = Y_SRC2 + TIA_SOURCE[0] + 0.48 + 0.6
+
+TIA_LEFT, TIA_RIGHT = -43.03, 32.3
+tap("ptap1", TIA_LEFT, 50.5, Y_IN - 1.8)
 tap("ntap1", TIA_LEFT, TIA_RIGHT, y_ntap)
-rect("nwell", TIA_LEFT - 0.6, Y_SRC - max(TIA_SOURCE[0], TIA_HEAD[0]) - 0.9,
-     TIA_RIGHT + 0.6, y_ntap + 1.6)
+rect("nwell", TIA_LEFT - 0.6, Y_SRC - TIA_HEAD[0] - 0.9, TIA_RIGHT + 0.6, Y_SRC2 + 2.8)
 
 # gates to their tracks
-for device in (in_a1, in_a2):
-    gate_to(device, y_iin)
-for device in (in_b1, in_b2):
-    gate_to(device, y_rin)
+for device, fraction in ((in_a1, 0.3), (in_a2, 0.7)):
+    gate_to(device, y_iin, fraction=fraction)
+for device, fraction in ((in_b1, 0.3), (in_b2, 0.7)):
+    gate_to(device, y_rin, fraction=fraction)
 for device in (pull_a, pull_b, head_a, head_b):
     gate_to(device, y_enb)
-for device in (src_a1, src_b1, src_b2, src_a2):
-    gate_to(device, y_vbp)
-hbar("m2", TIA_LEFT, in_a2.at(0.5), y_iin)
-hbar("m2", in_b1.at(0.5), TIA_RIGHT + 3.0, y_rin)
-hbar("m2", TIA_LEFT, TIA_RIGHT, y_enb)
-hbar("m2", TIA_LEFT, TIA_RIGHT, y_vbp)
+for device, fraction in ((src_a1, 0.3), (src_b1, 0.3), (src_b2, 0.7), (src_a2, 0.7)):
+    gate_to(device, y_vbp, fraction=fraction)
+for device, fraction in ((src2_a1, 0.3), (src2_b1, 0.3), (src2_b2, 0.7), (src2_a2, 0.7)):
+    gate_to(device, y_vbp2, fraction=fraction)
+hbar("m2", in_a1.at(0.3), in_a2.at(0.7), y_iin, 0.3)
+hbar("m2", in_b1.at(0.3), TIA_RIGHT + 2.0, y_rin, 0.3)
+hbar("m2", TIA_LEFT, pull_a.at(0.5), y_enb)
+hbar("m2", TIA_LEFT, TIA_RIGHT - 0.3, y_vbp)
+hbar("m2", src2_a1.at(0.3), TIA_RIGHT - 0.3, y_vbp2)
+drop(TIA_RIGHT - 0.3, y_vbp, "m2", y_vbp2, "m2")
 
-# drains to the output trunks
-for device, y in ((in_a1, y_vt), (in_a2, y_vt), (pull_a, y_vt),
-                  (in_b1, y_vr), (in_b2, y_vr), (pull_b, y_vr)):
-    drop(device.drain_at(0.3), device.drain_y, "m2", y, "m4")
-for device, y in ((src_a1, y_vt), (src_a2, y_vt), (src_b1, y_vr), (src_b2, y_vr)):
-    drop(device.drain_at(0.6), device.drain_y, "m2", y, "m4")
+# outputs: vr joined over the well tie, vt above the second source row
+y_vr = y_ntap + 0.5
+y_vt = y_vbp2 + 1.2
+for column, devices in zip(columns, ((in_a1, src_a1, src2_a1), (in_b1, src_b1, src2_b1),
+                                     (in_b2, src_b2, src2_b2), (in_a2, src_a2, src2_a2))):
+    straps = [(device.drain_y, "m2") for device in devices]
+    if devices[0] in (in_a1, in_a2):
+        spine(column, straps + [(y_vt, "m5")])
+    else:
+        spine(column, straps + [(y_vr, "m4")])
+drop(pull_a.drain_at(0.5), pull_a.drain_y, "m2", y_vt, "m5")
+drop(pull_b.drain_at(0.5), pull_b.drain_y, "m2", y_vr, "m4")
 
 
 def resistor_group(center, y, size, nets):
@@ -291,173 +304,158 @@ def resistor_group(center, y, size, nets):
     return ends
 
 
-# tia resistors, above the source row
+# tia resistors either side of the post-amplifier, bottoms on the output bars
 
-y_vt2, y_vr2 = y_ntap + 1.0, y_ntap + 1.8
-y_res_tap = y_ntap + 2.2
-Y_RES = y_res_tap + 2.2
-tap("ptap1", TIA_LEFT, TIA_RIGHT + 2.5, y_res_tap)
-rd = resistor_group(TIA_AXIS - 10.0, Y_RES, TIA_RD, ["a", "b", "b", "a"])
-rf = resistor_group(TIA_AXIS + 10.0, Y_RES, TIA_RF, ["a", "b", "b", "a"])
-y_top_a, y_top_b, y_fb_a, y_fb_b = (Y_RES + TIA_RD[1] + 1.2 + 0.8 * k for k in range(4))
+y_pair_tap = y_vt + 0.8
+Y_RES = y_pair_tap + 2.2
+tap("ptap1", -35.0, 31.0, y_pair_tap)
+rd = resistor_group(-24.0, Y_RES, TIA_RD, ["a", "b", "b", "a"])
+rf = resistor_group(22.5, Y_RES, TIA_RF, ["a", "b", "b", "a"])
+y_top_a, y_top_b = Y_RES + TIA_RD[1] + 1.2, Y_RES + TIA_RD[1] + 2.0
+y_fb_a, y_fb_b = Y_RES + TIA_RF[1] + 1.2, Y_RES + TIA_RF[1] + 2.0
 
 for group, tops in ((rd, {"a": y_top_a, "b": y_top_b}), (rf, {"a": y_fb_a, "b": y_fb_b})):
     for side, pairs in group.items():
-        trunk = y_vt2 if side == "a" else y_vr2
         for bottom, top_end in pairs:
-            drop(bottom[0], bottom[1], "m1", trunk, "m4")
+            if side == "a":
+                drop(bottom[0], bottom[1], "m1", y_vt, "m5")
+            else:
+                drop(bottom[0], bottom[1], "m1", y_vr, "m4")
             drop(top_end[0], top_end[1], "m1", tops[side], "m4")
-        hbar("m4", pairs[0][1][0], pairs[1][1][0], tops[side])
+        hbar("m4", pairs[0][1][0], pairs[1][1][0], tops[side], 0.3)
 
+hbar("m5", rd["a"][0][0][0], rf["a"][1][0][0], y_vt, 0.3)
+hbar("m4", rd["b"][0][0][0], rf["b"][1][0][0], y_vr, 0.3)
 drop(head_a.drain_at(0.5), head_a.drain_y, "m2", y_top_a, "m4")
 drop(head_b.drain_at(0.5), head_b.drain_y, "m2", y_top_b, "m4")
-hbar("m4", head_a.drain_at(0.5), rd["a"][1][1][0], y_top_a)
-hbar("m4", rd["b"][0][1][0], head_b.drain_at(0.5), y_top_b)
+hbar("m4", head_a.drain_at(0.5), rd["a"][1][1][0], y_top_a, 0.3)
+hbar("m4", head_b.drain_at(0.5), rd["b"][1][1][0], y_top_b, 0.3)
+drop(-34.6, y_pair_tap + 0.5, "m1", Y_IN - 1.3, "m1")
 
-# output trunks, joined at the row ends
-x_vt, x_vr = TIA_LEFT - 1.0, TIA_RIGHT + 1.0
-hbar("m4", x_vt, rf["a"][1][0][0], y_vt2)
-hbar("m4", rd["b"][0][0][0], x_vr, y_vr2)
-drop(x_vt, y_vt, "m4", y_vt2, "m4")
-drop(x_vr, y_vr, "m4", y_vr2, "m4")
-
-# dummy photodiode network beside the replica input, above its resistors
-x_diode = TIA_RIGHT + 3.0
-x_vss = TIA_RIGHT + 2.0
-bottom, top_end = resistor("rsil", x_vss - DIODE_RSIL[0] / 2, y_fb_b + 2.0, DIODE_RSIL)
-drop(x_vss, y_res_tap + 0.5, "m1", bottom[1], "m1")
-cap_x, cap_y = x_diode - 1.7 - DIODE_CAP, top_end[1] + 1.5
+# dummy photodiode network beside the replica input
+x_diode = TIA_RIGHT + 2.0
+cap_x, cap_y = x_diode + 1.7, y_rin - DIODE_CAP / 2
 place("cmim", {"w": um(DIODE_CAP), "l": um(DIODE_CAP)}, cap_x, cap_y)
-rect("m5", x_vss - 0.5, top_end[1] - 0.5, x_vss + 0.5, cap_y)
-stack(x_vss, top_end[1], "m1", "m5")
+x_rsil = cap_x + DIODE_CAP + 1.5
+bottom, top_end = resistor("rsil", x_rsil, Y_IN + 0.4, DIODE_RSIL)
+vbar("m1", bottom[0], Y_IN - 1.3, bottom[1], 0.4)
+stack(top_end[0], top_end[1], "m1", "m5")
+hbar("m5", cap_x + DIODE_CAP, top_end[0], top_end[1], 1.0)
 
-y_island = cap_y + DIODE_CAP / 2
-drop(x_diode, y_rin, "m2", y_island, "m4")
-stack(x_diode, y_island, "m4", "m5")
+y_island = y_rin
+drop(x_diode, y_rin, "m2", y_island, "m5")
 rect("m5", x_diode - 0.5, y_island - 0.5, x_diode + 0.5, y_island + 0.5)
 rect("tv1", x_diode - 0.21, y_island - 0.21, x_diode + 0.21, y_island + 0.21)
-rect("tm1", cap_x + DIODE_CAP - 2.0, y_island - 1.0, x_diode + 1.0, y_island + 1.0)
+rect("tm1", x_diode - 1.0, y_island - 1.0, cap_x + 2.0, y_island + 1.0)
 
 
-# post-amplifier: cross-quad pair
+# post-amplifier: cross-quad pair with its gates in the middle channel
 
-quad_width = row_width([PAIR, PAIR])
-tail_width = row_width([FOOTER, TRIM])
-P_AXIS = TIA_RIGHT + 10.0 + max(quad_width, tail_width) / 2
-P_LEFT = P_AXIS - max(quad_width, tail_width) / 2 - 3.0
-P_RIGHT = P_AXIS + max(quad_width, tail_width) / 2 + 8.0
-tap("ptap1", TIA_LEFT, P_RIGHT, Y_IN - 1.8)
+Y_Q1 = y_pair_tap + 1.8
+mp1, mn1 = line("nmos", Y_Q1, [(-4.13, PAIR), (4.13, PAIR)], source="strap")
+y_low = Y_Q1 + PAIR[0] + 0.48 + 0.6
+y_high = y_low + 1.0
+Y_Q2 = y_high + 0.6 + 0.48 + PAIR[0]
+mn2, mp2 = line("nmos", Y_Q2, [(-4.13, PAIR), (4.13, PAIR)], flip=True, source="strap")
+y_q2_tap = Y_Q2 + 0.8
+tap("ptap1", -13.0, 50.0, y_q2_tap)
+drop(-12.6, y_q2_tap + 0.5, "m1", y_pair_tap + 0.5, "m1")
 
-mp1, mn1 = row("nmos", P_AXIS, Y_IN, [PAIR, PAIR], source="strap")
-p_gate_line = Y_IN + PAIR[0] + 0.48
-y_pvt, y_pvr = p_gate_line + 0.6, p_gate_line + 1.4
-y_dp, y_tail, y_dn = y_pvt - 0.3, y_pvt + 0.5, y_pvr + 0.4
-Y_P2 = y_pvr + 0.6 + 0.48 + PAIR[0]
-mn2, mp2 = row("nmos", P_AXIS, Y_P2, [PAIR, PAIR], flip=True, source="strap")
-tap("ptap1", P_LEFT, P_RIGHT, Y_P2 + 0.8)
+# vt enters from the left on the lower track and crosses to the upper one in
+# metal3; vr enters from the right and crosses back on metal4
+gate_to(mp1, y_low)
+gate_to(mn1, y_low)
+gate_to(mp2, y_high)
+gate_to(mn2, y_high, "m4")
+drop(-11.0, y_vt, "m5", y_low, "m2")
+hbar("m2", -11.0, -0.5, y_low, 0.3)
+drop(-0.5, y_low, "m2", y_high, "m2")
+hbar("m2", -0.5, mp2.at(0.5), y_high, 0.3)
+drop(11.0, y_vr, "m4", y_low, "m2")
+hbar("m2", 0.5, 11.0, y_low, 0.3)
+stack(0.5, y_low, "m2", "m4")
+vbar("m4", 0.5, y_low, y_high, 0.3)
+hbar("m4", mn2.at(0.5), 0.5, y_high, 0.3)
 
-for device, y, fraction in ((mp1, y_pvt, 0.45), (mn1, y_pvr, 0.45),
-                            (mn2, y_pvr, 0.58), (mp2, y_pvt, 0.58)):
-    gate_to(device, y, fraction=fraction)
-x_pin_vt, x_pin_vr = P_LEFT - 1.0, P_LEFT - 2.0
-hbar("m2", x_pin_vt, mp2.at(0.58), y_pvt)
-hbar("m2", x_pin_vr, mn1.at(0.45), y_pvr)
-hbar("m4", x_vt, x_pin_vt, y_vt)
-hbar("m4", in_b1.drain_at(0.3), x_pin_vr, y_vr)
-drop(x_pin_vt, y_vt, "m4", y_pvt, "m2")
-drop(x_pin_vr, y_vr, "m4", y_pvr, "m2")
+# sources joined across the gap, tail out to the right above the pair
+for device_left, device_right in ((mp1, mn1), (mn2, mp2)):
+    hbar("m2", device_left.source_at(1.0), device_right.source_at(0.0), device_left.source_y, 0.5)
+y_tail = y_q2_tap + 1.6
+spine(7.0, [(mn1.source_y, "m2"), (mp2.source_y, "m2"), (y_tail, "m4")], 0.3)
 
-for device, drain_y in ((mp1, y_dp), (mn1, y_dn)):
-    drop(device.drain_at(0.1), device.drain_y, "m2", drain_y, "m4")
-    drop(device.source_at(0.37), device.source_y, "m2", y_tail, "m4")
-for device, drain_y in ((mn2, y_dn), (mp2, y_dp)):
-    drop(device.drain_at(0.63), device.drain_y, "m2", drain_y, "m4")
-    drop(device.source_at(0.9), device.source_y, "m2", y_tail, "m4")
-x_dp, x_dn = P_LEFT + 1.5, P_RIGHT - 7.0
-hbar("m4", x_dp, x_dn, y_dp)
-hbar("m4", x_dp, x_dn, y_dn)
-hbar("m4", mp1.source_at(0.37), mp2.source_at(0.9), y_tail)
+# drains up to the loads, one short link each for dp and dn
+y_dp, y_dn = y_q2_tap + 2.4, y_q2_tap + 3.6
+Y_L = y_q2_tap + 4.8
+load_p, load_n = -4.0 - LOAD[0] / 2, 4.0 - LOAD[0] / 2
+bottom_p, top_p = resistor("rppd", load_p, Y_L, LOAD)
+bottom_n, top_n = resistor("rppd", load_n, Y_L, LOAD)
+drop(-5.0, mp1.drain_y, "m2", bottom_p[1], "m1")
+drop(5.0, mn1.drain_y, "m2", bottom_n[1], "m1")
+drop(2.0, mp2.drain_y, "m2", y_dp, "m4")
+hbar("m4", -2.0, 2.0, y_dp, 0.3)
+drop(-2.0, y_dp, "m4", bottom_p[1], "m1")
+drop(-3.0, mn2.drain_y, "m2", y_dn, "m4")
+hbar("m4", -3.0, 3.5, y_dn, 0.3)
+drop(3.5, y_dn, "m4", bottom_n[1], "m1")
 
-# tail: footer, trim and tail resistor
-
-Y_P3 = Y_P2 + 2.6
-footer, trim = row("nmos", P_AXIS, Y_P3, [FOOTER, TRIM])
-p3_gate_line = Y_P3 + max(FOOTER[0], TRIM[0]) + 0.48
-y_enbuf, y_vtrim = p3_gate_line + 0.6, p3_gate_line + 1.4
-y_tail2, y_foot, y_dp2, y_dn2 = (y_vtrim + 0.8 * k for k in range(1, 5))
-gate_to(footer, y_enbuf)
-gate_to(trim, y_vtrim)
-hbar("m2", footer.at(0.5), P_RIGHT, y_enbuf)
-hbar("m2", trim.at(0.5), P_RIGHT, y_vtrim)
-
-drop(P_AXIS, y_tail, "m4", y_tail2, "m4")
-drop(trim.drain_at(0.5), trim.drain_y, "m2", y_tail2, "m4")
-drop(footer.drain_at(0.3), footer.drain_y, "m2", y_foot, "m4")
-rt_x = P_AXIS + tail_width / 2 + 1.5
-bottom, top_end = resistor("rppd", rt_x, Y_P3 + 0.5, TAIL)
-drop(bottom[0] - 1.0, bottom[1], "m1", y_foot, "m4")
-drop(top_end[0] + 1.0, top_end[1], "m1", y_tail2, "m4")
-hbar("m4", min(P_AXIS, trim.drain_at(0.5)), top_end[0] + 1.0, y_tail2)
-hbar("m4", footer.drain_at(0.3), bottom[0] - 1.0, y_foot)
-
-# loads, bridge capacitors and common-mode sense
-
-Y_L = y_dn2 + 1.5
-drop(x_dp, y_dp, "m4", y_dp2, "m4")
-drop(x_dn, y_dn, "m4", y_dn2, "m4")
-load_p, load_n = P_AXIS - 1.0 - LOAD[0], P_AXIS + 1.0
-sense_p, sense_n = P_AXIS - 12.0, P_AXIS + 11.5
+# common-mode sense beside the loads
+sense_x = 13.4
 ends = {}
-for net, x, size in (("p", load_p, LOAD), ("n", load_n, LOAD)):
-    ends[net] = resistor("rppd", x, Y_L, size)
-for net, x in (("p", sense_p), ("n", sense_n)):
-    ends["s" + net] = resistor("rppd", x, Y_L, SENSE)
-for net, y in (("p", y_dp2), ("n", y_dn2)):
-    for key in (net, "s" + net):
-        drop(ends[key][0][0], ends[key][0][1], "m1", y, "m4")
-hbar("m4", x_dp, P_RIGHT, y_dp2)
-hbar("m4", ends["p"][0][0], P_RIGHT, y_dn2)
-y_vcms = Y_L + SENSE[1] + 1.5
-for key in ("sp", "sn"):
-    drop(ends[key][1][0], ends[key][1][1], "m1", y_vcms, "m4")
-hbar("m4", ends["sp"][1][0], ends["sn"][1][0], y_vcms)
+for key, x in (("p", -sense_x), ("n", sense_x)):
+    ends[key] = resistor("rppd", x - SENSE[0] / 2, Y_L, SENSE)
+hbar("m1", -sense_x, load_p + 0.5, bottom_p[1], 0.3)
+hbar("m1", load_n + LOAD[0] - 0.5, sense_x, bottom_n[1], 0.3)
+y_vcms = ends["p"][1][1]
+for key in ("p", "n"):
+    stack(ends[key][1][0], y_vcms, "m1", "m2")
+hbar("m2", -sense_x, sense_x, y_vcms, 0.3)
 
-cap_y = ends["p"][1][1] + 1.4
-cap_side = BRIDGE_CAP + 1.2
-for key, x in (("p", P_AXIS - 1.0 - cap_side + 0.6), ("n", P_AXIS + 1.0 + 0.6)):
-    place("cmim", {"w": um(BRIDGE_CAP), "l": um(BRIDGE_CAP)}, x, cap_y)
-    x_lead, y_lead = ends[key][1]
+# bridge capacitors straight above the loads
+cap_y = top_p[1] + 1.42
+for x_cap, lead in ((-12.6, top_p), (0.6, top_n)):
+    place("cmim", {"w": um(BRIDGE_CAP), "l": um(BRIDGE_CAP)}, x_cap, cap_y)
+    x_lead, y_lead = lead
     stack(x_lead, y_lead, "m1", "m5")
     rect("m5", x_lead - 0.5, y_lead - 0.5, x_lead + 0.5, y_lead + 0.5)
     rect("tv1", x_lead - 0.21, y_lead - 0.21, x_lead + 0.21, y_lead + 0.21)
-    ends["c" + key] = (x + BRIDGE_CAP / 2, y_lead)
+    rect("tm1", x_lead - 1.0, y_lead - 1.0, x_lead + 1.0, cap_y + 2.0)
+
+# tail: footer, trim and tail resistor right of the pair
+Y_T = y_q2_tap + 1.8
+footer, trim = line("nmos", Y_T, [(27.6, FOOTER), (40.3, TRIM)])
+t_gate_line = Y_T + max(FOOTER[0], TRIM[0]) + 0.48
+y_enbuf, y_vtrim = t_gate_line + 0.6, t_gate_line + 1.4
+gate_to(footer, y_enbuf)
+gate_to(trim, y_vtrim)
+hbar("m2", footer.at(0.5), 50.0, y_enbuf)
+hbar("m2", trim.at(0.5), 50.0, y_vtrim)
+
+rt_x = 15.0
+bottom, top_end = resistor("rppd", rt_x, Y_T + 1.0, TAIL)
+hbar("m4", 7.0, trim.drain_at(0.2), y_tail, 0.3)
+drop(bottom[0], bottom[1], "m1", y_tail, "m4")
+drop(trim.drain_at(0.2), trim.drain_y, "m2", y_tail, "m4")
+drop(top_end[0], top_end[1], "m1", footer.drain_y, "m4")
+hbar("m4", top_end[0], footer.drain_at(0.5), footer.drain_y, 0.4)
+stack(footer.drain_at(0.5), footer.drain_y, "m2", "m4")
 
 
-# edge: supplies and coil ports
+# edge: supplies
 
-Y_TOP = max(y_vcms, cap_y + BRIDGE_CAP + 0.6) + 3.0
-rect("m5", TIA_LEFT, Y_TOP - 2.0, P_RIGHT, Y_TOP)
-for key in ("p", "n"):
-    x_lead, y_lead = ends[key][1]
-    rect("tm1", x_lead - 1.0, y_lead - 1.0, x_lead + 1.0, Y_TOP)
-    x_plate = ends["c" + key][0]
-    rect("m5", x_plate - 1.0, cap_y, x_plate + 1.0, Y_TOP - 1.0)
-
-x_vdd = TIA_LEFT + 0.5
-drop(x_vdd, y_ntap + 0.5, "m1", Y_TOP - 1.0, "m5")
-for x, y in ((x_vss, y_res_tap + 0.5), (P_LEFT + 0.5, Y_P2 + 1.3)):
-    drop(x, y, "m1", Y_IN - 1.3, "m1")
+Y_TOP = cap_y + BRIDGE_CAP + 0.6
+rect("m5", TIA_LEFT, Y_TOP, 50.5, Y_TOP + 2.0)
+drop(TIA_LEFT + 0.5, y_ntap + 0.5, "m1", Y_TOP + 1.0, "m5")
 
 # port labels
 for name, layer, x, y in (
-        ("iin", "m2", TIA_LEFT, y_iin), ("rin", "m2", x_diode, y_rin),
+        ("iin", "m2", in_a1.at(0.3), y_iin), ("rin", "m2", x_diode, y_rin),
         ("en_b", "m2", TIA_LEFT, y_enb), ("vbp", "m2", TIA_LEFT, y_vbp),
         ("iin_fb", "m4", rf["a"][0][1][0], y_fb_a), ("rin_fb", "m4", rf["b"][0][1][0], y_fb_b),
-        ("en_buf", "m2", P_RIGHT, y_enbuf), ("vtrim", "m2", P_RIGHT, y_vtrim),
-        ("vcms", "m4", ends["sp"][1][0], y_vcms),
-        ("dp", "m4", P_RIGHT, y_dp2), ("dn", "m4", P_RIGHT, y_dn2),
-        ("lp", "tm1", ends["p"][1][0], Y_TOP - 0.5), ("ln", "tm1", ends["n"][1][0], Y_TOP - 0.5),
-        ("vdd", "m5", TIA_LEFT + 1.0, Y_TOP - 1.0), ("vss", "m1", TIA_LEFT + 1.0, Y_IN - 1.3)):
+        ("en_buf", "m2", 50.0, y_enbuf), ("vtrim", "m2", 50.0, y_vtrim),
+        ("vcms", "m2", 0.0, y_vcms),
+        ("dp", "m4", 0.0, y_dp), ("dn", "m4", 0.0, y_dn),
+        ("lp", "tm1", top_p[0], top_p[1]), ("ln", "tm1", top_n[0], top_n[1]),
+        ("vdd", "m5", TIA_LEFT + 1.0, Y_TOP + 1.0), ("vss", "m1", TIA_LEFT + 1.0, Y_IN - 1.3)):
     label(name, layer, x, y)
 
 target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
