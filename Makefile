@@ -1,8 +1,6 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
 
-# the drawn core is built from layout/core.py before any simulation of the macro
-CONFIG := signoff/durmast_tia.toml
 CORNER ?= tt
 
 CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold

@@ -10,8 +10,8 @@ xbias ibias en vcms vtrim vbp en_b en_buf pre vdd vss bias
 xstartup pre vdd vss startup
 
 * coils, off the drawn core
-xl1p lp vdd vss coil l=5n
-xl1n ln vdd vss coil l=5n
+xl1p lp vdd vss coil l=6n
+xl1n ln vdd vss coil l=6n
 xl2p dp outp vss coil l=3n
 xl2n dn outn vss coil l=3n
 

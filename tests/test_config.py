@@ -22,3 +22,21 @@ def test_missing_garbled_or_repeated_fails(tmp_path):
         config.row(config.load(tmp_path / "twice.toml"), "a")
     with pytest.raises(config.ConfigError):
         config.row(config.load(tmp_path / "twice.toml"), "c")
+
+
+def test_drawn_cells_from_the_included_library(tmp_path):
+    base = tmp_path / "base.toml"
+    base.write_text('[library]\ncells = ["core", "bias"]\nschematic = "cells/{cell}.spice"\n\n'
+                    '[[cell]]\nname = "core"\nlayout = "build/layout/core.gds"\n')
+    sweep = tmp_path / "sweep.toml"
+    sweep.write_text(f'include = "{base}"\n')
+    loaded = config.load(sweep)
+    assert config.drawn(loaded) == ["core"]
+    assert "extraction of the drawn core" in config.netlist_words(loaded)
+
+
+def test_no_layout_means_schematic(tmp_path):
+    base = tmp_path / "base.toml"
+    base.write_text('[library]\ncells = ["core", "bias"]\nschematic = "cells/{cell}.spice"\n')
+    assert config.drawn(config.load(base)) == []
+    assert config.netlist_words(config.load(base)).startswith("the schematic")
