@@ -1,6 +1,6 @@
 PYTHON ?= python3
 PYTHON_EXE ?= python3
-
+CONFIG := signoff/durmast_tia.toml
 CORNER ?= tt
 
 CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold

@@ -1,8 +1,11 @@
 # Design notes
 
 These notes keep the sizing arithmetic that is not obvious from the netlists, and each
-design failure met so far with its cause and fix. Every figure is from the schematic with
-estimated wire loads. Figures marked "signoff run" come from `signoff run
+design failure met so far with its cause and fix. Figures up to the section on the drawn
+core are from the schematic with estimated wire loads, made before the core was drawn.
+Figures in that section and after it are from the C-only extraction of the drawn core,
+with the bias, the start-up circuit, the coils and the top level as schematics, unless
+they say otherwise. Figures marked "signoff run" come from `signoff run
 signoff/durmast_tia.toml` on the committed netlists. Figures marked "scratch run" come
 from ngspice runs of the whole macro with one value changed, made while sizing and not kept
 in the project.
@@ -153,6 +156,66 @@ ss_cold_high, that is 4.9, 4.4, 5.7 and 4.6 uA referred to the input. The sizing
 3 gave 15.7 mV at tt on the same run. The remaining offset still needs the later
 offset-cancellation loop before a limiting stage can slice the output.
 
+## Drawn core
+
+`layout/core.py` draws the core with the kit's PCells and plain wires (`make layout`, 94.2 by
+75.2 um). The four input halves of the main and replica TIAs stand in columns ordered
+A B B A, each under two rows of PMOS source halves, with dummies at the end of every row.
+RD and Rf are two parallel halves a side, interleaved A B B A with shorted dummies. The
+post-amplifier's cross-quad sits directly above the TIA outputs, each load under its own
+bridge capacitor, and the footer, trim NMOS and tail resistor share a row beside the pair.
+The dummy photodiode network is placed at the end of the replica's input track. DRC and LVS
+are run by `signoff run signoff/core.toml`, and every testbench of
+`signoff/durmast_tia.toml` simulates the C-only extraction.
+
+| Net | First drawing, first sizes | Same drawing, frozen sizes | Committed drawing | Former estimate |
+|---|---|---|---|---|
+| vt | 41.7 fF | 65.6 fF | 52.2 fF | 12 fF |
+| vr | 39.3 fF | 61.1 fF | 52.1 fF | 12 fF |
+| dp | 25.8 fF | 25.4 fF | 12.6 fF | 5 fF |
+| dn | 23.5 fF | 22.6 fF | 12.7 fF | 5 fF |
+| lp, ln | 8.3 fF | 7.2 fF | 4.9 fF | 2 fF |
+| post-amplifier tail | 44.0 fF | 43.6 fF | 33.8 fF | 5 fF |
+| all wiring (core.wiring_fF) | 289 fF | 393 fF | 314 fF | |
+
+The capacitances are the sums of the extracted coupling capacitors on each net
+(`signoff extract signoff/core.toml core`). Of the 52 fF on vt, 21.7 fF go to `vss`,
+13.4 fF to `vdd`, 6.2 fF to `vbp` and 4.0 fF to vr.
+
+### Bandwidth below 3 GHz on the extracted core
+
+The first drawing, at the first sizes, put 42 fF on each TIA output against the 12 fF
+estimated, and the bandwidth at ss_hot fell from 3.24 to 2.72 GHz (ac testbench, signoff sim
+at ss_hot). The TIA outputs had run as a long pair of parallel trunks to a distant
+post-amplifier. The core was redrawn at the frozen sizes with the pair right above the
+outputs, vt and vr on separate bars 5.6 um apart on Metal5 and Metal4, and each load under
+its bridge capacitor. That gave 52 fF on vt against 66 fF for the old placement of the
+larger devices, but the bandwidth at ss_hot was still 2.92 GHz. The rest of the capacitance
+lies in the drain straps and fingers of the 96 um and 128 um devices. L1 was then raised
+from 5 to 6 nH, since the coils are outside the core and the extracted core had peaking to
+spare (0.28 dB at ff_cold). Scratch runs on the extracted core gave, for L1 of 5, 6, 6.5 and
+7 nH, 2.92, 3.30, 3.35 and 3.33 GHz at ss_hot and 0.28 (5 nH), 0.66, 1.05 and 1.48 dB of
+peaking at ff_cold. L2 of 2.5 or 3.5 nH changed the bandwidth at ss_hot by less than
+0.02 GHz. L1 is 6 nH.
+
+### DRC and LVS slips while drawing
+
+| Check | Slip | Fix |
+|---|---|---|
+| LVS | Wires drawn from the higher to the lower end came out empty, which cut the PMOS gates off their strap. | The wire functions sort their ends. |
+| DRC CntB | Two overlapping ptap1 instances merged their contacts into bars. | One bottom tie rail. |
+| DRC pSD.b | A resistor's pSD sat 0.31 um short of the tie's pSD. | Resistors moved 0.3 um from the rail. |
+| DRC M2.d to M4.d | Isolated via pads under the minimum area of 0.144 um2. | Pads above Metal1 are 0.39 um square. |
+| DRC grid | Computed positions off the 5 nm grid. | Every coordinate is snapped to 5 nm. |
+| DRC M1.b | The dummy resistors' tie strip left a notch at the rail. | The strip runs into the rail. |
+| DRC V3.b | Two risers of one net 0.28 um apart. | The PMOS drain risers were moved. |
+| LVS | The schematic's wire capacitors are ideal elements. | The drawn blocks lost their wire loads. |
+| LVS | With the frozen sizes, the wider loads touched and shorted dp to dn and lp to ln. | Loads placed 2 um apart. |
+| DRC V3.a | Two Via3 cuts of an old riser stack overlapped. | Removed with the redraw. |
+| LVS | The right dummy of the tail row floated, its substrate tie too short. | Tie extended. |
+| DRC EXTB.c | The rsil's EXTBlock 0.24 um from the tie's pSD (0.31 um). | The rsil moved up 0.4 um. |
+| DRC M3.b | A notch between two Metal3 via pads of the tail resistor's riser. | The tail resistor moved up 0.5 um. |
+
 ## Design failures
 
 ### TIA open-loop gain stuck near 5
@@ -233,9 +296,13 @@ instance, and the supply-rejection row reads 0.77 uA at tt.
 
 ### Loop testbenches kept the old coils
 
-After the retune the `loop` and `cmloop` decks, which rebuild the macro's wiring around
-their probes, still carried 4 nH and 2 nH. The wiring test in `tests/test_bench_wiring.py`
-failed on it, and the decks were corrected.
+After the retune the `loop` and `cmloop` decks, which rebuilt the macro's wiring around
+their probes, still carried 4 nH and 2 nH. A wiring test caught it, and the decks were
+corrected. Since then the core brings each TIA's feedback return out as a pin, and
+`cells/durmast_tia.spice` holds the macro once, as `durmast_tia_open` with the two feedback
+returns and the trim gate as ports, closed by `durmast_tia`. The stability testbenches open
+`durmast_tia_open` at those ports, so no testbench repeats the wiring, and
+`tests/test_bench_wiring.py` checks that no deck instantiates a block of the macro.
 
 ### Common-mode loop weak at ss_hot
 
