@@ -4,10 +4,15 @@ Design review findings
 The plan was reviewed before design work by reviewers who had no part in it. They worked
 concrete cases through it by hand and with the PDK's model files, ran no simulation, and
 reported the faults DR1 to DR10. A second reading of the plan and the specification gave
-cases R1 and R2, again without simulation. Each row names the testbench or run that covers
-it and what that run has shown so far. Figures are from the schematic. "Signoff run" is the
-whole ``signoff run signoff/durmast_tia.toml`` on the committed netlists, over the five
-corners. "Scratch run" is a run on a patched copy of the project, made once and not kept.
+cases R1 and R2, again without simulation. A review of the first receiver on the schematic,
+with ``.ci/run`` and some testbenches at five extra corners, gave DR11 to DR16. Each row
+names the testbench or run that covers it and what that run has shown so far. "Signoff run"
+is the whole ``signoff run`` of ``signoff/durmast_tia.toml`` and ``signoff/core.toml`` in
+``.ci/run`` on a clean clone, over the five corners, with the core simulated from the C-only
+extraction of its layout and the bias, start-up circuit, coils and top level as schematics.
+"Crossings" is ``make crossings`` (``doc/crossings.md``) and "bursts" is ``make bursts``
+(``doc/bursts.md``), on the same netlists. "Scratch run" is a run on a patched copy of the
+project, made once and not kept.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +30,9 @@ corners. "Scratch run" is a run on a patched copy of the project, made once and 
      - blocks transimpedance at ss_hot
      - The output common mode is 2/3 VDD from a resistor divider in ``bias``, held by the
        common-mode loop, so the load drop is at least 0.36 V at 1.08 V.
-     - ``ac`` testbench prints ``vcm_v``, ``tz_dbohm`` and ``ap_db``. Signoff run: 0.724 to
-       0.884 V, 61.9 to 64.8 dBohm and a post-amplifier gain of 8.9 to 11.6 dB. The ss-bcs and
-       ff-wcs crossings are not run yet.
+     - ``ac`` testbench prints ``vcm_v``, ``tz_dbohm`` and ``ap_db``. Signoff run: 0.717 to
+       0.881 V, 63.9 to 66.6 dBohm and a post-amplifier gain of 9.0 to 11.7 dB. Crossings:
+       0.718 to 0.880 V and 62.3 dBohm at least (ss_bcs).
    * - DR2
      - The TIA's input pole was taken as Rf Ct/(1 + A). It is (Rf + RD)/(1 + A), and A is bound
        by the drop on RD.
@@ -35,7 +40,7 @@ corners. "Scratch run" is a run on a patched copy of the project, made once and 
      - A PMOS source on ``vbp`` carries most of M1's current, so RD can be large and A stays
        above 6 at ss_hot.
      - ``loop`` testbench prints the loop gain at low frequency (``dc_gain_db``) for main and
-       replica. Signoff run: 16.7 to 19.3 dB. A TIA-only ac testbench at ss_hot and ff_cold and
+       replica. Signoff run: 18.2 to 21.4 dB. A TIA-only ac testbench at ss_hot and ff_cold and
        the model test of the input pole are not in the project yet.
    * - DR3
      - At the paper's normalised values the BSS response sags near the TIA's corner, and the
@@ -44,8 +49,9 @@ corners. "Scratch run" is a run on a patched copy of the project, made once and 
      - The network is sized from equation (5) with the real kC (about 0.6) and retuned on
        transistors to lift the response at the TIA's corner. The arithmetic is in
        ``doc/design_notes.md``.
-     - ``ac`` testbench. Signoff run: 3.25 GHz at ss_hot and 1.24 dB of peaking at ff_cold. The
-       extracted core and the ss-bcs crossing are not run yet.
+     - ``ac`` testbench on the extracted core. Signoff run: 3.30 GHz at ss_hot and 0.66 dB of
+       peaking at ff_cold, with L1 at 6 nH (see DR11). Crossings: 3.56 GHz at least (ff_wcs)
+       and 3.97 GHz at ss_bcs.
    * - DR4
      - A fixed RC wake window was shorter than the bias, TIA and loop sequence, and the narrow
        loop that followed left the gain low at 100 ns.
@@ -53,24 +59,31 @@ corners. "Scratch run" is a run on a patched copy of the project, made once and 
      - The reference has a capacitor to ``vdd`` and follows the supply above about 300 kHz. One
        wide common-mode loop, no wake window.
      - ``wake`` testbench with the PRBS's 10 uA mean and a 100 MHz tone, final values from the
-       last 200 ns of a 700 ns run, checked against the spans before. Signoff run: 22.5 to 47
-       ns. The crossings are not run yet.
+       last 200 ns of a 700 ns run, checked against the spans before. Signoff run: 21.0 to 38.0
+       ns. Crossings: 26.6 to 36.6 ns.
    * - DR5
      - At power-on with ``en`` high the one-shot never fired and the kick had no end condition.
      - blocks start_up
      - ``startup`` holds ``pre`` while the supply is below its trip point (0.67 to 0.96 V) and
        for 6 to 8.5 us after, whatever ``en`` is, and re-arms when the supply falls.
      - ``startup`` testbench with a 100 ns ramp (``en`` tied to the supply) and a 1 us ramp
-       (``en`` already high). Signoff run: 66 to 158 ns. The 10 us ramp is not run yet and is
-       listed in ``signoff/pending``.
+       (``en`` already high), judged by the start-up row, and a 10 us ramp (``en`` tied to the
+       supply), judged by the own row ``start_up_slow_ramp`` from the supply's end of ramp.
+       Signoff run: 63 to 161 ns for the two short ramps, and 0 ns after the end of the 10 us
+       ramp at every corner. From the supply's minimum the 10 us ramp reads 878 ns at tt and
+       1.71 us at ff_hot and ff_cold, because the output common mode is 2/3 VDD and follows the
+       rest of the ramp to 1.32 V. The ramps run at all five corners, tt, ss_cold and ff_hot
+       among them.
    * - DR6
      - A short ``en`` gap left a one-shot charged, and ``vtrim`` was undefined in power-down.
      - blocks wake_up for bursts
      - No timed memory in the enable path. An NMOS clamp holds ``vtrim`` at ``vss`` in power-
        down.
-     - ``wake`` and ``rx`` check ``vtrim`` at ``vss`` before enable. The runs with ``en`` gaps
-       of 5 to 1000 ns and pulses of 10 to 60 ns are not built yet and are listed in
-       ``signoff/pending``.
+     - ``wake`` and ``rx`` check ``vtrim`` at ``vss`` before enable. Bursts with ``en`` gaps
+       of 5, 20, 100 and 1000 ns and pulses of 10, 30 and 60 ns at the five corners: wake-up
+       in 20.5 to 42 ns, and 1.9 to 3.2 uA powered down after each pulse. The longest, the 5 ns
+       gap at ss_hot, is the ``burst`` testbench of the own row ``wake_after_burst``. Signoff
+       run: 20.5 to 42 ns.
    * - DR7
      - Ripple at the TIA outputs becomes tail current in the resistor tail, and with a worst-
        of-30 offset, the photodiode against its dummy and loop-gain mismatch the referred
@@ -80,9 +93,10 @@ corners. "Scratch run" is a run on a patched copy of the project, made once and 
        M1's current. The tail node sits at 0.08 to 0.09 V, below the planned 0.2 V (see the
        design notes).
      - ``psrr`` with 30 mismatch samples at every corner prints each sample's output offset
-       (``offset_mv``). Signoff run: 0.087 uA nominal and 0.17 uA worst of 30 samples, both at
-       ss_hot. The run at tt with ``vtrim`` held is not run yet. Planted fault
-       ``dummy_unconnected`` fails the supply-rejection row (0.77 uA at tt).
+       (``offset_mv``). Signoff run: 0.106 uA nominal (ff_hot) and 0.129 uA worst of 30 samples
+       (ff_hot). The run at tt with ``vtrim`` held is not run. Planted fault
+       ``dummy_unconnected``, which removes the network from the schematic and the drawing,
+       fails the supply-rejection row (0.66 to 0.88 uA).
    * - DR8
      - Testbenches could pass a failed state: an empty offset criterion, a short run's final
        value, a railed OTA, a load on ``vdd``, a loop without its load.
@@ -99,15 +113,16 @@ corners. "Scratch run" is a run on a patched copy of the project, made once and 
      - risks noise at ss_hot
      - The budget counts Rf, RD, M1 and the post-amplifier for both TIAs.
      - ``noise`` testbench prints the integrated input noise and each block's share. Signoff
-       run: 0.64 to 0.94 uA rms. At ss_hot: 43.5 % main TIA, 43.9 % replica TIA, 10.7 % post-
-       amplifier, 1 % dummy network, 0.7 % photodiode series resistor.
+       run: 0.52 to 0.79 uA rms. At ss_hot, on the extracted core with its devices grouped by the
+       nets they touch: 41.4 % main TIA, 42.3 % replica TIA, 13.4 % post-amplifier, 1.4 %
+       dummy network, 0.9 % photodiode series resistor.
    * - DR10
      - The runs take 30 to 40 CPU minutes and long wake runs take minutes per corner.
      - risks the CI time aim
      - Corners run side by side, transient testbenches are kept short, sweeps are make targets.
-     - ``.ci/run`` on a clean clone: 82 s of wall time and 9 CPU minutes on 8 cores for the
-       whole run, faults included. The longest transient testbenches at ss_hot (``make sim``):
-       ``rx`` 22 s, ``wake`` 10 s, ``startup`` 5 s of CPU.
+     - ``.ci/run`` on a clean clone with the extracted core: 9.6 minutes of wall time and 60
+       CPU minutes on 8 cores for the whole run, faults included, against the aim of 30
+       minutes. The first receiver on the schematic took 82 s.
    * - R1
      - Power-on with ``en`` low left the reference uncharged, so the first wake-up after power-
        on took far over 100 ns.
@@ -115,7 +130,7 @@ corners. "Scratch run" is a run on a patched copy of the project, made once and 
      - The supply-good detector and the pre-charge work whatever ``en`` is, and ``pre`` is
        released by the timer, which also runs in power-down.
      - ``wake_poweron`` testbench (own row ``wake_after_power_on``): 100 ns ramp with ``en``
-       low, ``en`` rising 500 ns later. Signoff run: 22.5 to 46.6 ns. Scratch run at tt with
+       low, ``en`` rising 500 ns later. Signoff run: 21.0 to 37.6 ns. Scratch run at tt with
        ``pre`` never asserted: the gain still drifted by 0.41 dB 700 ns after enable, so no
        final value was found.
    * - R2
@@ -126,6 +141,62 @@ corners. "Scratch run" is a run on a patched copy of the project, made once and 
        supply until the ramp has ended.
      - ``startup`` testbench judges the output common mode and the differential output as well
        as the bias after a 100 ns ramp to the corner's supply (own row ``start_up_fast_ramp``).
-       Signoff run: 66 to 88 ns. Planted fault ``pre_not_held`` (``pre`` taken from the
-       detector) fails that row. Scratch run of that copy at ff_hot: 2.3 and 2.5 us for the
-       two ramps.
+       Signoff run: 63 to 81 ns. Planted fault ``pre_not_held`` (``pre`` taken from the
+       detector) fails that row with 2.5 to 3.5 us.
+   * - DR11
+     - The transimpedance was 60.04 dBohm at ss with bcs passives (1.08 V, 85 C) and the
+       bandwidth 3.25 GHz at ss_hot before any drawn wiring, with 7.1 mW of 20 mW spent.
+     - blocks transimpedance and bandwidth on the extracted core
+     - M1 doubled to 96 um and the PMOS source to 128 um a TIA, Rf 655 ohm, the pair 60 um a
+       side, RL 336 ohm, CB 220 fF, four recorded attempts (``doc/design_notes.md``). On the
+       schematic with the old wire loads every corner and crossing had at least 62.3 dBohm,
+       3.80 GHz, at most 0.67 dB and 0.83 uA rms, at 11.0 mW. The drawn core then put about
+       52 fF on each TIA output, against 12 fF estimated, and L1 went from 5 to 6 nH.
+     - Crossings and the ``ac`` row on the extracted core. Signoff run: 63.9 dBohm and
+       3.30 GHz at their least, 0.66 dB of peaking. Crossings: 62.3 dBohm and 3.56 GHz at their
+       least. The target of 3.6 GHz is met on the schematic, not on the extracted core.
+   * - DR12
+     - The untrimmed output offset had a sigma of 10 to 17 mV over 30 samples, 8 to 14 uA
+       referred to the input.
+     - risks the product's use; no row
+     - Contributions computed from the PDK's mismatch sigmas at tt: M1's length and threshold
+       and the pair's threshold dominate. M1 and its source became two instances each, the
+       pair went back to 0.2 um, RL to 6 um wide. Schematic: 9.1 mV at tt (was 15.7 mV).
+     - ``psrr`` prints ``offset_mv`` and ``offset_ua`` for each of 30 samples. Signoff run on the
+       extracted core: 5.3 to 7.2 mV, 3.1 to 3.7 uA referred to the input, per corner in the
+       README. The extraction draws mismatch per finger, which lowers these figures against
+       the schematic's.
+   * - DR13
+     - The output common mode window leaves 16 to 24 mV by construction, and only an
+       operating-point check guarded it under mismatch.
+     - risks output_cm under mismatch
+     - ``psrr`` prints ``vcm_v`` and the own row ``output_cm_mismatch`` holds it for every
+       sample.
+     - Signoff run: 0.708 to 0.891 V over 30 samples at each of the five corners.
+   * - DR14
+     - The loop testbenches rebuilt the macro's wiring and would have simulated a schematic
+       TIA beside the extracted core.
+     - blocks tia_stability on the extracted core
+     - The core brings ``iin_fb``, ``rin`` and ``rin_fb`` out as pins. ``durmast_tia_open``
+       holds the macro once with the feedback returns and the trim gate as ports, and
+       ``durmast_tia`` closes them.
+     - ``loop`` and ``cmloop`` open ``durmast_tia_open``; ``tests/test_bench_wiring.py`` fails
+       if a deck instantiates a block of the macro. Signoff run on the extracted core: 72.1
+       to 76.1 degrees for both TIAs, 59.3 to 80.0 degrees for the common-mode loop.
+   * - DR15
+     - The powered-down current was judged 0.8 us after ``pre`` let go at ss_hot, and the
+       pre-charge divider draws about 40 uA with ``en`` low for 6 to 8.5 us after power-on.
+     - risks powered_down_current; undocumented start-up current
+     - The ``supply`` testbench judges the powered-down current 17 us after the ramp and prints
+       the current and hold of ``pre`` with ``en`` low (``ipo_ua``, ``pre_hold_us``). The
+       pre-charge current is stated in the README, not lowered.
+     - Signoff run: 1.9 to 3.2 uA powered down, and 34 to 56 uA for 5.9 to 8.4 us after
+       power-on.
+   * - DR16
+     - The planned layout fault, an Rf drawn one square short, cannot fail LVS, because resistor
+       bodies are not compared.
+     - the layout fault would catch nothing
+     - The planted layout fault joins the dummy network's capacitor to the replica's output in
+       ``layout/core.py``.
+     - ``[[fault]]`` of ``signoff/core.toml`` (``tests/faults/dummy_cap_to_output.patch``).
+       Signoff run: caught by LVS, and the clean core passes DRC and LVS.

@@ -15,68 +15,132 @@ cap_cmim. The coils are lumped models with a Q of 8 at 4 GHz and are placed outs
 ## Block diagram
 
 ```
-                    core
-          +----------------------------------------------------+
- iin ---->| tia (main)  ---------- vt --+                      |
-          |                             +--> postamp           |-- dp/dn -- L2 3 nH --> outp/outn
-          | tia (replica) -------- vr --+    pair, RL, CB,     |-- lp/ln -- L1 5 nH --> vdd
-          |   pd_dummy on its input          Rt, trim, sense   |
-          +----------------------------------------------------+
-              ^ en_b, vbp               ^ en_buf, vtrim   | vcms
-          +---------+  pre  +-----------------------------------+
-          | startup |------>| bias: mirror, 2/3 VDD reference,  |<-- ibias (100 uA)
-          +---------+       | common-mode OTA, enable buffer    |<-- en
-                            +-----------------------------------+
+                 durmast_tia: durmast_tia_open with iin_fb, rin_fb and the trim gate closed
+              +------------------------------------------------------------------+
+ iin --+----->| iin      tia (main)     ------- vt --+                           |-- dp/dn -- L2 3 nH --> outp/outn
+       +----->| iin_fb                               +--> postamp                |-- lp/ln -- L1 6 nH --> vdd
+         +--->| rin      tia (replica)  ------- vr --+    pair, RL, CB, Rt,      |
+         +--->| rin_fb   pd_dummy on rin                  trim, sense            |
+              +------------------------------------------------------------------+
+                  ^ en_b, vbp                 ^ en_buf, trim gate     | vcms
+              +---------+  pre  +-----------------------------------+
+              | startup |------>| bias: mirror, 2/3 VDD reference,  |<-- ibias (100 uA)
+              +---------+       | common-mode OTA, enable buffer    |<-- en
+                                +-----------------------------------+
 ```
+
+The core brings each TIA's feedback return (`iin_fb`, `rin_fb`) and the replica's input
+(`rin`) out as pins. `durmast_tia_open` holds the core, bias, start-up circuit, coils and
+wire loads once, with the feedback returns and the trim gate as ports, and `durmast_tia`
+joins them beside the core's edge. The stability testbenches open `durmast_tia_open` at
+those ports, so they break both TIA loops and the common-mode loop on the extracted core.
 
 | Port | Direction | Function |
 |---|---|---|
 | iin | input | photodiode current, into the main TIA |
 | outp, outn | output | differential output, rises with photocurrent, 0.72 to 0.88 V common mode |
-| en | input | active-high enable, a level |
+| en | input | active-high enable, a level buffered by two inverters (the macro has no logic) |
 | ibias | input | 100 uA bias current from the SoC |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
 | Block | File | Contents |
 |---|---|---|
-| durmast_tia | `cells/durmast_tia.spice` | top level: core, bias, startup and the four coils |
-| core | `cells/core.spice` | main and replica TIA, dummy network, post-amplifier |
+| durmast_tia | `cells/durmast_tia.spice` | top level: `durmast_tia_open` (core, bias, startup, the four coils) with its loops closed |
+| core | `cells/core.spice`, `layout/core.py` | main and replica TIA, dummy network, post-amplifier; the drawn block |
 | tia | `cells/tia.spice` | shunt-feedback common-source TIA with a PMOS source and a power-down header |
 | pd_dummy | `cells/pd_dummy.spice` | 150 fF cap_cmim in series with 20 ohm rsil |
 | postamp | `cells/postamp.spice` | NMOS pair, rppd loads, bridge capacitors, resistor tail with trim NMOS, common-mode sense |
 | coil | `cells/coil.spice` | lumped coil: L, series R for Q = 8 at 4 GHz, 2.5 fF/nH at each end |
 | bias | `cells/bias.spice` | enable buffer, bias mirror, 2/3 VDD reference with a capacitor to `vdd`, common-mode OTA |
-| startup | `cells/startup.spice` | supply-good detector with hysteresis and a hold of `pre` of 6 to 8.5 us |
+| startup | `cells/startup.spice` | supply-good detector with hysteresis and a hold of `pre` of 5.9 to 8.4 us |
+
+## Layout
+
+The core is drawn by `layout/core.py` (`make layout`) with the PDK's PCells and plain wires,
+94.2 by 75.2 um (7085 um2). The input devices of the main and replica TIAs stand in four
+columns ordered A B B A, each under two rows of PMOS source halves, with dummies at the end
+of every row. RD and Rf are interleaved A B B A with shorted dummies. The post-amplifier
+pair is a cross-quad directly above the TIA outputs, each load sits under its own bridge
+capacitor, and the dummy photodiode network is placed at the end of the replica's input
+track. The coils, bias and start-up circuit stay schematic and outside the core.
+`signoff run signoff/core.toml` checks it with the PDK's KLayout DRC deck and with LVS
+through Magic and netgen, and extracts it (C only, 314 fF of wiring). Every testbench of
+`signoff/durmast_tia.toml` simulates that extraction.
+
+![Drawn core](doc/layout.png)
+
+The picture is written by `doc/layout_png.py` (`make layout-png`).
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, at the five corners of
-the specification (tt at 1.2 V and 27 C, ss at 1.08 V with wcs passives, ff at 1.32 V with
-bcs passives, each at -40 C and 85 C). They come from the whole `signoff run` of
-`signoff/durmast_tia.toml` on the committed netlists. The worst value over the corners is
-given with its corner. No layout is drawn yet, so no row is shown on the extracted core.
+The figures below are from the whole `signoff run` of both configurations in `.ci/run`, on a
+clean clone. The core is the C-only extraction of the drawn layout, and the bias, start-up
+circuit, coils and top level are schematics with estimated wire loads. The five corners are
+the specification's: tt at 1.2 V and 27 C, ss at 1.08 V with wcs passives, ff at 1.32 V with
+bcs passives, each at -40 C and 85 C. The worst value over the corners is given with its
+corner. signoff labels these rows "on the schematic" because the bias and start-up circuit
+have no layout.
 
 | Row | Limit | Worst | Corner | Testbench |
 |---|---|---|---|---|
-| transimpedance at 100 MHz | at least 60 dBohm | 61.9 dBohm | ff_hot | ac |
-| output common mode | 0.7 to 0.9 V | 0.724 and 0.884 V | ss_cold, ff_cold | ac |
-| bandwidth | at least 3.0 GHz | 3.25 GHz | ss_hot | ac |
-| peaking | at most 1.5 dB | 1.24 dB | ff_cold | ac |
-| input noise, 10 MHz to 4 GHz | at most 1.2 uA rms | 0.94 uA rms | ff_hot | noise |
-| supply ripple referred to the input | at most 0.5 uA peak | 0.087 uA | ss_hot | psrr |
-| the same, worst of 30 mismatch samples | at most 0.5 uA peak | 0.169 uA | ss_hot | psrr |
-| wake-up from `en` | at most 100 ns | 47 ns | ss_hot | wake |
-| wake-up 500 ns after power-on | at most 100 ns | 46.6 ns | ss_hot | wake_poweron |
-| active power | at most 20 mW at tt | 7.14 mW | tt | supply |
-| powered-down current | at most 20 uA | 3.17 uA | ff_hot | supply |
-| TIA loop phase margin, main and replica | at least 45 deg | 66.4 deg | ff_cold | loop |
-| common-mode loop phase margin | at least 45 deg | 69.6 deg | ff_cold | cmloop |
-| start-up after a 100 ns or 1 us supply ramp | at most 1000 ns | 158 ns | ff_hot | startup |
-| start-up after a 100 ns ramp, output common mode judged | at most 1000 ns | 88 ns | ss_hot | startup |
-| PRBS7 eye at 5 Gb/s, 20 uA peak to peak | at least 50 % at tt | 98.7 % | tt | rx |
+| transimpedance at 100 MHz | at least 60 dBohm | 63.9 dBohm | ff_hot | ac |
+| output common mode | 0.7 to 0.9 V | 0.717 and 0.881 V | ss_hot, ff_cold | ac |
+| the same, every one of 30 mismatch samples | 0.7 to 0.9 V | 0.708 and 0.891 V | ss_hot, ff_cold | psrr |
+| bandwidth | at least 3.0 GHz | 3.30 GHz | ss_hot | ac |
+| peaking | at most 1.5 dB | 0.66 dB | ff_cold | ac |
+| input noise, 10 MHz to 4 GHz | at most 1.2 uA rms | 0.79 uA rms | ff_hot | noise |
+| supply ripple referred to the input | at most 0.5 uA peak | 0.106 uA | ff_hot | psrr |
+| the same, worst of 30 mismatch samples | at most 0.5 uA peak | 0.129 uA | ff_hot | psrr |
+| wake-up from `en` | at most 100 ns | 38 ns | ss_hot | wake |
+| wake-up 500 ns after power-on | at most 100 ns | 37.6 ns | ss_hot | wake_poweron |
+| wake-up after a 5 ns `en` gap | at most 100 ns | 42 ns | ss_hot | burst |
+| active power | at most 20 mW at tt | 11.0 mW | tt | supply |
+| powered-down current, 17 us after power-on | at most 20 uA | 3.24 uA | ff_hot | supply |
+| TIA loop phase margin, main and replica | at least 45 deg | 72.1 deg | ff_cold | loop |
+| common-mode loop phase margin | at least 45 deg | 59.3 deg | ff_cold | cmloop |
+| start-up after a 100 ns or 1 us supply ramp | at most 1000 ns | 161 ns | ff_hot | startup |
+| start-up after a 100 ns ramp, output common mode judged | at most 1000 ns | 81 ns | ss_hot | startup |
+| start-up after a 10 us ramp, from the supply's end of ramp | at most 1000 ns | 0 ns | every corner | startup |
+| PRBS7 eye at 5 Gb/s, 20 uA peak to peak | at least 50 % at tt | 96.2 % | tt | rx |
 | bit errors of the same | none | none | every corner | rx |
-| bandwidth, stretch | at least 4.5 GHz | 3.25 GHz, missed | ss_hot | ac |
+| bandwidth, stretch | at least 4.5 GHz | 3.30 GHz, missed | ss_hot | ac |
+| eye from the model, stretch | at least 70 % | not built | | model |
 | model bandwidth against the transistors | within 10 % | not built | | model |
+
+The 10 us ramp row is the project's own and runs from the supply reaching 99 % of its
+final value. The output common mode is 2/3 VDD by design and follows the supply, so from
+the supply's minimum (1.08 V), as the locked start-up row measures the shorter ramps, the
+same runs read 878 ns at tt and 1706 and 1716 ns at ff_cold and ff_hot, nearly all of it
+the rest of the ramp.
+
+| Corner | Offset sigma, 30 samples | Referred to the input | Current while `pre` is held, `en` low | Hold of `pre` after the ramp |
+|---|---|---|---|---|
+| tt | 6.2 mV | 3.3 uA | 43 uA | 7.2 us |
+| ss_cold | 6.6 mV | 3.1 uA | 34 uA | 7.7 us |
+| ss_hot | 5.3 mV | 3.1 uA | 34 uA | 8.4 us |
+| ff_hot | 5.8 mV | 3.7 uA | 55 uA | 6.5 us |
+| ff_cold | 7.2 mV | 3.6 uA | 56 uA | 5.9 us |
+
+The offset is the untrimmed differential output offset of the psrr testbench (`offset_mv`,
+`offset_ua`) over the fixed-seed mismatch run. The extraction has one device a finger, each
+with its own mismatch draw, so these figures are lower than the schematic's 9.1 mV at tt,
+where each instance takes one draw (see `doc/design_notes.md`). After power-on the
+pre-charge divider draws 34 to 56 uA for 5.9 to 8.4 us with `en` low, above the 20 uA of the
+powered-down row, which is judged 17 us after the ramp, at least twice the longest hold
+(`ipo_ua` and `pre_hold_us` of the supply testbench).
+
+The runs at the four crossings of the specification's ranges (ss with bcs passives, ff with
+wcs passives, ff hot at 1.08 V, ss cold at 1.32 V) meet every binding row on the extracted
+core, with 62.3 dBohm at ss_bcs and 3.56 GHz at ff_wcs at their least (`doc/crossings.md`,
+`make crossings`). The enable gaps of 5 to 1000 ns and pulses of 10 to 60 ns wake in 20.5 to
+42 ns and leave 1.9 to 3.2 uA in power-down (`doc/bursts.md`, `make bursts`). Both tables
+are generated by their make targets and are not run in CI.
+
+Four faults are planted as patches on a copy and must be caught: the replica's dummy network
+left out of the schematic and the drawing fails supply_rejection, the OTA's output tied low
+fails the supply testbench, `pre` taken straight from the detector fails start_up_fast_ramp,
+and the dummy network's capacitor drawn onto the replica's output fails LVS. `.ci/run` on a
+clean clone took 9.6 minutes of wall time and 60 CPU minutes on 8 cores.
 
 ![Transimpedance at the five corners](doc/ac_response.png)
 
@@ -87,14 +151,15 @@ whole `signoff run`.
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 and the
-`signoff` command of this machine's image. `signoff` is the project's sign-off: only a run
-whose last line reads SIGNOFF PASS is signed off. The run ends in SIGNOFF OPEN for now,
-because the items in `signoff/pending` are not built yet: the behavioural model, the drawn
-core and its planted layout fault, the coil-swap fault, the 10 us supply ramp, the enable
-burst runs and the runs at the crossings of the specification's ranges.
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3, KLayout with
+its Python module (`$PYTHON_EXE`), Magic, netgen and the `signoff` command of this
+machine's image. `signoff` is the project's sign-off: only a run whose last line reads
+SIGNOFF PASS is signed off. `signoff/core.toml` ends in SIGNOFF PASS. `signoff/durmast_tia.toml`
+ends in SIGNOFF OPEN for now, because the items in `signoff/pending` are not built yet:
+the behavioural model with its agreement row, the coil-swap fault and the datasheet.
 
-The whole receiver at typical, a PRBS7 from enable, is the main job:
+The whole receiver at typical, a PRBS7 from enable on the extracted core, is the main job
+(it draws the core first):
 
     make main
 
@@ -102,9 +167,13 @@ The tests (pytest for the measurement scripts and `signoff run` on each configur
 
     make test
 
-`make sim BENCH=ac CORNER=ss_hot` runs one testbench at one corner.
+`make sim BENCH=ac CORNER=ss_hot` runs one testbench at one corner. `make layout` draws the
+core into `build/layout/core.gds`, and `signoff extract signoff/core.toml core` checks LVS in
+seconds while drawing. `make crossings` and `make bursts` run the sweeps outside CI and
+rewrite `doc/crossings.md` and `doc/bursts.md`.
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design review and the testbench that covers each.
-- `doc/design_notes.md`: the peaking network's sizing and every design failure met, with its cause and fix.
+- `doc/design_notes.md`: the current split, the peaking network's sizing, the margin resizing, the offset contributions, the drawn core's parasitics and every design failure met, with its cause and fix.
+- `doc/crossings.md` and `doc/bursts.md`: the runs at the crossings and the enable bursts, generated.

@@ -216,6 +216,32 @@ peaking at ff_cold. L2 of 2.5 or 3.5 nH changed the bandwidth at ss_hot by less 
 | DRC EXTB.c | The rsil's EXTBlock 0.24 um from the tie's pSD (0.31 um). | The rsil moved up 0.4 um. |
 | DRC M3.b | A notch between two Metal3 via pads of the tail resistor's riser. | The tail resistor moved up 0.5 um. |
 
+## Offset on the extracted core
+
+The extraction writes one device a finger, and each takes its own mismatch draw, where a
+schematic instance takes one. Over 30 samples the offset sigma on the extracted core is 5.3
+to 7.2 mV, or 3.1 to 3.7 uA referred to the input (signoff run, psrr testbench), against
+7.5 to 11.5 mV on the schematic. The PDK's length term is given for each instance, so the
+extracted figure is the more optimistic of the two, and the datasheet gives both.
+
+## Start-up after a 10 us ramp
+
+The output common mode is 2/3 VDD by a resistor ratio, so it follows the supply wherever
+the supply is. A 10 us ramp to 1.32 V passes 1.08 V 1.8 us before it ends, and measured
+from that point, as the start-up row measures the 100 ns and 1 us ramps, the outputs reach
+their final level 1.71 us later at ff_hot and ff_cold (878 ns at tt). Measured from the
+supply reaching 99 % of its final value, the bias and outputs are already settled at every
+corner (startup testbench, signoff run). The own row `start_up_slow_ramp` takes the second
+measure, and both figures are printed.
+
+## Power-on current
+
+With `en` low, the pre-charge divider of `bias` draws 34 to 56 uA for 5.9 to 8.4 us after
+the supply is good, over the 20 uA of the powered-down row. This is stated in the README and
+not lowered, because a weaker divider would charge the 4 pF reference capacitor more slowly
+and lengthen the start-up. The supply testbench judges the powered-down current 17 us after
+the ramp, twice the longest hold.
+
 ## Design failures
 
 ### TIA open-loop gain stuck near 5
