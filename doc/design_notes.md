@@ -221,8 +221,9 @@ peaking at ff_cold. L2 of 2.5 or 3.5 nH changed the bandwidth at ss_hot by less 
 The extraction writes one device a finger, and each takes its own mismatch draw, where a
 schematic instance takes one. Over 30 samples the offset sigma on the extracted core is 5.3
 to 7.2 mV, or 3.1 to 3.7 uA referred to the input (signoff run, psrr testbench), against
-7.5 to 11.5 mV on the schematic. The PDK's length term is given for each instance, so the
-extracted figure is the more optimistic of the two, and the datasheet gives both.
+7.5 to 11.5 mV on the schematic at the corners run there. The PDK's length term is drawn
+once for each instance, so the extracted figure is the more optimistic of the two. The
+README gives the extracted one.
 
 ## Start-up after a 10 us ramp
 
@@ -237,9 +238,9 @@ measure, and both figures are printed.
 ## Power-on current
 
 With `en` low, the pre-charge divider of `bias` draws 34 to 56 uA for 5.9 to 8.4 us after
-the supply is good, over the 20 uA of the powered-down row. This is stated in the README and
-not lowered, because a weaker divider would charge the 4 pF reference capacitor more slowly
-and lengthen the start-up. The supply testbench judges the powered-down current 17 us after
+the supply is good, over the 20 uA of the powered-down row. This is stated in the README. A
+weaker pre-charge divider would charge the 4 pF reference capacitor more slowly, and was not
+tried. The supply testbench judges the powered-down current 17 us after
 the ramp, twice the longest hold.
 
 ## Design failures
