@@ -10,10 +10,10 @@ xbias ibias en vcms vtrim vbp en_b en_buf pre vdd vss bias
 xstartup pre vdd vss startup
 
 * coils, off the drawn core
-xl1p lp vdd vss coil l=6n
-xl1n ln vdd vss coil l=6n
-xl2p dp outp vss coil l=3n
-xl2n dn outn vss coil l=3n
+xl1p lp vdd vss coil l=6n $ 6 nh lifts the extracted core to 3.3 ghz at ss_hot, 0.66 db of peaking at ff_cold
+xl1n ln vdd vss coil l=6n $ matches xl1p
+xl2p dp outp vss coil l=3n $ 2.5 to 3.5 nh moved the bandwidth by under 0.02 ghz
+xl2n dn outn vss coil l=3n $ matches xl2p
 
 * wire loads to the coils and bias
 cwire_fb iin_fb vss 1f
