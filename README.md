@@ -113,7 +113,7 @@ the supply's minimum (1.08 V), as the locked start-up row measures the shorter r
 same runs read 878 ns at tt and 1706 and 1716 ns at ff_cold and ff_hot, nearly all of it
 the rest of the ramp.
 
-| Corner | Offset sigma, 30 samples | Referred to the input | Current while `pre` is held, `en` low | Hold of `pre` after the ramp |
+| Corner | Offset sigma, 30 samples | Referred to the input | Current while `pre` is held, `en` low | `pre` falls, from the start of the ramp |
 |---|---|---|---|---|
 | tt | 6.2 mV | 3.3 uA | 43 uA | 7.2 us |
 | ss_cold | 6.6 mV | 3.1 uA | 34 uA | 7.7 us |
@@ -124,9 +124,10 @@ the rest of the ramp.
 The offset is the untrimmed differential output offset of the psrr testbench (`offset_mv`,
 `offset_ua`) over the fixed-seed mismatch run. The extraction has one device a finger, each
 with its own mismatch draw, so these figures are lower than the schematic's 9.1 mV at tt,
-where each instance takes one draw (see `doc/design_notes.md`). After power-on the
-pre-charge divider draws 34 to 56 uA for 5.9 to 8.4 us with `en` low, above the 20 uA of the
-powered-down row, which is judged 17 us after the ramp, at least twice the longest hold
+where each instance takes one draw (see `doc/design_notes.md`). After power-on with `en`
+low, the pre-charge divider draws 34 to 56 uA (averaged from 1 to 5 us) until `pre` falls,
+5.9 to 8.4 us after the 100 ns ramp starts. That is above the 20 uA of the powered-down row,
+which is judged 17 us after the ramp, at least twice the longest hold
 (`ipo_ua` and `pre_hold_us` of the supply testbench).
 
 The runs at the four crossings of the specification's ranges (ss with bcs passives, ff with
