@@ -1,7 +1,7 @@
 .subckt postamp inp inn dp dn lp ln vtrim vcms en_buf vdd vss
 
 * input pair
-xmp1 dp inp tail vss sg13_lv_nmos w=30u l=0.2u ng=12 $ 60 um a side keeps the tia output pole above 3.6 ghz at ss_hot, 2.5 um fingers
+xmp1 dp inp tail vss sg13_lv_nmos w=30u l=0.2u ng=12 $ 60 um a side, a wider pair loads the tia outputs and costs bandwidth at ss_hot, 2.5 um fingers
 xmp2 dp inp tail vss sg13_lv_nmos w=30u l=0.2u ng=12 $ repeated so length mismatch averages, l=0.2 halves the length sensitivity of 0.15
 xmn1 dn inn tail vss sg13_lv_nmos w=30u l=0.2u ng=12 $ matches xmp1
 xmn2 dn inn tail vss sg13_lv_nmos w=30u l=0.2u ng=12 $ matches xmp2

@@ -285,6 +285,29 @@ it needs a narrower M1 or a wider pair, which cost bandwidth at ss_hot. The supp
 rows are met with margin, 0.079 uA at ss_hot and 0.125 uA worst of 30 mismatch samples
 (psrr testbench, signoff sim at ss_hot with 30 samples), against 0.5 uA.
 
+### Noise shares lost on the flat extraction
+
+The noise testbench groups each device's share by its instance path. The extraction is
+flat and numbers its devices, so on the drawn core 99 % of the noise fell under "other".
+`meas/noise.py` now reads the run's core netlist and gives each extracted device to a block
+by the nets it touches (the dummy network's, the post-amplifier's outputs and internal
+nets, then each TIA's input, feedback return and output). At tt it gives 42.9 % main TIA,
+43.5 % replica, 10.9 % post-amplifier and 1.2 % dummy network (signoff sim of the noise
+testbench at tt on the committed netlists).
+
+### Supply rejection at tt read as not measured
+
+On the schematic the nominal psrr run at tt is exactly symmetric, and its 0.00047 uA looked
+to signoff like a figure missing its unit's prefix, so the row was not judged there. The
+testbench lists `in_ua_pk` as printed as is (`as_printed`). With the drawn core the
+nominal figure at tt is 0.043 uA.
+
+### Tail probe only on the extraction
+
+On the extracted core the post-amplifier's tail node is named `xpost_tail`, and the `ac`
+testbench probes it by that name. A `--schematic` run of `ac` stops on the missing vector,
+and no other testbench probes inside the core.
+
 ### Supply-good detector never tripped
 
 The first detector compared a divider tap against a stack of eight long NMOS devices and
