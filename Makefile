@@ -5,7 +5,7 @@ CORNER ?= tt
 
 CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 
-.PHONY: setup main sim test pytest signoff prbs plots layout layout-png bursts crossings clean
+.PHONY: setup main sim test pytest signoff prbs plots datasheet layout layout-png bursts crossings clean
 
 # python packages the benches' scripts and tests import
 setup:
@@ -28,9 +28,20 @@ pytest:
 signoff:
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
-# datasheet plots from the run folders of the last whole signoff run
+# datasheet and its plots from the last whole signoff run of both configurations
+# make datasheet RUN_NAME="CI run at commit <hash>" CROSSINGS_VALUES=build/crossings/spec/values.csv
+RUN ?= build/signoff/durmast_tia
+CORE_RUN ?= build/signoff/core
+RUN_NAME ?=
+CROSSINGS_VALUES ?=
+NAMED := $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
+
 plots:
-	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plots.py $(RUN) $(NAMED)
+
+datasheet: plots
+	$(PYTHON) -m meas.datasheet $(RUN) --core $(CORE_RUN) --out doc/datasheet.md $(NAMED) \
+		$(if $(CROSSINGS_VALUES),--crossings $(CROSSINGS_VALUES))
 
 # the drawn core, from its script, and its picture
 layout:

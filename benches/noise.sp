@@ -48,5 +48,12 @@ let in_ua = in_rms * 1e6
 echo "in_rms_ua = $&in_ua"
 echo "zt_ohm = $zt"
 print all > noise_shares.txt
+
+* input-referred density against the 100 MHz transimpedance
+setplot noise1
+let in_density = onoise_spectrum / $zt
+set wr_singlescale
+set wr_vecnames
+wrdata noise_density.txt in_density
 .endc
 .end

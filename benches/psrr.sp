@@ -62,5 +62,10 @@ echo "in_1ghz_ua = $&in_1g_ua"
 echo "offset_mv = $offset"
 echo "offset_ua = $&offset_ua"
 echo "vcm_v = $vcm_dc"
+
+let referred_ua = referred * 1e6
+set wr_singlescale
+set wr_vecnames
+wrdata psrr.txt referred_ua
 .endc
 .end

@@ -177,4 +177,5 @@ rewrite `doc/crossings.md` and `doc/bursts.md`.
 
 - `doc/design_review.rst`: the findings of the design review and the testbench that covers each.
 - `doc/design_notes.md`: the current split, the peaking network's sizing, the margin resizing, the offset contributions, the drawn core's parasitics and every design failure met, with its cause and fix.
+- `doc/datasheet.md`: the reference datasheet with every row of the specification over the corners, the offset, power-on current, area, component sizes and plots, generated from a whole signoff run by `make datasheet`.
 - `doc/crossings.md` and `doc/bursts.md`: the runs at the crossings and the enable bursts, generated.
