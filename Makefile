@@ -5,7 +5,7 @@ CORNER ?= tt
 
 CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 
-.PHONY: setup main sim test pytest signoff prbs plots datasheet layout layout-png bursts crossings clean
+.PHONY: setup main sim test pytest signoff prbs plots datasheet layout layout-png bursts crossings sensitivity clean
 
 # python packages the benches' scripts and tests import
 setup:
@@ -70,6 +70,14 @@ crossings: layout
 	$(CROSSINGS_RUN) || test $$? -eq 1
 	$(PYTHON) -m meas.crossings build/crossings/spec/values.csv --command "$(CROSSINGS_RUN)" > build/crossings/crossings.md
 	mv build/crossings/crossings.md doc/crossings.md
+
+# the model at the five corners and its PRBS15 sensitivity estimate, outside CI
+SENSITIVITY_RUN := signoff sim $(CONFIG) model --corner $(CORNERS) -j 3 --out build/model
+
+sensitivity: layout
+	$(SENSITIVITY_RUN) || test $$? -eq 1
+	$(PYTHON) -m model.sensitivity build/model/spec/model --command "$(SENSITIVITY_RUN)" > build/model/sensitivity.md
+	mv build/model/sensitivity.md doc/sensitivity.md
 
 prbs:
 	$(PYTHON) -m meas.prbs > benches/prbs7.inc

@@ -1,6 +1,7 @@
 """The whole receiver from the block parameters: response, noise, supply ripple, offset, eye."""
 
 import numpy as np
+from scipy.signal import fftconvolve
 
 from model import network
 
@@ -176,7 +177,7 @@ def waveform(params, bits, period, high, low=0.0, samples_per_bit=32, noise_rms=
     levels = low + (high - low) * bits
     impulses = np.zeros(len(bits) * samples_per_bit)
     impulses[::samples_per_bit] = levels - np.mean(levels)
-    output = np.convolve(impulses, pulse)[: len(impulses)]
+    output = fftconvolve(impulses, pulse)[: len(impulses)]
     # a constant mean current does not change the opening; add the dc gain for the level
     output = output + np.mean(levels) * response([1e6], params)[0].real
     if noise_rms:

@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, netlist, network, receiver
+from model import blocks, netlist, network, receiver, sensitivity
 from model.network import ModelError
 
 CASES = Path(__file__).parent / "cases"
@@ -250,3 +250,33 @@ def test_waveform_settles_to_the_dc_transimpedance_and_keeps_its_sign():
     per_bit = len(output) // len(bits)
     assert output[79 * per_bit] == pytest.approx(20e-6 * dc, rel=0.02)
     assert output[39 * per_bit] == pytest.approx(0.0, abs=0.02 * 20e-6 * dc)
+
+
+def test_prbs15_has_its_period_and_balance():
+    bits = sensitivity.prbs15(2 * 32767)
+    assert np.array_equal(bits[:32767], bits[32767:])
+    assert bits[:32767].sum() == 16384
+
+
+def test_q_factor_and_error_ratio_agree():
+    assert sensitivity.q_for(1e-12) == pytest.approx(7.034, rel=1e-3)
+    assert sensitivity.ber_for(sensitivity.q_for(1e-3)) == pytest.approx(1e-3, rel=1e-6)
+
+
+def test_sensitivity_doubles_with_twice_the_noise_current():
+    quiet = dict(TT, noise_m1=1e-22, noise_pmos=1e-22, noise_rd=1e-23, noise_rf=2.5e-23, noise_pa=4e-22)
+    loud = {name: (value * 4 if name.startswith("noise_") else value) for name, value in quiet.items()}
+    bits = sensitivity.prbs15(1000)
+    first = sensitivity.sensitivity(quiet, bits)
+    second = sensitivity.sensitivity(loud, bits)
+    assert second["in_rms_ua"] == pytest.approx(2 * first["in_rms_ua"], rel=1e-6)
+    assert second["sensitivity_ua"] == pytest.approx(2 * first["sensitivity_ua"], rel=1e-6)
+
+
+@pytest.mark.parametrize("text", ["{not json", None])
+def test_sensitivity_refuses_a_garbled_or_missing_parameter_file(tmp_path, text):
+    path = tmp_path / "params.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ModelError):
+        sensitivity.load(path)
