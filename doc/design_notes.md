@@ -243,6 +243,61 @@ weaker pre-charge divider would charge the 4 pF reference capacitor more slowly,
 tried. The supply testbench judges the powered-down current 17 us after
 the ramp, twice the longest hold.
 
+## Behavioural model
+
+The model in `model/` computes the receiver's response from block parameters. The main TIA
+is the two-node shunt-feedback stage (gm, Go, Rf, Cin, Cout and Cgd, with the photodiode's
+150 fF and 20 ohm on its input), so its input resistance is (Rf + 1/Go)/(1 + A). The pair's
+transconductance, less the feedforward of its gate-drain capacitance, drives the bridged-
+shunt-series network of equation (5) of "Bandwidth Extension Techniques for CMOS
+Amplifiers" (Section III), written with the drain node's conductance and each coil's series
+loss. The coils' port capacitances, the limiting stage's input and the wiring fall into the
+fitted C1, CB and C2.
+
+The `model` testbench fits these at each corner from ac runs of the whole macro on the
+extracted core, with test currents into the TIA's input and output and alterable shorts on
+the nodes that isolate one block: the TIA's two-port, the pair into shorted drains, the
+drain node with the shunt and series branches shorted at their far ends, and the bridge and
+output nodes with the drains shorted. The coils are read from the top-level netlist by the
+nets at their ends and fitted from a run of the coil cell alone. Noise densities come from
+`.noise` runs with the nodes shorted and the sources grouped by the nets each device
+touches. The same testbench runs the whole receiver's ac response and prints both bandwidths.
+
+| Corner | Model (GHz) | Transistors (GHz) | Error | Model peaking (dB) | Transistors (dB) | Model noise (uA rms) |
+|---|---|---|---|---|---|---|
+| tt | 3.794 | 3.801 | 0.17 % | 0.02 | 0.21 | 0.66 |
+| ss_cold | 3.465 | 3.467 | 0.06 % | 0.00 | 0.09 | 0.53 |
+| ss_hot | 3.316 | 3.295 | 0.64 % | 0.00 | 0.04 | 0.67 |
+| ff_hot | 4.060 | 4.078 | 0.44 % | 0.10 | 0.36 | 0.81 |
+| ff_cold | 4.100 | 4.131 | 0.75 % | 0.29 | 0.66 | 0.63 |
+
+These come from `make sensitivity`, which runs the `model` testbench at the five corners on
+the extracted core. The model's noise is within 3 % of the `noise` testbench at every
+corner. Its peaking is a third to a half of the transistors' at the fast corners, so the peaked corner of the real
+network is less damped than the fitted elements make it. The supply term reads 0.065 to
+0.071 uA against 0.040 to 0.106 uA from the `psrr` testbench, because it carries the
+held-node supply currents of each TIA through the TIA equations and leaves out the path
+through the tail and the pair's asymmetry in the drawn core. The offset term reads 3.5 to
+4.3 uA against 3.1 to 3.7 uA from the mismatch runs. It takes one draw per side over the
+total area and leaves out the length terms. Bias noise reaches both TIAs through `vbp`
+alike and cancels in the difference, so the model leaves it out.
+
+Swapping L1 and L2 (`tests/faults/coil_swap.patch`) takes the transistors at tt to
+3.12 GHz and the model to 3.05 GHz, and at ss_hot to 2.59 and 2.53 GHz (scratch runs of the
+`model` testbench on a patched copy). The faults `coil_swap_transistors` and
+`coil_swap_model` hold the bandwidth row and the own row `model_bandwidth` to that.
+
+### Model attempts
+
+1. Constant elements fitted to the TIA's two-port from 0.3 to 2 GHz gave 3.97 GHz at tt
+   against 3.80 GHz (4.4 %). The TIA alone read 3.28 GHz against 2.99 GHz with the measured
+   two-port. The real part of the TIA's output admittance rose from 3.04 mS at 1 GHz to
+   4.45 mS at 3.3 GHz.
+2. The rise is the pair's gate-drain capacitance of 46 fF times the gain to its drain,
+   which the peaking network shapes. With that Miller term taken out of the fit and
+   computed from the network, the TIA's own conductance and capacitance stay flat (3.04 mS,
+   180 fF) and the model reads 3.794 GHz at tt (0.17 %).
+
 ## Design failures
 
 ### TIA open-loop gain stuck near 5
@@ -366,3 +421,23 @@ margin resizing moved the output level of the TIAs down and again raised `vtrim`
 over the corners and crossings (ac testbench). The loop has 25 dB and 21.6 MHz at ss_hot,
 19.6 MHz at ss_bcs and 69 MHz with 60 degrees at ff_cold (cmloop testbench, signoff sim at
 each corner). The wake-up time is 38 ns at ss_hot.
+
+### Device noise totals over a linear sweep
+
+The model's block noise runs integrate over 90 to 110 MHz with a linear sweep. There the
+per-device totals of ngspice's noise summary were about twice the sum of each device's own
+sources, while the sources added up to the total output noise. An rppd segment's body
+thermal noise alone matched 4kT/R. The model groups the sources, not the device totals,
+and stops if they do not add up to the total within 1 %.
+
+### Shorts on a port net under the wrong name
+
+A shorting branch placed on `xdut.xopen.xcore.rin` made a new floating node, because a
+subcircuit's port takes the name of the net it is joined to (`xdut.rin`). The operating
+point failed with a singular matrix. The model names the replica's input `xdut.rin`.
+
+### Noise analysis with a silent input source
+
+The first block noise runs named a test source with zero ac magnitude as their input, and
+ngspice made no noise plots. Each noise run now drives its shorted output node with the
+source it names.
