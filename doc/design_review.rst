@@ -127,9 +127,10 @@ project, made once and not kept.
      - The runs take 30 to 40 CPU minutes and long wake runs take minutes per corner.
      - risks the CI time aim
      - Corners run side by side, transient testbenches are kept short, sweeps are make targets.
-     - ``.ci/run`` on a clean clone with the extracted core: 9.6 minutes of wall time and 60
-       CPU minutes on 8 cores for the whole run, faults included, against the aim of 30
-       minutes. The first receiver on the schematic took 82 s.
+     - ``.ci/run`` on a clean clone with the extracted core, the model testbench and five
+       faults: 9.7 minutes of wall time on 8 cores for the whole run, against the aim of 30
+       minutes. Its CPU time was not recorded; the run before the model took 60 CPU minutes.
+       The first receiver on the schematic took 82 s.
    * - R1
      - Power-on with ``en`` low left the reference uncharged, so the first wake-up after power-
        on took far over 100 ns.

@@ -272,7 +272,7 @@ touches. The same testbench runs the whole receiver's ac response and prints bot
 | ff_cold | 4.100 | 4.131 | 0.75 % | 0.29 | 0.66 | 0.63 |
 
 These come from `make sensitivity`, which runs the `model` testbench at the five corners on
-the extracted core. The model's noise is within 3 % of the `noise` testbench at every
+the extracted core, and the signoff run in `.ci/run` gave the same figures. The model's noise is within 3 % of the `noise` testbench at every
 corner. Its peaking is a third to a half of the transistors' at the fast corners, so the peaked corner of the real
 network is less damped than the fitted elements make it. The supply term reads 0.065 to
 0.071 uA against 0.040 to 0.106 uA from the `psrr` testbench, because it carries the
