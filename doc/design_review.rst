@@ -41,8 +41,8 @@ project, made once and not kept.
        above 6 at ss_hot.
      - ``loop`` testbench prints the loop gain at low frequency (``dc_gain_db``) for main and
        replica. Signoff run: 18.2 to 21.4 dB. The ``model`` testbench fits the main TIA's
-       two-port from ac runs on the extracted core and prints A = gm/Go: 7.4 (ss_hot) to 10.3
-       (ff_cold). ``tests/test_model.py`` checks the model's input resistance against
+       two-port from ac runs on the extracted core and prints A = gm/Go. Signoff run: 7.4
+       (ss_hot) to 10.3 (ff_cold). ``tests/test_model.py`` checks the model's input resistance against
        (Rf + 1/Go)/(1 + A). A TIA-only ac testbench is not in the project.
    * - DR3
      - At the paper's normalised values the BSS response sags near the TIA's corner, and the
@@ -54,8 +54,8 @@ project, made once and not kept.
      - ``ac`` testbench on the extracted core. Signoff run: 3.30 GHz at ss_hot and 0.66 dB of
        peaking at ff_cold, with L1 at 6 nH (see DR11). Crossings: 3.56 GHz at least (ff_wcs)
        and 3.97 GHz at ss_bcs. The ``model`` testbench evaluates equation (5)'s network with
-       the fitted drain, bridge and load capacitances and the coils' losses, and agrees with
-       the transistors' bandwidth within 0.06 to 0.75 % (row ``model_agreement``);
+       the fitted drain, bridge and load capacitances and the coils' losses. Signoff run: it
+       agrees with the transistors' bandwidth within 0.06 to 0.75 % (row ``model_agreement``);
        ``tests/test_model.py`` checks the network against a nodal solution.
    * - DR4
      - A fixed RC wake window was shorter than the bias, TIA and loop sequence, and the narrow
@@ -121,8 +121,8 @@ project, made once and not kept.
        run: 0.52 to 0.79 uA rms. At ss_hot, on the extracted core with its devices grouped by the
        nets they touch: 41.4 % main TIA, 42.3 % replica TIA, 13.4 % post-amplifier, 1.4 %
        dummy network, 0.9 % photodiode series resistor. The ``model`` testbench counts Rf, RD,
-       M1, the PMOS source and the post-amplifier for both TIAs from block noise runs and gives
-       0.53 to 0.81 uA rms.
+       M1, the PMOS source and the post-amplifier for both TIAs from block noise runs. Signoff
+       run: 0.53 to 0.81 uA rms.
    * - DR10
      - The runs take 30 to 40 CPU minutes and long wake runs take minutes per corner.
      - risks the CI time aim
@@ -175,7 +175,7 @@ project, made once and not kept.
        README. The extraction draws mismatch per finger, which lowers these figures against
        the schematic's. The ``model`` testbench's offset term (threshold and gain factor of M1,
        the PMOS source and the pair, RD and RL, over each side's total area, lengths left
-       out) gives 3.5 to 4.3 uA.
+       out) gives 3.5 to 4.3 uA in the signoff run.
    * - DR13
      - The output common mode window leaves 16 to 24 mV by construction, and only an
        operating-point check guarded it under mismatch.

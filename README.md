@@ -175,8 +175,8 @@ The `model` testbench (`python3 -m model.bench`, a command testbench of
 `signoff/durmast_tia.toml`) fits the parameters at each corner from ac and noise runs of
 the macro on the extracted core with alterable shorts that isolate each block, reads the
 coils from `cells/durmast_tia.spice`, runs the whole receiver's ac response on the same
-netlists, and prints both bandwidths, `bw_err_pct` and `eye_pct`. Its bandwidth is within
-0.75 % of the transistors' at every corner. Its noise is within 2 % of the `noise`
+netlists, and prints both bandwidths, `bw_err_pct` and `eye_pct`. In the signoff run of
+`.ci/run` its bandwidth is within 0.75 % of the transistors' at every corner. Its noise is within 2 % of the `noise`
 testbench. It shows less peaking than the transistors (0.29 against 0.66 dB at ff_cold),
 and its supply and offset terms are estimates (`doc/design_notes.md`).
 `tests/test_model.py` checks the bandwidth extension of 1.85 for shunt peaking at

@@ -292,11 +292,12 @@ Swapping L1 and L2 (`tests/faults/coil_swap.patch`) takes the transistors at tt 
 1. Constant elements fitted to the TIA's two-port from 0.3 to 2 GHz gave 3.97 GHz at tt
    against 3.80 GHz (4.4 %). The TIA alone read 3.28 GHz against 2.99 GHz with the measured
    two-port. The real part of the TIA's output admittance rose from 3.04 mS at 1 GHz to
-   4.45 mS at 3.3 GHz.
+   4.45 mS at 3.3 GHz. These figures are from scratch fits at tt on the block runs of the
+   `model` testbench, not kept.
 2. The rise is the pair's gate-drain capacitance of 46 fF times the gain to its drain,
    which the peaking network shapes. With that Miller term taken out of the fit and
    computed from the network, the TIA's own conductance and capacitance stay flat (3.04 mS,
-   180 fF) and the model reads 3.794 GHz at tt (0.17 %).
+   180 fF) and the model reads 3.794 GHz at tt (0.17 %, signoff run).
 
 ## Design failures
 
