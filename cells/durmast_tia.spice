@@ -5,7 +5,7 @@ xopen iin iin rin rin vtrim vtrim outp outn en ibias vdd vss durmast_tia_open
 
 * the stability benches break the three loops at these ports
 .subckt durmast_tia_open iin iin_fb rin rin_fb trim_gate vtrim outp outn en ibias vdd vss
-xcore iin iin_fb rin rin_fb dp dn lp ln trim_gate vcms vbp en_buf en_b vdd vss core
+xcore iin iin_fb rin rin_fb dp dn lp ln trim_gate vcms vbp en_buf en_b vss vss vdd vss core
 xbias ibias en vcms vtrim vbp en_b en_buf pre vdd vss bias
 xstartup pre vdd vss startup
 
