@@ -12,6 +12,7 @@ TIA_INPUT = (2.0, 0.15, 24)     # xm1a or xm1b
 TIA_SOURCE = (2.0, 0.30, 16)    # half of xsrca or xsrcb, one in each source row
 TIA_HEAD = (4.0, 0.30, 6)
 TIA_PULL = (0.5, 0.13, 1)
+SINK = (2.0, 0.50, 2)           # xsinkm or xsinkr
 TIA_RD = (1.5, 13.5)            # half of xrd, two in parallel
 TIA_RF = (1.0, 4.8)             # half of xrf, two in parallel
 DIODE_CAP = 9.95
@@ -238,6 +239,24 @@ in_a1, in_b1, pull_b, pull_a, in_b2, in_a2 = line("nmos", Y_IN, [
     (-A_COLUMN, TIA_INPUT), (-B_COLUMN, TIA_INPUT), (-1.0, TIA_PULL),
     (1.0, TIA_PULL), (B_COLUMN, TIA_INPUT), (A_COLUMN, TIA_INPUT)])
 
+# offset-correction sinks left of the input row, side by side between dummies
+sink_width = SINK[2] * (SINK[1] + 0.38) + 0.3
+sink_pitch = sink_width + GAP
+row_left = in_a1.x - GAP - 2 * (TIA_INPUT[1] + 0.38) - 0.3 - 0.45
+x_sink_r = row_left - 2 * GAP - 1.5 * sink_width
+sink_m, sink_r = line("nmos", Y_IN, [(x_sink_r - sink_pitch, SINK), (x_sink_r, SINK)])
+SINK_LEFT = sink_m.x - sink_pitch - 0.95
+
+# gate vias sit in the gaps outside the pair, clear of the drain risers
+for device, x_via in ((sink_m, -0.2), (sink_r, sink_pitch - GAP + 0.2)):
+    x0, x1 = sorted((x_via, device.gate[0] if x_via < 0 else device.gate[1]))
+    device.box("m1", x0 - 0.155, SINK[0] + 0.22, x1, SINK[0] + 0.48)
+x_ocp, x_ocn = sink_m.x - 0.2, sink_r.x + sink_pitch - GAP + 0.2
+stack(x_ocp, sink_m.gate_y, "m1", "m2")
+hbar("m2", SINK_LEFT, x_ocp, sink_m.gate_y, 0.3)
+stack(x_ocn, sink_r.gate_y, "m1", "m4")
+hbar("m4", SINK_LEFT, x_ocn, sink_r.gate_y, 0.3)
+
 gate_line = Y_IN + TIA_INPUT[0] + 0.48
 y_iin, y_rin, y_enb, y_vbp = (gate_line + 0.6 + 0.8 * k for k in range(4))
 Y_SRC = y_vbp + 0.6 + 0.48 + TIA_HEAD[0]
@@ -250,7 +269,7 @@ src2_a1, src2_b1, src2_b2, src2_a2 = line(
 y_vbp2 = Y_SRC2 + TIA_SOURCE[0] + 0.48 + 0.6
 
 TIA_LEFT, TIA_RIGHT = -43.03, 32.3
-tap("ptap1", TIA_LEFT, 50.5, Y_IN - 1.8)
+tap("ptap1", SINK_LEFT, 50.5, Y_IN - 1.8)
 tap("ntap1", TIA_LEFT, TIA_RIGHT, y_ntap)
 rect("nwell", TIA_LEFT - 0.6, Y_SRC - TIA_HEAD[0] - 0.9, TIA_RIGHT + 0.6, Y_SRC2 + 2.8)
 
@@ -265,8 +284,10 @@ for device, fraction in ((src_a1, 0.3), (src_b1, 0.3), (src_b2, 0.7), (src_a2, 0
     gate_to(device, y_vbp, fraction=fraction)
 for device, fraction in ((src2_a1, 0.3), (src2_b1, 0.3), (src2_b2, 0.7), (src2_a2, 0.7)):
     gate_to(device, y_vbp2, fraction=fraction)
-hbar("m2", in_a1.at(0.3), in_a2.at(0.7), y_iin, 0.3)
-hbar("m2", in_b1.at(0.3), TIA_RIGHT + 2.0, y_rin, 0.3)
+hbar("m2", sink_m.drain_at(0.5), in_a2.at(0.7), y_iin, 0.3)
+hbar("m2", sink_r.drain_at(0.5), TIA_RIGHT + 2.0, y_rin, 0.3)
+drop(sink_m.drain_at(0.5), sink_m.drain_y, "m2", y_iin, "m2")
+drop(sink_r.drain_at(0.5), sink_r.drain_y, "m2", y_rin, "m2")
 hbar("m2", TIA_LEFT, pull_a.at(0.5), y_enb)
 hbar("m2", TIA_LEFT, TIA_RIGHT - 0.3, y_vbp)
 hbar("m2", src2_a1.at(0.3), TIA_RIGHT - 0.3, y_vbp2)
@@ -455,6 +476,7 @@ for name, layer, x, y in (
         ("vcms", "m2", 0.0, y_vcms),
         ("dp", "m4", 0.0, y_dp), ("dn", "m4", 0.0, y_dn),
         ("lp", "tm1", top_p[0], top_p[1]), ("ln", "tm1", top_n[0], top_n[1]),
+        ("ocp", "m2", SINK_LEFT, sink_m.gate_y), ("ocn", "m4", SINK_LEFT, sink_r.gate_y),
         ("vdd", "m5", TIA_LEFT + 1.0, Y_TOP + 1.0), ("vss", "m1", TIA_LEFT + 1.0, Y_IN - 1.3)):
     label(name, layer, x, y)
 
