@@ -16,6 +16,7 @@ tran 2n 19u 0 20n
 * pre-charge after power-on, enable low
 meas tran idd_hold avg i(vdd) from=1u to=5u
 meas tran pre_fall when v(xdut.xopen.pre)=vsupply/2 fall=1
+meas tran pre_hold min v(xdut.xopen.pre) from=1u to=5u
 * powered down, twice the longest hold of pre after the ramp
 meas tran idd_off avg i(vdd) from=17.1u to=17.5u
 meas tran pre_off max v(xdut.xopen.pre) from=17.1u to=17.5u
@@ -48,6 +49,10 @@ echo "p_mw = $&p_mw"
 echo "ipd_ua = $&ipd_ua"
 echo "ipd_ua = $&ipd_after_ua"
 echo "ipo_ua = $&ipo_ua"
+* the same window judged as powered down only while pre is still held
+if pre_hold gt vsupply/2
+  echo "ipd_ua = $&ipo_ua"
+end
 echo "pre_hold_us = $&pre_hold_us"
 .endc
 .end

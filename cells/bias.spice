@@ -68,14 +68,17 @@ xcref ref vdd cap_cmim w=52u l=52u $ 4 pf, ref follows vdd above 300 khz
 * pre-charge divider, same unit and ratio
 xinvprep pre_b pre vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ light load
 xinvpren pre_b pre vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ light load
-xspret pret pre_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ about 1 % of the top leg
-xrpret1 pret ref vss rppd w=0.5u l=40u $ ratio unit, two in parallel
-xrpret2 pret ref vss rppd w=0.5u l=40u $ ratio unit
-xrpreb1 ref preb1 vss rppd w=0.5u l=40u $ ratio unit, two strings of two
+xspret pret pre_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ under 1 % of the top leg
+xrpret1 pret pret1 vss rppd w=0.5u l=40u $ 2.5 units up and 5 down, 8 ua at tt, charges cref in about 140 ns
+xrpret2 pret1 pret2 vss rppd w=0.5u l=40u $ ratio unit
+xrpret3 pret2 ref vss rppd w=0.5u l=40u $ ratio unit, two in parallel
+xrpret4 pret2 ref vss rppd w=0.5u l=40u $ ratio unit
+xrpreb1 ref preb1 vss rppd w=0.5u l=40u $ ratio unit, five in series
 xrpreb2 preb1 preb2 vss rppd w=0.5u l=40u $ ratio unit
-xrpreb3 ref preb3 vss rppd w=0.5u l=40u $ ratio unit
-xrpreb4 preb3 preb2 vss rppd w=0.5u l=40u $ ratio unit
-xspreb preb2 pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ about 1 % of the bottom leg
+xrpreb3 preb2 preb3 vss rppd w=0.5u l=40u $ ratio unit
+xrpreb4 preb3 preb4 vss rppd w=0.5u l=40u $ ratio unit
+xrpreb5 preb4 preb5 vss rppd w=0.5u l=40u $ ratio unit
+xspreb preb5 pre vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ under 1 % of the bottom leg
 
 * common-mode ota, symmetrical, b = 2
 xmtail otas ibias vss vss sg13_lv_nmos w=4u l=1u ng=2 $ 40 ua tail

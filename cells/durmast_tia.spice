@@ -16,8 +16,8 @@ xl2p dp outp vss coil l=3n $ 2.5 to 3.5 nh moved the bandwidth by under 0.02 ghz
 xl2n dn outn vss coil l=3n $ matches xl2p
 
 * wire loads to the coils and bias
-cwire_fb iin_fb vss 1f
-cwire_rfb rin_fb vss 1f
+cwire_fb iin_fb vss 0.09f $ the join: 1.2 um of 0.3 um metal2 from the iin_fb pin to iin, 75 af/um
+cwire_rfb rin_fb vss 0.09f $ matches cwire_fb, the rin_fb pin is 1.2 um from rin
 cwire_vtrim vtrim vss 5f
 cwire_vcms vcms vss 5f
 cwire_outp outp vss 8f

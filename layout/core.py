@@ -80,6 +80,26 @@ def via(lower, x, y):
         rect(metal, x - half, y - half, x + half, y + half)
 
 
+def via_array(lower, x0, y0, x1, y1):
+    # a grid of cuts between METALS[lower] and the metal above, both metals over the box
+    cut = ["v1", "v2", "v3", "v4"][lower]
+    for metal in METALS[lower:lower + 2]:
+        rect(metal, x0, y0, x1, y1)
+    columns, rows = int((x1 - x0 - 0.4) / 0.6) + 1, int((y1 - y0 - 0.4) / 0.6) + 1
+    left = (x0 + x1) / 2 - (columns - 1) * 0.3
+    bottom = (y0 + y1) / 2 - (rows - 1) * 0.3
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + 0.6 * column, bottom + 0.6 * row
+            rect(cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+
+
+def bus(x0, y0, x1, y1, low, high):
+    a, b = sorted((METALS.index(low), METALS.index(high)))
+    for level in range(a, b):
+        via_array(level, x0, y0, x1, y1)
+
+
 def stack(x, y, low, high):
     a, b = sorted((METALS.index(low), METALS.index(high)))
     for level in range(a, b):
@@ -222,6 +242,13 @@ def line(kind, y, items, flip=False, source="rail"):
     return devices
 
 
+def supply_drop(x, y0, y1, ends=2):
+    # metal3 riser from metal1, with a via array at the first end or at both
+    for y in (y0, y1)[:ends]:
+        bus(x - 0.5, y - 0.5, x + 0.5, y + 0.5, "m1", "m3")
+    vbar("m3", x, y0, y1, 1.0)
+
+
 def spine(x, points, width=0.5):
     # metal3 riser through several straps, (y, layer) at each
     ys = [y for y, _ in points]
@@ -232,46 +259,50 @@ def spine(x, points, width=0.5):
 
 # tia pair: columns A B B A, each an input half under two source halves
 
-A_COLUMN, B_COLUMN = 23.02, 9.0
+# the sinks and pulls share the middle of the input row, mirrored about the axis
+SINK_X = GAP / 2 + (SINK[2] * (SINK[1] + 0.38) + 0.3) / 2
+PULL_X = SINK_X + 1.03 + GAP + 0.405
+B_COLUMN = PULL_X + 0.405 + GAP + (TIA_INPUT[2] * (TIA_INPUT[1] + 0.38) + 0.3) / 2
+A_COLUMN = B_COLUMN + 14.02
 columns = (-A_COLUMN, -B_COLUMN, B_COLUMN, A_COLUMN)
 Y_IN = 6.0
-in_a1, in_b1, pull_b, pull_a, in_b2, in_a2 = line("nmos", Y_IN, [
-    (-A_COLUMN, TIA_INPUT), (-B_COLUMN, TIA_INPUT), (-1.0, TIA_PULL),
-    (1.0, TIA_PULL), (B_COLUMN, TIA_INPUT), (A_COLUMN, TIA_INPUT)])
+in_a1, in_b1, pull_b, sink_m, sink_r, pull_a, in_b2, in_a2 = line("nmos", Y_IN, [
+    (-A_COLUMN, TIA_INPUT), (-B_COLUMN, TIA_INPUT), (-PULL_X, TIA_PULL), (-SINK_X, SINK),
+    (SINK_X, SINK), (PULL_X, TIA_PULL), (B_COLUMN, TIA_INPUT), (A_COLUMN, TIA_INPUT)])
 
-# offset-correction sinks left of the input row, side by side between dummies
-sink_width = SINK[2] * (SINK[1] + 0.38) + 0.3
-sink_pitch = sink_width + GAP
-row_left = in_a1.x - GAP - 2 * (TIA_INPUT[1] + 0.38) - 0.3 - 0.45
-x_sink_r = row_left - 2 * GAP - 1.5 * sink_width
-sink_m, sink_r = line("nmos", Y_IN, [(x_sink_r - sink_pitch, SINK), (x_sink_r, SINK)])
-SINK_LEFT = sink_m.x - sink_pitch - 0.95
-
-# gate vias sit in the gaps outside the pair, clear of the drain risers
-for device, x_via in ((sink_m, -0.2), (sink_r, sink_pitch - GAP + 0.2)):
-    x0, x1 = sorted((x_via, device.gate[0] if x_via < 0 else device.gate[1]))
-    device.box("m1", x0 - 0.155, SINK[0] + 0.22, x1, SINK[0] + 0.48)
-x_ocp, x_ocn = sink_m.x - 0.2, sink_r.x + sink_pitch - GAP + 0.2
-stack(x_ocp, sink_m.gate_y, "m1", "m2")
-hbar("m2", SINK_LEFT, x_ocp, sink_m.gate_y, 0.3)
-stack(x_ocn, sink_r.gate_y, "m1", "m4")
-hbar("m4", SINK_LEFT, x_ocn, sink_r.gate_y, 0.3)
-
+# gate tracks: each input between a sink gate and the other input, en_b and vbp kept
+# away from both because they carry supply ripple
 gate_line = Y_IN + TIA_INPUT[0] + 0.48
-y_iin, y_rin, y_enb, y_vbp = (gate_line + 0.6 + 0.8 * k for k in range(4))
+y_ocp, y_iin, y_rin, y_ocn, y_enb, y_vbp = (gate_line + 0.6 + 0.8 * k for k in range(6))
 Y_SRC = y_vbp + 0.6 + 0.48 + TIA_HEAD[0]
+x_head_a = A_COLUMN + 8.78
 head_b, head_a, src_a1, src_b1, src_b2, src_a2 = line("pmos", Y_SRC, [
-    (-37.18, TIA_HEAD), (-31.8, TIA_HEAD)] + [(x, TIA_SOURCE) for x in columns], flip=True)
+    (-x_head_a - 5.38, TIA_HEAD), (-x_head_a, TIA_HEAD)] + [(x, TIA_SOURCE) for x in columns],
+    flip=True)
 y_ntap = Y_SRC + 0.8
 Y_SRC2 = y_ntap + 1.8
 src2_a1, src2_b1, src2_b2, src2_a2 = line(
     "pmos", Y_SRC2, [(x, TIA_SOURCE) for x in columns])
 y_vbp2 = Y_SRC2 + TIA_SOURCE[0] + 0.48 + 0.6
 
-TIA_LEFT, TIA_RIGHT = -43.03, 32.3
-tap("ptap1", SINK_LEFT, 50.5, Y_IN - 1.8)
+TIA_LEFT, TIA_RIGHT = -x_head_a - 11.23, A_COLUMN + 9.28
+EDGE = -TIA_LEFT
+x_diode = TIA_RIGHT + 4.5
+cap_x = x_diode + 1.7
+x_rsil = cap_x + DIODE_CAP + 1.5
+tap("ptap1", TIA_LEFT, x_rsil + DIODE_RSIL[0] + 1.0, Y_IN - 1.8)
 tap("ntap1", TIA_LEFT, TIA_RIGHT, y_ntap)
 rect("nwell", TIA_LEFT - 0.6, Y_SRC - TIA_HEAD[0] - 0.9, TIA_RIGHT + 0.6, Y_SRC2 + 2.8)
+
+# supply straps: the tie rails are doubled in width and stacked on the upper metals, and
+# fed at both ends, the same distance from the axis
+Y_GND = Y_IN - 3.2
+rect("m1", TIA_LEFT, Y_GND, EDGE, Y_IN - 0.8)
+bus(TIA_LEFT, Y_GND, EDGE, Y_GND + 2.0, "m1", "m4")
+rect("m1", TIA_LEFT, y_ntap - 0.5, EDGE, y_ntap + 1.5)
+via_array(0, TIA_LEFT, y_ntap - 0.5, EDGE, y_ntap + 1.5)
+for x in (TIA_LEFT, EDGE - 2.0):
+    bus(x, y_ntap - 0.5, x + 2.0, y_ntap + 1.5, "m2", "m5")
 
 # gates to their tracks
 for device, fraction in ((in_a1, 0.3), (in_a2, 0.7)):
@@ -280,12 +311,16 @@ for device, fraction in ((in_b1, 0.3), (in_b2, 0.7)):
     gate_to(device, y_rin, fraction=fraction)
 for device in (pull_a, pull_b, head_a, head_b):
     gate_to(device, y_enb)
+gate_to(sink_m, y_ocp)
+gate_to(sink_r, y_ocn)
 for device, fraction in ((src_a1, 0.3), (src_b1, 0.3), (src_b2, 0.7), (src_a2, 0.7)):
     gate_to(device, y_vbp, fraction=fraction)
 for device, fraction in ((src2_a1, 0.3), (src2_b1, 0.3), (src2_b2, 0.7), (src2_a2, 0.7)):
     gate_to(device, y_vbp2, fraction=fraction)
-hbar("m2", sink_m.drain_at(0.5), in_a2.at(0.7), y_iin, 0.3)
-hbar("m2", sink_r.drain_at(0.5), TIA_RIGHT + 2.0, y_rin, 0.3)
+hbar("m2", in_a1.at(0.3), TIA_RIGHT + 2.0, y_iin, 0.3)
+hbar("m2", in_b1.at(0.3), TIA_RIGHT + 4.5, y_rin, 0.3)
+hbar("m2", TIA_LEFT, sink_m.at(0.5), y_ocp, 0.3)
+hbar("m2", TIA_LEFT, sink_r.at(0.5), y_ocn, 0.3)
 drop(sink_m.drain_at(0.5), sink_m.drain_y, "m2", y_iin, "m2")
 drop(sink_r.drain_at(0.5), sink_r.drain_y, "m2", y_rin, "m2")
 hbar("m2", TIA_LEFT, pull_a.at(0.5), y_enb)
@@ -329,8 +364,8 @@ def resistor_group(center, y, size, nets):
 
 y_pair_tap = y_vt + 0.8
 Y_RES = y_pair_tap + 2.2
-tap("ptap1", -35.0, 31.0, y_pair_tap)
-rd = resistor_group(-24.0, Y_RES, TIA_RD, ["a", "b", "b", "a"])
+tap("ptap1", -x_head_a - 3.5, 31.0, y_pair_tap)
+rd = resistor_group(-A_COLUMN - 0.98, Y_RES, TIA_RD, ["a", "b", "b", "a"])
 rf = resistor_group(22.5, Y_RES, TIA_RF, ["a", "b", "b", "a"])
 y_top_a, y_top_b = Y_RES + TIA_RD[1] + 1.2, Y_RES + TIA_RD[1] + 2.0
 y_fb_a, y_fb_b = Y_RES + TIA_RF[1] + 1.2, Y_RES + TIA_RF[1] + 2.0
@@ -351,13 +386,19 @@ drop(head_a.drain_at(0.5), head_a.drain_y, "m2", y_top_a, "m4")
 drop(head_b.drain_at(0.5), head_b.drain_y, "m2", y_top_b, "m4")
 hbar("m4", head_a.drain_at(0.5), rd["a"][1][1][0], y_top_a, 0.3)
 hbar("m4", head_b.drain_at(0.5), rd["b"][1][1][0], y_top_b, 0.3)
-drop(-34.6, y_pair_tap + 0.5, "m1", Y_IN - 1.3, "m1")
+supply_drop(-x_head_a - 2.69, y_pair_tap + 0.5, Y_GND + 1.0, ends=1)
+
+# feedback returns down the channel right of the array, each ending over its own input
+# track 1.2 um from the input pin
+x_iin_fb, x_rin_fb = TIA_RIGHT + 1.6, TIA_RIGHT + 3.6
+hbar("m4", rf["a"][1][1][0], x_iin_fb, y_fb_a, 0.3)
+hbar("m4", rf["b"][1][1][0], x_rin_fb, y_fb_b, 0.3)
+drop(x_iin_fb, y_fb_a, "m4", y_iin, "m3")
+drop(x_rin_fb, y_fb_b, "m4", y_rin, "m3")
 
 # dummy photodiode network beside the replica input
-x_diode = TIA_RIGHT + 2.0
-cap_x, cap_y = x_diode + 1.7, y_rin - DIODE_CAP / 2
+cap_y = y_rin - DIODE_CAP / 2
 place("cmim", {"w": um(DIODE_CAP), "l": um(DIODE_CAP)}, cap_x, cap_y)
-x_rsil = cap_x + DIODE_CAP + 1.5
 bottom, top_end = resistor("rsil", x_rsil, Y_IN + 0.4, DIODE_RSIL)
 vbar("m1", bottom[0], Y_IN - 1.3, bottom[1], 0.4)
 stack(top_end[0], top_end[1], "m1", "m5")
@@ -380,7 +421,7 @@ Y_Q2 = y_high + 0.6 + 0.48 + PAIR[0]
 mn2, mp2 = line("nmos", Y_Q2, [(-4.13, PAIR), (4.13, PAIR)], flip=True, source="strap")
 y_q2_tap = Y_Q2 + 0.8
 tap("ptap1", -13.0, 50.0, y_q2_tap)
-drop(-12.6, y_q2_tap + 0.5, "m1", y_pair_tap + 0.5, "m1")
+supply_drop(-12.6, y_q2_tap + 0.5, y_pair_tap + 0.5)
 
 # vt enters from the left on the lower track and crosses to the upper one in
 # metal3; vr enters from the right and crosses back on metal4
@@ -464,20 +505,22 @@ stack(footer.drain_at(0.5), footer.drain_y, "m2", "m4")
 # edge: supplies
 
 Y_TOP = cap_y + BRIDGE_CAP + 0.6
-rect("m5", TIA_LEFT, Y_TOP, 50.5, Y_TOP + 2.0)
-drop(TIA_LEFT + 0.5, y_ntap + 0.5, "m1", Y_TOP + 1.0, "m5")
+rect("m5", TIA_LEFT, Y_TOP, max(50.5, EDGE), Y_TOP + 2.0)
+for x in (TIA_LEFT + 1.0, EDGE - 1.0):
+    vbar("m5", x, y_ntap + 0.5, Y_TOP + 1.0, 2.0)
 
 # port labels
 for name, layer, x, y in (
-        ("iin", "m2", in_a1.at(0.3), y_iin), ("rin", "m2", x_diode, y_rin),
+        ("iin", "m2", TIA_RIGHT + 0.4, y_iin), ("rin", "m2", TIA_RIGHT + 2.4, y_rin),
         ("en_b", "m2", TIA_LEFT, y_enb), ("vbp", "m2", TIA_LEFT, y_vbp),
-        ("iin_fb", "m4", rf["a"][0][1][0], y_fb_a), ("rin_fb", "m4", rf["b"][0][1][0], y_fb_b),
+        ("iin_fb", "m3", x_iin_fb, y_iin), ("rin_fb", "m3", x_rin_fb, y_rin),
         ("en_buf", "m2", 50.0, y_enbuf), ("vtrim", "m2", 50.0, y_vtrim),
         ("vcms", "m2", 0.0, y_vcms),
         ("dp", "m4", 0.0, y_dp), ("dn", "m4", 0.0, y_dn),
         ("lp", "tm1", top_p[0], top_p[1]), ("ln", "tm1", top_n[0], top_n[1]),
-        ("ocp", "m2", SINK_LEFT, sink_m.gate_y), ("ocn", "m4", SINK_LEFT, sink_r.gate_y),
-        ("vdd", "m5", TIA_LEFT + 1.0, Y_TOP + 1.0), ("vss", "m1", TIA_LEFT + 1.0, Y_IN - 1.3)):
+        ("ocp", "m2", TIA_LEFT, y_ocp), ("ocn", "m2", TIA_LEFT, y_ocn),
+        ("vdd", "m5", TIA_LEFT + 1.0, Y_TOP + 1.0), ("vdd", "m5", EDGE - 1.0, Y_TOP + 1.0),
+        ("vss", "m4", TIA_LEFT + 1.0, Y_GND + 1.0), ("vss", "m4", EDGE - 1.0, Y_GND + 1.0)):
     label(name, layer, x, y)
 
 target = sys.argv[1] if len(sys.argv) > 1 else "build/layout/core.gds"
