@@ -245,8 +245,8 @@ def line(kind, y, items, flip=False, source="rail"):
 def supply_drop(x, y0, y1, ends=2):
     # metal3 riser from metal1, with a via array at the first end or at both
     for y in (y0, y1)[:ends]:
-        bus(x - 0.5, y - 0.5, x + 0.5, y + 0.5, "m1", "m3")
-    vbar("m3", x, y0, y1, 1.0)
+        bus(x - 1.0, y - 1.0, x + 1.0, y + 1.0, "m1", "m3")
+    vbar("m3", x, y0, y1, 2.0)
 
 
 def spine(x, points, width=0.5):
@@ -259,11 +259,15 @@ def spine(x, points, width=0.5):
 
 # tia pair: columns A B B A, each an input half under two source halves
 
+def span(size):
+    return size[2] * (size[1] + 0.38) + 0.3
+
+
 # the sinks and pulls share the middle of the input row, mirrored about the axis
-SINK_X = GAP / 2 + (SINK[2] * (SINK[1] + 0.38) + 0.3) / 2
-PULL_X = SINK_X + 1.03 + GAP + 0.405
-B_COLUMN = PULL_X + 0.405 + GAP + (TIA_INPUT[2] * (TIA_INPUT[1] + 0.38) + 0.3) / 2
-A_COLUMN = B_COLUMN + 14.02
+SINK_X = (GAP + span(SINK)) / 2
+PULL_X = SINK_X + (span(SINK) + span(TIA_PULL)) / 2 + GAP
+B_COLUMN = PULL_X + (span(TIA_PULL) + span(TIA_INPUT)) / 2 + GAP
+A_COLUMN = B_COLUMN + span(TIA_INPUT) + GAP
 columns = (-A_COLUMN, -B_COLUMN, B_COLUMN, A_COLUMN)
 Y_IN = 6.0
 in_a1, in_b1, pull_b, sink_m, sink_r, pull_a, in_b2, in_a2 = line("nmos", Y_IN, [
@@ -275,10 +279,10 @@ in_a1, in_b1, pull_b, sink_m, sink_r, pull_a, in_b2, in_a2 = line("nmos", Y_IN, 
 gate_line = Y_IN + TIA_INPUT[0] + 0.48
 y_ocp, y_iin, y_rin, y_ocn, y_enb, y_vbp = (gate_line + 0.6 + 0.8 * k for k in range(6))
 Y_SRC = y_vbp + 0.6 + 0.48 + TIA_HEAD[0]
-x_head_a = A_COLUMN + 8.78
+x_head_a = A_COLUMN + (span(TIA_SOURCE) + span(TIA_HEAD)) / 2 + GAP
 head_b, head_a, src_a1, src_b1, src_b2, src_a2 = line("pmos", Y_SRC, [
-    (-x_head_a - 5.38, TIA_HEAD), (-x_head_a, TIA_HEAD)] + [(x, TIA_SOURCE) for x in columns],
-    flip=True)
+    (-x_head_a - span(TIA_HEAD) - GAP, TIA_HEAD), (-x_head_a, TIA_HEAD)]
+    + [(x, TIA_SOURCE) for x in columns], flip=True)
 y_ntap = Y_SRC + 0.8
 Y_SRC2 = y_ntap + 1.8
 src2_a1, src2_b1, src2_b2, src2_a2 = line(
@@ -294,15 +298,15 @@ tap("ptap1", TIA_LEFT, x_rsil + DIODE_RSIL[0] + 1.0, Y_IN - 1.8)
 tap("ntap1", TIA_LEFT, TIA_RIGHT, y_ntap)
 rect("nwell", TIA_LEFT - 0.6, Y_SRC - TIA_HEAD[0] - 0.9, TIA_RIGHT + 0.6, Y_SRC2 + 2.8)
 
-# supply straps: the tie rails are doubled in width and stacked on the upper metals, and
-# fed at both ends, the same distance from the axis
+# supply straps: the tie rails are widened and stacked on the upper metals, and fed at
+# both ends at equal distance from the axis, so that the A and B columns see the same drop
 Y_GND = Y_IN - 3.2
 rect("m1", TIA_LEFT, Y_GND, EDGE, Y_IN - 0.8)
 bus(TIA_LEFT, Y_GND, EDGE, Y_GND + 2.0, "m1", "m4")
 rect("m1", TIA_LEFT, y_ntap - 0.5, EDGE, y_ntap + 1.5)
 via_array(0, TIA_LEFT, y_ntap - 0.5, EDGE, y_ntap + 1.5)
-for x in (TIA_LEFT, EDGE - 2.0):
-    bus(x, y_ntap - 0.5, x + 2.0, y_ntap + 1.5, "m2", "m5")
+for x in (TIA_LEFT, EDGE - 4.0):
+    bus(x, y_ntap - 0.5, x + 4.0, y_ntap + 1.5, "m2", "m5")
 
 # gates to their tracks
 for device, fraction in ((in_a1, 0.3), (in_a2, 0.7)):
@@ -364,7 +368,7 @@ def resistor_group(center, y, size, nets):
 
 y_pair_tap = y_vt + 0.8
 Y_RES = y_pair_tap + 2.2
-tap("ptap1", -x_head_a - 3.5, 31.0, y_pair_tap)
+tap("ptap1", -x_head_a - 4.5, 31.0, y_pair_tap)
 rd = resistor_group(-A_COLUMN - 0.98, Y_RES, TIA_RD, ["a", "b", "b", "a"])
 rf = resistor_group(22.5, Y_RES, TIA_RF, ["a", "b", "b", "a"])
 y_top_a, y_top_b = Y_RES + TIA_RD[1] + 1.2, Y_RES + TIA_RD[1] + 2.0
@@ -506,8 +510,8 @@ stack(footer.drain_at(0.5), footer.drain_y, "m2", "m4")
 
 Y_TOP = cap_y + BRIDGE_CAP + 0.6
 rect("m5", TIA_LEFT, Y_TOP, max(50.5, EDGE), Y_TOP + 2.0)
-for x in (TIA_LEFT + 1.0, EDGE - 1.0):
-    vbar("m5", x, y_ntap + 0.5, Y_TOP + 1.0, 2.0)
+for x in (TIA_LEFT + 2.0, EDGE - 2.0):
+    vbar("m5", x, y_ntap + 0.5, Y_TOP + 1.0, 4.0)
 
 # port labels
 for name, layer, x, y in (
@@ -519,7 +523,7 @@ for name, layer, x, y in (
         ("dp", "m4", 0.0, y_dp), ("dn", "m4", 0.0, y_dn),
         ("lp", "tm1", top_p[0], top_p[1]), ("ln", "tm1", top_n[0], top_n[1]),
         ("ocp", "m2", TIA_LEFT, y_ocp), ("ocn", "m2", TIA_LEFT, y_ocn),
-        ("vdd", "m5", TIA_LEFT + 1.0, Y_TOP + 1.0), ("vdd", "m5", EDGE - 1.0, Y_TOP + 1.0),
+        ("vdd", "m5", TIA_LEFT + 2.0, Y_TOP + 1.0), ("vdd", "m5", EDGE - 2.0, Y_TOP + 1.0),
         ("vss", "m4", TIA_LEFT + 1.0, Y_GND + 1.0), ("vss", "m4", EDGE - 1.0, Y_GND + 1.0)):
     label(name, layer, x, y)
 
