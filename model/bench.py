@@ -16,7 +16,7 @@ import numpy as np
 from meas import eye as eye_measure
 from meas import wrdata
 from meas.prbs import prbs7
-from model import blocks, netlist, network, receiver
+from model import blocks, loop, netlist, network, receiver
 
 BIT_PERIOD = 200e-12
 PRBS_HIGH = 20e-6
@@ -56,6 +56,13 @@ def fit(header, cells, folder, root):
     blocks.fit_supply(folder, params)
     blocks.fit_noise(folder, params, devices)
 
+    # tracking at no light for the high-pass corner, and with the PRBS mean for the residual
+    blocks.simulate(blocks.loop_deck(header, cells, root, devices), "loop_block.sp", folder)
+    params["loop"] = blocks.fit_loop(folder, devices)
+    blocks.simulate(blocks.loop_deck(header, cells, root, devices, PRBS_HIGH / 2, "loop_mean"),
+                    "loop_mean_block.sp", folder)
+    params["loop_mean"] = blocks.fit_loop(folder, devices, "loop_mean")
+
     op = blocks.read_op(folder, devices)
     params["i_m1"] = op[("m1", "main", "ids")]
     params["gm_pmos"] = op[("pmos_source", "main", "gm")]
@@ -75,7 +82,18 @@ def transistors(header, cells, folder, root):
     bandwidth, peaking = network.bandwidth(frequency, magnitude)
     return frequency, magnitude, {
         "tz_dbohm": float(np.interp(np.log(100e6), np.log(frequency), magnitude)),
-        "bw_ghz": bandwidth / 1e9, "peak_db": peaking}
+        "bw_ghz": bandwidth / 1e9, "peak_db": peaking,
+        "f_low_mhz": network.low_corner(frequency, magnitude) / 1e6}
+
+
+def offset_loop(params, mean=10e-6, run_bits=72):
+    frequency = np.logspace(2, 8.5, 600)
+    transimpedance = receiver.response(frequency, params)
+    f_low = loop.high_pass_corner(frequency, params["loop"], transimpedance)
+    z_dc = abs(transimpedance[0])
+    leftover = loop.residual(params["loop_mean"], z_dc, mean, 0.0)
+    return {"f_low_mhz": f_low / 1e6, "droop_pct": 100 * loop.droop(f_low, run_bits * BIT_PERIOD),
+            "leftover_ua": leftover["leftover_ua"], "loop_dc_gain": leftover["loop_dc_gain"]}
 
 
 def model_eye(params, bits=254, skip=8):
@@ -96,6 +114,7 @@ def main():
         ripple = receiver.ripple(params)
         offset = receiver.offset(params, blocks.mismatch(devices))
         eye = model_eye(params)
+        tracking = offset_loop(params)
     except (network.ModelError, wrdata.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -123,6 +142,13 @@ def main():
         "ripple_in_ua_pk": ripple["in_ua_pk"],
         "offset_in_ua": offset["in_ua"],
         "offset_tia_mv": offset["at_tia_mv"],
+        "f_low_mhz": tracking["f_low_mhz"],
+        "f_low_transistor_mhz": transistor["f_low_mhz"],
+        "droop_pct": tracking["droop_pct"],
+        "loop_leftover_ua": tracking["leftover_ua"],
+        "loop_dc_gain": tracking["loop_dc_gain"],
+        "loop_sense_pole_mhz": params["loop"]["wp"] / (2 * np.pi) / 1e6,
+        "sink_gm_us": params["loop"]["gs"] * 1e6,
         "gm_ms": params["gm"] * 1e3,
         "go_ms": params["go"] * 1e3,
         "loop_gain": params["gm"] / params["go"],

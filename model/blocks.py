@@ -61,8 +61,8 @@ def includes(header, cells, root):
     ])
 
 
-def mos_name(device):
-    return f"@n.{CORE}{device['path']}.n{device['model']}"
+def mos_name(device, core=CORE):
+    return f"@n.{core}{device['path']}.n{device['model']}"
 
 
 def block_deck(header, cells, root, devices):
@@ -130,6 +130,73 @@ def block_deck(header, cells, root, devices):
     return "\n".join(lines + control) + "\n"
 
 
+LOOP_CORE = "xdut.xcore."
+LOOP_FIXTURE = """\
+xdut iin iin rin rin vtrim vtrim ocp ocp ocn ocn sp sn outp outn en ibias vdd 0 durmast_tia_open
+vsense_p sp outp dc 0 ac 0.5
+vsense_n sn outn dc 0 ac 0.5 180
+xload outp outn vdd_la 0 la_load
+xpd pdsrc iin 0 photodiode
+ipd 0 pdsrc dc {mean}
+vsupply vdd 0 dc {vdd}
+ven en 0 dc {vdd}
+vla vdd_la 0 dc {vdd}
+vbias_supply bias_supply 0 dc {vdd}
+ibias_source bias_supply ibias dc 100u
+rbias_shunt bias_supply ibias 10meg
+"""
+
+
+def loop_deck(header, cells, root, devices, mean=0.0, name="loop"):
+    """The loop block in place, driven at its sense inputs with the loop closed at dc.
+
+    The photocurrent's mean sets the sinks' operating point, and so their transconductance.
+    """
+    control = [".control", "set num_threads=1", "option method=gear reltol=1e-4",
+               "set wr_singlescale", "set wr_vecnames", POWER_ON]
+    for device in devices:
+        if device["role"] == "sink":
+            control.append(f"print {mos_name(device, LOOP_CORE)}[gm] {mos_name(device, LOOP_CORE)}[ids] >> {name}_op.txt")
+    control += ["ac dec 20 100 100meg",
+                "let sense = v(sp) - v(sn)",
+                "let gates = v(ocp) - v(ocn)",
+                f"wrdata {name}_block.txt sense gates",
+                ".endc", ".end"]
+    lines = ["durmast-tia model: offset loop block", includes(header, cells, root),
+             f".include {root / 'benches' / 'pd.spice'}", LOOP_FIXTURE.format(vdd="{vdd}", mean=f"{mean:g}")]
+    return "\n".join(lines + control) + "\n"
+
+
+def fit_loop(folder, devices, name="loop"):
+    from model import loop
+    data = wrdata.read(Path(folder) / f"{name}_block.txt", ["frequency", "sense", "gates"])
+    frequency = data["frequency"].real
+    params = loop.fit_integrator(frequency, data["gates"] / data["sense"])
+    values = {}
+    for line in (Path(folder) / f"{name}_op.txt").read_text().splitlines():
+        if "=" in line:
+            name, _, number = line.partition("=")
+            try:
+                values[name.strip().lower()] = float(number)
+            except ValueError:
+                raise ModelError(f"{name}_op.txt: unreadable line {line!r}") from None
+    sums = {"main": [0.0, 0.0], "replica": [0.0, 0.0]}
+    for device in devices:
+        if device["role"] != "sink":
+            continue
+        for index, quantity in enumerate(("gm", "ids")):
+            key = f"{mos_name(device, LOOP_CORE)}[{quantity}]".lower()
+            if key not in values:
+                raise ModelError(f"{name}_op.txt: no {key}")
+            sums[device["side"]][index] += abs(values[key])
+    # a gate difference v moves each sink by half of it
+    params["gs"] = (sums["main"][0] + sums["replica"][0]) / 2
+    params["i_sink_main"], params["i_sink_replica"] = sums["main"][1], sums["replica"][1]
+    if params["gs"] <= 0:
+        raise ModelError("the sinks have no transconductance")
+    return params
+
+
 def coil_deck(header, inductances):
     lines = ["durmast-tia model: coil runs", f".include {header}"]
     for index, inductance in enumerate(inductances):
@@ -151,7 +218,7 @@ def receiver_deck(header, cells, root):
         "ipd 0 pdsrc dc 0 ac 1",
         ".control", "set num_threads=1", "option method=gear reltol=1e-4",
         "set wr_singlescale", "set wr_vecnames", POWER_ON,
-        "ac dec 50 1meg 30g",
+        "ac dec 50 1k 30g",
         "let zt = db(v(outp) - v(outn))",
         "wrdata receiver_ac.txt zt",
         ".endc", ".end",

@@ -140,6 +140,8 @@ def classify(device):
                 return "header", side
             if model == "sg13_lv_nmos" and gate == out and names["drain"] in ends:
                 return "pair", side
+            if model == "sg13_lv_nmos" and gate in ("ocp", "ocn") and names["in"] in ends:
+                return "sink", side
         elif model == "rppd":
             ends = set(nets[:2])
             if ends == {out, names["top"]}:
@@ -158,7 +160,7 @@ def core_devices(path):
     devices = flatten(cells, "core")
     for device in devices:
         device["role"], device["side"] = classify(device)
-    for role in ("m1", "pmos_source", "rd", "rf", "pair", "rl"):
+    for role in ("m1", "pmos_source", "rd", "rf", "pair", "rl", "sink"):
         for side in SIDES:
             if not any(device["role"] == role and device["side"] == side for device in devices):
                 raise ModelError(f"{path}: no {role} device on the {side} side")

@@ -140,3 +140,30 @@ def bandwidth(frequency, magnitude_db, reference=100e6):
     f3 = float(np.exp(x0 + (-3 - y0) * (x1 - x0) / (y1 - y0)))
     peaking = float(max(0.0, m_above.max()))
     return f3, peaking
+
+
+def low_corner(frequency, magnitude_db, reference=100e6):
+    """-3 dB frequency of a high-pass skirt below the reference's level."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude_db = np.asarray(magnitude_db, dtype=float)
+    if frequency.ndim != 1 or frequency.size != magnitude_db.size or frequency.size < 3:
+        raise ModelError("frequency and magnitude must be equal vectors of three or more points")
+    if np.any(np.diff(frequency) <= 0):
+        raise ModelError("frequency is not increasing")
+    if not np.all(np.isfinite(magnitude_db)):
+        raise ModelError("magnitude not finite")
+    if not frequency[0] < reference <= frequency[-1]:
+        raise ModelError(f"reference {reference:g} Hz outside the sweep")
+    level = np.interp(np.log(reference), np.log(frequency), magnitude_db)
+    below = frequency <= reference
+    f_below = frequency[below][::-1]
+    m_below = magnitude_db[below][::-1] - level
+    down = np.nonzero(m_below < -3)[0]
+    if down.size == 0:
+        raise ModelError("the response does not fall 3 dB below the reference within the sweep")
+    index = down[0]
+    if index == 0:
+        raise ModelError("the response is already 3 dB down at the reference")
+    x0, x1 = np.log(f_below[index - 1]), np.log(f_below[index])
+    y0, y1 = m_below[index - 1], m_below[index]
+    return float(np.exp(x0 + (-3 - y0) * (x1 - x0) / (y1 - y0)))
