@@ -237,11 +237,98 @@ measure, and both figures are printed.
 
 ## Power-on current
 
-With `en` low, the pre-charge divider of `bias` draws 34 to 56 uA for 5.9 to 8.4 us after
-the supply is good, over the 20 uA of the powered-down row. This is stated in the README. A
-weaker pre-charge divider would charge the 4 pF reference capacitor more slowly, and was not
-tried. The supply testbench judges the powered-down current 17 us after
-the ramp, twice the longest hold.
+With `en` low, the pre-charge divider of `bias` charges the 4 pF reference capacitor while
+`pre` is held, 5.9 to 8.4 us after the supply is good. It was 0.5 unit over 1 unit of the
+20.6 kohm divider unit, 30.9 kohm in all, 39 uA at tt and a time constant of
+6.87 kohm x 4 pF = 27 ns, so it stayed on for about 250 time constants and drew 34 to 56 uA
+over the hold. It is now 2.5 units over 5 units, five times weaker: 154 kohm, 7.8 uA at tt
+and 34.3 kohm x 4 pF = 137 ns. The supply testbench prints the average from 1 to 5 us as
+another `ipd_ua` value while `pre` is still held, so the powered-down row judges the hold as
+well (scratch runs on the drawn core before the offset loop, all five corners):
+
+| Corner | In the hold | 17 us after power-on | After `en` falls | `pre` falls after |
+|---|---|---|---|---|
+| tt | 12.3 uA | 2.40 uA | 2.42 uA | 7.2 us |
+| ss_cold | 9.3 uA | 1.98 uA | 2.00 uA | 7.7 us |
+| ss_hot | 9.2 uA | 1.91 uA | 1.95 uA | 8.4 us |
+| ff_hot | 17.6 uA | 3.23 uA | 3.24 uA | 6.5 us |
+| ff_cold | 18.3 uA | 2.99 uA | 3.01 uA | 5.9 us |
+
+About 9.5 uA of the 18.3 uA at ff_cold is the divider, and the rest flows only while the
+timer runs. The weaker divider lengthens the start-up after the 100 ns ramp, because the
+reference starts near `vdd` (its capacitor goes to `vdd`) and now falls to 2/3 VDD with
+137 ns instead of 27 ns: 324 to 478 ns against 63 to 161 ns before, and 21.0 to 42.1 ns for
+the wake-up 500 ns after power-on against 21.0 to 37.6 ns. A divider four times weaker would
+start faster but puts about 20.4 uA in the hold at ff_cold.
+
+## Supply rails of the TIA array
+
+The TIA sources' ground and the PMOS sources' supply ran on the 0.94 um Metal1 rails of the
+tie cells, fed from one end. The drop along them is a hand calculation from the drawn
+geometry and the typical sheet and via resistances of the SG13G2 process specification
+(sections 2.13 and 2.14: Metal1 110 mohm/sq, Metal2 to Metal5 88 mohm/sq, TopMetal1
+18 mohm/sq, Via1 to Via4 9 ohm a cut, TopVia1 2.2 ohm). Each rail is a line in 0.05 um steps
+with each column's current spread evenly over its fingers (1.65 mA an input half, 1.45 mA a
+pair of source halves, 0.4 mA a header, and the post-amplifier's 2.2 mA entering the ground
+at its end), held at the feed points. Main is the mean of the A columns and replica the mean
+of the B columns.
+
+| Rail | Drawing | Feed | A1 | B1 | B2 | A2 | A less B |
+|---|---|---|---|---|---|---|---|
+| ground, before | 0.94 um Metal1 | left end | 16.2 mV | 24.3 mV | 31.3 mV | 34.0 mV | -2.71 mV |
+| ground, after | Metal1 2.4 um, Metal2 to Metal4 2.0 um, via arrays | both ends | 0.81 mV | 1.04 mV | 0.99 mV | 0.70 mV | -0.26 mV |
+| supply, before | 0.94 um Metal1 | left end | 251 mV | 258 mV | 265 mV | 267 mV | -2.38 mV |
+| supply, after | Metal1 and Metal2 2.0 um, Via1 array | both ends | 9.1 mV | 9.5 mV | 9.3 mV | 8.7 mV | -0.50 mV |
+
+Most of the old supply drop was a uniform 238 mV in its feed, one cut on each of Via1 to Via4
+and a 0.3 um Metal3 riser carrying 6.6 mA, which the C-only extraction does not see. The
+post-amplifier's two ground drops were single cuts as well. Each supply feed is now three via
+arrays of 3 by 7 cuts and a 4 um Metal5 riser to the top rail, and the ground drops are via
+arrays. With one end fed the A to B difference stays at -0.50 mV (the drops rise to 18 to
+21 mV), because it comes from the curvature under the columns, which the wider straps reduce.
+The post-amplifier's ground path is still about 10 to 15 ohm, 20 to 35 mV of tail lift at
+2.2 mA by hand estimate, common to both sides.
+
+## Feedback-return pins
+
+The feedback returns left the core 67 um (main) and 37 um (replica) from their inputs. Both
+now run down a channel right of the array on Metal3, 2 um apart, and end over their own input
+track, each pin 1.2 um from its input. The top level's join is a 0.3 um Metal2 wire of 1.2 um,
+75 aF/um from the kit's Magic extraction data (18.18 aF/um2 of area and 34.80 aF/um of edge to
+substrate), so `cwire_fb` and `cwire_rfb` are 0.09 fF. Inside the core each return carries
+5.1 fF of routing, 2.3 fF of it between the two.
+
+## Sinks in the drawing
+
+The two correction sinks stand in the middle of the TIA input row, mirrored about the axis
+between the power-down pulls (in_a1 in_b1 pull_b sinkm sinkr pull_a in_b2 in_a2). Each drain
+rises to its own input track, and the gates have their own Metal2 tracks to the `ocp` and `ocn`
+pins. The tracks run ocp, iin, rin, ocn, en_b, vbp from the gate line up, so each input has
+one sink gate and the other input beside it, and the supply-coupled `en_b` and `vbp` are two
+tracks from `rin`. The core is 102.4 by 78.2 um (8006 um2) with 354 fF of wiring.
+
+### Supply ripple up with the first placement of the sinks
+
+The first drawing put both sinks at the left end of the input row. DRC and LVS passed, but the
+supply ripple at tt rose from 0.043 to 0.074 uA (psrr testbench, scratch runs on the drawn
+core). The replica's input had to run 26 um further left beside `en_b`, which carries part of
+the supply ripple through the header gates: the extracted coupling from `rin` to `en_b` went
+from 1.4 to 3.9 fF, and the total on `rin` from 20.6 to 26.7 fF against 17.6 to 20.9 fF on
+`iin`. The mirrored middle placement and the track order above bring `rin` to `en_b` to
+0.19 fF and the ripple at tt to 0.020 uA.
+
+### Drawing slips with the sinks
+
+| Check | Slip | Fix |
+|---|---|---|
+| LVS | After the columns moved out, a replica RD riser ran over the left A column's Metal3 spine and shorted vt to vr. | The RD group is centred on the A column as before. |
+| DRC V1.c, V2.c1 to V4.c1 | The first via arrays kept 5 nm of metal round their outer cuts. | Arrays keep 0.2 um of metal round the cuts. |
+| DRC V1.b, V2.b | The ground drop's own via array overlapped the rail's arrays. | The drop lands on the rail's stack. |
+
+The sinks cost about 58 MHz of bandwidth at ss_hot (3.296 to 3.238 GHz, scratch runs on the
+drawn core), from their drains on the inputs, and the redraw 26 MHz more (3.212 GHz), from the
+inputs' wiring (21.9 and 23.1 fF against 17.6 and 20.6 fF), the returns' 5.1 fF and the TIA
+outputs' 54.5 and 55.1 fF (52.2 and 52.1 fF before).
 
 ## Behavioural model
 
