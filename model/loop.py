@@ -32,6 +32,13 @@ def fit_integrator(frequency, transfer, low=100.0, high=3e6):
     if chosen.sum() < 6:
         raise network.ModelError(f"fewer than six points of the loop block's transfer from {low:g} to {high:g} Hz")
     f, h = frequency[chosen], transfer[chosen]
+    # the band ends where poles beyond the sense pole add their lag
+    phase = np.unwrap(np.angle(h))
+    beyond = np.nonzero(phase < -np.radians(150))[0]
+    if beyond.size:
+        f, h = f[:beyond[0]], h[:beyond[0]]
+    if len(f) < 6:
+        raise network.ModelError("fewer than six points of the loop block's transfer before it lags by 150 degrees")
     s = 2j * np.pi * f
     # an integrator of positive sign lags by 0 to 180 degrees; a sign slip leads
     if not -np.pi < np.median(np.angle(h)) < 0:

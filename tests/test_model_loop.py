@@ -48,8 +48,9 @@ def test_integrator_fit_refuses_a_sign_slip_and_a_short_record():
 
 def test_integrator_fit_refuses_a_transfer_of_another_shape():
     s = 2j * np.pi * FREQUENCY
-    # a third pole inside the band
-    transfer = integrator_case() / (1 + s / (2 * np.pi * 2e5)) ** 2
+    # a resonance inside the band
+    w = 2 * np.pi * 1e5
+    transfer = integrator_case() * w ** 2 / (s ** 2 + s * w / 5 + w ** 2) * (1 + s / (2 * w))
     with pytest.raises(ModelError):
         loop.fit_integrator(FREQUENCY, transfer)
 
