@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from meas import eye, wrdata
+from meas import eye, prbs, wrdata
 from meas.prbs import prbs7
 
 PERIOD = 200e-12
@@ -80,20 +80,114 @@ def test_short_record_fails():
         eye.evaluate(time[keep], signal[keep], bits, START, PERIOD)
 
 
+def write_record(folder, name, time, signal, first_bit=START, judged_bits=240):
+    rows = "\n".join(f" {t:.6e} {0.8 + s / 2:.6e} {0.8 - s / 2:.6e}" for t, s in zip(time, signal))
+    (folder / f"{name}.txt").write_text(" time v(outp) v(outn)\n" + rows + "\n")
+    # judging starts 100 ns after the light, at bit 8
+    light = first_bit + 8 * PERIOD - 100e-9
+    (folder / f"{name}.timing").write_text(
+        f"first_bit = {first_bit}\nenable = {light - 1e-9}\nlight = {light}\njudged_bits = {judged_bits}\n")
+
+
+@pytest.mark.parametrize("offset,expected", [(-15e-3, 100), (-10e-3, 200 / 3), (-20e-3, 200 / 3), (20e-3, -400 / 3)])
+def test_zero_threshold_known_answer_either_side(offset, expected):
+    bits = np.array(prbs7(254))
+    time, signal = stepwise(bits, isi=0.0, offset=offset)
+    result = eye.evaluate(time, signal, bits, START, PERIOD)
+    assert result["eye_0v_pct"] == pytest.approx(expected, abs=1)
+    assert result["eye_pct"] == pytest.approx(100, abs=1)
+    assert result["errors"] == 0
+    assert result["centre_mv"] == pytest.approx(offset * 1e3 + 15, abs=0.2)
+    if expected > 0:
+        assert result["errors_0v"] == 0
+    else:
+        # every zero sits above 0 V
+        assert result["errors_0v"] == int(np.sum(bits[8:] == 0))
+
+
+def test_judged_bits_start_after_the_later_of_enable_and_light():
+    assert list(eye.judged(11e-9, 10e-9, 11e-9, PERIOD, 3)) == [500, 501, 502]
+    assert eye.judged(67e-9, 10e-9, 70e-9, PERIOD, 254)[0] == 515
+    assert eye.judged(67e-9, 80e-9, 70e-9, PERIOD, 254)[0] == 565
+
+
+@pytest.mark.parametrize("ones_fall,zeros_fall", [(0.06, 0.03), (0.03, 0.06)])
+def test_droop_is_the_worse_run_in_either_order(ones_fall, zeros_fall):
+    bits = np.array(prbs.long_runs(700, at=300, apart=60))
+    time = np.arange(0, START + 706 * PERIOD, 5e-12)
+    index = np.clip(np.floor((time - START) / PERIOD).astype(int), 0, len(bits) - 1)
+    signal = np.where(bits[index] == 1, 15e-3, -15e-3)
+    # the runs merge with the prbs bits of the same value on either side
+    runs = [(first, length) for first, length, _ in prbs.runs(list(bits)) if length >= 72]
+    assert len(runs) == 2
+    for (first, length), fall in zip(runs, (ones_fall, zeros_fall)):
+        inside = (index >= first) & (index < first + length)
+        # linear fall towards 0 V, reaching the given fraction at the run's last bit
+        progress = np.clip((time - START - first * PERIOD) / ((length - 1) * PERIOD), 0, 1)
+        signal = np.where(inside, signal * (1 - fall * progress), signal)
+    result = eye.evaluate(time, signal, bits, START, PERIOD, indices=np.arange(250, 600), long_runs=True)
+    assert result["droop_pct"] == pytest.approx(6, abs=0.3)
+    assert result["errors_0v"] == 0
+
+
+def test_droop_needs_a_long_run():
+    bits = np.array(prbs7(254))
+    time, signal = stepwise(bits, isi=0.0, offset=-15e-3)
+    with pytest.raises(wrdata.MeasureError):
+        eye.evaluate(time, signal, bits, START, PERIOD, long_runs=True)
+
+
+def test_long_runs_pattern_keeps_the_prbs_around_its_runs():
+    bits = prbs.long_runs(820)
+    plain = prbs7(820)
+    assert bits[560:632] == [1] * 72 and bits[692:764] == [0] * 72
+    assert bits[:560] == plain[:560] and bits[632:692] == plain[632:692] and bits[764:] == plain[764:]
+    # each run merges with the prbs bits of its own value beside it
+    found = [(first, level) for first, length, level in prbs.runs(bits) if length >= 72]
+    assert found == [(557, 1), (691, 0)]
+
+
+def test_include_places_bit_zero_at_its_parameter():
+    text = prbs.include("prbs7", 20, PERIOD, 40e-12)
+    assert text.rstrip().endswith(") td={prbs_first}")
+    points = [tuple(map(float, line[1:].split())) for line in text.splitlines() if line.startswith("+ ") and ")" not in line]
+    # bits 0 to 5 are zeros and bit 6 is the first one
+    assert points[:3] == [(0.0, 0.0), pytest.approx((6 * PERIOD, 0.0)), pytest.approx((6 * PERIOD + 40e-12, 1.0))]
+
+
 def test_command_fails_on_missing_and_garbled_input(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert eye.main(["rx.txt", "--start", "1e-8"]) == 1
-    (tmp_path / "rx.txt").write_text(" time v(outp) v(outn)\n 0 0.8 x\n 1e-9 0.8 0.8\n 2e-9 0.8 0.8\n")
-    assert eye.main(["rx.txt", "--start", "1e-8"]) == 1
-
-
-def test_command_prints_figures(tmp_path, monkeypatch, capsys):
+    assert eye.main(["rx.txt"]) == 1
     bits = np.array(prbs7(254))
     time, signal = stepwise(bits, isi=0.2)
-    rows = "\n".join(f" {t:.6e} {0.8 + s / 2:.6e} {0.8 - s / 2:.6e}" for t, s in zip(time, signal))
-    (tmp_path / "rx.txt").write_text(" time v(outp) v(outn)\n" + rows + "\n")
+    write_record(tmp_path, "rx", time, signal)
+    assert eye.main(["rx.txt"]) == 0
+    timing = (tmp_path / "rx.timing").read_text()
+    (tmp_path / "rx.timing").write_text(timing.replace("light", "lihgt"))
+    assert eye.main(["rx.txt"]) == 1
+    (tmp_path / "rx.timing").write_text(timing.replace("judged_bits = 240", "judged_bits = 2x40"))
+    assert eye.main(["rx.txt"]) == 1
+    (tmp_path / "rx.timing").unlink()
+    assert eye.main(["rx.txt"]) == 1
+    write_record(tmp_path, "rx", time, signal)
+    (tmp_path / "rx.txt").write_text(" time v(outp) v(outn)\n 0 0.8 x\n 1e-9 0.8 0.8\n 2e-9 0.8 0.8\n")
+    assert eye.main(["rx.txt"]) == 1
+
+
+def test_command_prints_mid_eye_once_and_zero_figures_per_record(tmp_path, monkeypatch, capsys):
+    bits = np.array(prbs7(254))
+    time, early = stepwise(bits, isi=0.2, offset=-18e-3)
+    _, late = stepwise(bits, isi=0.0, offset=-10e-3)
+    write_record(tmp_path, "rx", time, early)
+    write_record(tmp_path, "rx_late", time, late)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert eye.main(["rx.txt", "--start", str(START)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["eye_pct"]) == pytest.approx(80, abs=1)
-    assert int(float(printed["errors"])) == 0
+    assert eye.main(["rx.txt", "rx_late.txt"]) == 0
+    lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
+    names = [name for name, _ in lines]
+    assert names == ["eye_pct", "errors", "delay_ps", "swing_mv", "bits"] + ["eye_0v_pct", "errors_0v", "centre_mv"] * 2
+    values = [float(value) for _, value in lines]
+    assert values[0] == pytest.approx(80, abs=1)
+    assert values[1] == 0
+    # early: zeros up to -12 mV, ones down to 12 mV; late: zeros at -10 mV
+    assert values[5] == pytest.approx(80, abs=1)
+    assert values[8] == pytest.approx(200 / 3, abs=1)
