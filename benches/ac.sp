@@ -39,7 +39,8 @@ end
 let tail_op = v(xdut.xopen.xcore.xpost_tail)
 set tail_op = "$&tail_op"
 
-ac dec 50 1meg 30g
+* from 1 khz, below the offset loop's high-pass corner
+ac dec 50 1k 30g
 let zt = db(v(outp) - v(outn))
 set wr_singlescale
 set wr_vecnames
@@ -57,5 +58,15 @@ echo "peak_db = $&peak"
 echo "vcm_v = $vcm_dc"
 echo "ap_db = $&ap_db"
 echo "tail_v = $tail_op"
+
+* high-pass corner, only where the response has risen through it
+meas ac zt_low find zt at=1k
+if zt_low lt tz - 3
+  meas ac f_low when zt=tz-3 rise=1 from=1k to=100meg
+  let f_low_mhz = f_low / 1e6
+  echo "f_low_mhz = $&f_low_mhz"
+else
+  echo "no high-pass corner above 1 kHz: $&zt_low dBohm at 1 kHz"
+end
 .endc
 .end

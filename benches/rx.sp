@@ -1,11 +1,18 @@
-durmast-tia rx: PRBS7 of 0 and 20 uA at 5 Gb/s after enable
+durmast-tia rx: PRBS7 of 0 and 20 uA at 5 Gb/s after enable, the light at en + 1 ns and at en + 60 ns
 .include benches/fixture.inc
 .include benches/prbs7.inc
 
+* prbs_phase is the pattern's bit that arrives with the light
+.param light=11n prbs_phase=0 prbs_high=20u
+.param prbs_first={light - prbs_phase * 200p}
 vdd vdd 0 dc {vdd}
 ven en_drive 0 dc 0 pwl(0 0 10n 0 10.1n {vdd})
+vwindow light_window 0 dc 0 pwl(0 0 {light} 0 {light + 40p} 1)
+blight 0 pdsrc i={prbs_high} * v(prbs_shape) * v(light_window)
 
 .csparam vsupply={vdd}
+.csparam light={light}
+.csparam first_bit={prbs_first}
 
 .control
 set num_threads=1
@@ -27,16 +34,33 @@ else
   quit
 end
 
-tran 5p 166n 0 10p
-meas tran outp_mid avg v(outp) from=100n to=165n
-meas tran outn_mid avg v(outn) from=100n to=165n
-meas tran trim_mid avg v(xdut.vtrim) from=100n to=165n
-let vcm_mid = (outp_mid + outn_mid) / 2
-if (vcm_mid ge 0.7) & (vcm_mid le 0.9) & (trim_mid gt 0.1) & (trim_mid lt vsupply - 0.1)
-  echo "enabled state good: output common mode $&vcm_mid V, vtrim $&trim_mid V"
-  wrdata rx.txt v(outp) v(outn)
-else
-  echo "enabled state wrong, no figures: output common mode $&vcm_mid V, vtrim $&trim_mid V"
+* 254 bits judged from 100 ns after the light, and four bits of latency
+set data = rx.txt
+set timing = rx.timing
+foreach light_ns 11 70
+  alterparam light={$light_ns}n
+  reset
+  let judge = light + 100e-9
+  let stop = judge + 51.8e-9
+  set judge = "$&judge"
+  set stop = "$&stop"
+  tran 5p $stop 0 10p
+  meas tran outp_mid avg v(outp) from=$judge to=$stop
+  meas tran outn_mid avg v(outn) from=$judge to=$stop
+  meas tran trim_mid avg v(xdut.vtrim) from=$judge to=$stop
+  let vcm_mid = (outp_mid + outn_mid) / 2
+  if (vcm_mid ge 0.7) & (vcm_mid le 0.9) & (trim_mid gt 0.1) & (trim_mid lt vsupply - 0.1)
+    echo "enabled state good, light at $&light s: output common mode $&vcm_mid V, vtrim $&trim_mid V"
+    wrdata $data v(outp) v(outn)
+    echo "first_bit = $&first_bit" > $timing
+    echo "enable = 10e-9" >> $timing
+    echo "light = $&light" >> $timing
+    echo "judged_bits = 254" >> $timing
+  else
+    echo "enabled state wrong, no figures, light at $&light s: output common mode $&vcm_mid V, vtrim $&trim_mid V"
+  end
+  set data = rx_late.txt
+  set timing = rx_late.timing
 end
 .endc
 .end
