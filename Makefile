@@ -81,6 +81,7 @@ sensitivity: layout
 
 prbs:
 	$(PYTHON) -m meas.prbs > benches/prbs7.inc
+	$(PYTHON) -m meas.prbs --pattern runs --bits 820 > benches/runs.inc
 
 clean:
 	rm -rf build

@@ -1,10 +1,11 @@
 durmast-tia startup: supply ramps with enable high
 .include benches/fixture.inc
 
-.param ramp=100n en_start=0
+* light_mean is the photocurrent's mean, on from the start
+.param ramp=100n en_start=0 light_mean=0
 vdd vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 ven en_drive 0 dc {vdd} pwl(0 {en_start*vdd} {ramp} {vdd})
-ipd 0 pdsrc dc 0
+ipd 0 pdsrc dc {light_mean}
 
 .csparam vsupply={vdd}
 

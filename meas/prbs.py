@@ -77,7 +77,7 @@ def include(pattern, bits, period, edge):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--pattern", choices=sorted(PATTERNS), default="prbs7")
-    parser.add_argument("--bits", type=int, default=800)
+    parser.add_argument("--bits", type=int, default=1400)
     parser.add_argument("--period", type=float, default=200e-12)
     parser.add_argument("--edge", type=float, default=40e-12)
     args = parser.parse_args(argv)
