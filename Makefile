@@ -5,7 +5,7 @@ CORNER ?= tt
 
 CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 
-.PHONY: setup main sim test pytest signoff prbs plots datasheet layout layout-png bursts crossings sensitivity clean
+.PHONY: setup main sim test pytest signoff prbs plots datasheet layout layout-png bursts phases startup-mean crossings sensitivity clean
 
 # python packages the benches' scripts and tests import
 setup:
@@ -50,16 +50,36 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) doc/layout_png.py build/layout/core.gds doc/layout.png
 
-# enable gaps from a settled enabled state and pulses from a settled power-down, five corners
+# enable gaps from a settled enabled state and pulses from a settled power-down, five corners,
+# then loud and soft burst pairs with en low between them
 # a missed row (exit 1) is a result to record, so the table is still written; any other failure stops
-BURST_GAPS := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 3 --out build/bursts/gaps --at en_high=400n --at en_low=5n,20n,100n,1000n
-BURST_PULSES := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 3 --out build/bursts/pulses --at en_high=10n,30n,60n --at en_low=1u
+BURST_GAPS := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 2 --out build/bursts/gaps --at en_high=400n --at en_low=0.5n,1n,1.5n,2n,3n,5n,20n,100n,1000n
+BURST_PULSES := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 2 --out build/bursts/pulses --at en_high=10n,30n,60n --at en_low=1u
+BURST_PAIRS := signoff sim $(CONFIG) pair --corner $(CORNERS) -j 2 --out build/bursts/pairs --at loud_first=1,0 --at gap=0,1n,20n
 
 bursts: layout
 	$(BURST_GAPS) || test $$? -eq 1
 	$(BURST_PULSES) || test $$? -eq 1
-	$(PYTHON) -m meas.bursts build/bursts/gaps build/bursts/pulses --command "$(BURST_GAPS)" --command "$(BURST_PULSES)" > build/bursts/bursts.md
+	$(BURST_PAIRS) || test $$? -eq 1
+	$(PYTHON) -m meas.bursts build/bursts/gaps build/bursts/pulses --pairs build/bursts/pairs \
+		--command "$(BURST_GAPS)" --command "$(BURST_PULSES)" --command "$(BURST_PAIRS)" > build/bursts/bursts.md
 	mv build/bursts/bursts.md doc/bursts.md
+
+# the PRBS start against the offset loop, over 16 bits at the five corners
+PHASES_RUN := signoff sim $(CONFIG) rx --corner $(CORNERS) -j 2 --out build/phases --at prbs_phase=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+
+phases: layout
+	$(PHASES_RUN) || test $$? -eq 1
+	$(PYTHON) -m meas.phases build/phases --command "$(PHASES_RUN)" > build/phases/phases.md
+	mv build/phases/phases.md doc/phases.md
+
+# start-up with the 10 uA photocurrent mean, nominal and 30 mismatch samples
+STARTUP_MEAN_RUN := signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --samples 30 -j 2 --out build/startup_mean --at light_mean=10u
+
+startup-mean: layout
+	$(STARTUP_MEAN_RUN) || test $$? -eq 1
+	$(PYTHON) -m meas.startup_mean build/startup_mean --command "$(STARTUP_MEAN_RUN)" > build/startup_mean/startup_mean.md
+	mv build/startup_mean/startup_mean.md doc/startup_mean.md
 
 # every testbench once at the crossings of the specification's ranges, outside CI
 CROSSINGS := ss_bcs,ff_wcs,ff_hot_low,ss_cold_high

@@ -2,6 +2,8 @@
 
 Reads the run folders that `signoff sim ... burst --at en_high=... --at en_low=...`
 leaves: each holds the deck's log (ipd_ua) and the wake script's log (t_ns).
+The pairs of loud and soft bursts come from `signoff sim ... pair --at loud_first=...
+--at gap=...`, whose eye script prints the second burst's figures at 0 V.
 A run with a figure missing or unreadable stops the table.
 """
 
@@ -10,7 +12,7 @@ import re
 import sys
 from pathlib import Path
 
-from meas import config, wrdata
+from meas import config, runlog, wrdata
 
 FOLDER = re.compile(r"^(?P<corner>\w+?)_en_high_(?P<high>[0-9.]+[a-z]?)_en_low_(?P<low>[0-9.]+[a-z]?)$")
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
@@ -73,6 +75,63 @@ def longest(cases):
 
 
 IPD_ROW = "powered_down_current"
+PAIR_ROW = "burst_pair"
+PAIR_PARAMETERS = ["loud_first", "gap"]
+LOUD, SOFT = 200, 20
+
+
+def collect_pairs(root):
+    pairs = []
+    for run in runlog.collect(root, "pair", PAIR_PARAMETERS):
+        if run["loud_first"] not in ("0", "1"):
+            raise wrdata.MeasureError(f"{run['folder']}: loud_first is {run['loud_first']}, not 0 or 1")
+        pairs.append({"corner": run["corner"], "loud_first": run["loud_first"] == "1",
+                      "gap_ns": seconds(run["gap"]) * 1e9, "errors": int(runlog.one(run, "errors_0v")),
+                      "eye": runlog.one(run, "eye_0v_pct")})
+    return pairs
+
+
+def hardest(pairs):
+    # of equal counts the smaller eye, then the shorter gap
+    return max(pairs, key=lambda pair: (pair["errors"], -pair["eye"], -pair["gap_ns"]))
+
+
+def pair_label(loud_first, gap_ns):
+    first, second = (LOUD, SOFT) if loud_first else (SOFT, LOUD)
+    return f"{first} then {second} uA, en low {gap_ns:g} ns"
+
+
+def render_pairs(pairs, limit, order):
+    corners = runlog.corner_order(pairs, order)
+    keys = sorted({(pair["loud_first"], pair["gap_ns"]) for pair in pairs}, key=lambda key: (not key[0], key[1]))
+    table = {(pair["loud_first"], pair["gap_ns"], pair["corner"]): pair for pair in pairs}
+
+    def cell(key, corner):
+        pair = table.get((*key, corner))
+        if pair is None:
+            return "not run"
+        text = f"{pair['errors']:d}, {pair['eye']:.3g} %"
+        return text if pair["errors"] <= limit else f"{text}, missed"
+
+    header = "| Bursts | " + " | ".join(corners) + " |\n|---|" + "---|" * len(corners) + "\n"
+    rows = "".join(f"| {pair_label(*key)} | " + " | ".join(cell(key, corner) for corner in corners) + " |\n"
+                   for key in keys)
+    worst = hardest(pairs)
+    over = [pair for pair in pairs if pair["errors"] > limit]
+    verdict = (f"{len(over)} of {len(pairs)} runs miss the {limit:g} wrong bits of the row."
+               if over else f"Every run has at most {limit:g} wrong bits.")
+    return f"""
+## Loud and soft bursts (bits wrong at 0 V, eye about 0 V)
+
+A PRBS7 burst of {LOUD} uA peak to peak is followed by one of {SOFT} uA peak to peak, or the reverse.
+The first starts 1 ns after `en` rises and lasts 100 ns. `en` then falls for the gap and the
+second burst starts as `en` is high again, or at once when there is no gap. The bits of the second
+burst are decided at 0 V from 100 ns after it starts.
+
+{header}{rows}
+{verdict} The hardest is {pair_label(worst['loud_first'], worst['gap_ns'])} at {worst['corner']}, with {worst['errors']:d} wrong bits and an eye of {worst['eye']:.3g} %.
+That pair is the default of the `pair` testbench, which the `{PAIR_ROW}` row judges at every corner.
+"""
 
 
 def label(kind, duration_ns):
@@ -137,6 +196,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("runs", nargs="+", help="output folders of signoff sim")
     parser.add_argument("--config", default="signoff/durmast_tia.toml")
+    parser.add_argument("--pairs", help="output folder of the loud and soft burst pairs")
     parser.add_argument("--command", action="append", default=[], help="a command that made the runs")
     args = parser.parse_args(argv)
     try:
@@ -145,6 +205,8 @@ def main(argv=None):
         order = [corner["name"] for corner in rows["corner"]]
         text = render(collect(args.runs), limit, ipd_limit, args.command or ["make bursts"], order,
                       config.netlist_words(rows))
+        if args.pairs:
+            text += render_pairs(collect_pairs(args.pairs), config.row(rows, PAIR_ROW)["max"], order)
     except (wrdata.MeasureError, config.ConfigError, KeyError) as error:
         print(f"bursts: {error}", file=sys.stderr)
         return 1

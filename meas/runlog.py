@@ -1,0 +1,91 @@
+"""Run folders that `signoff sim BENCH --at NAME=VALUE ... --samples N` leaves, and their figures.
+
+A folder is named CORNER, then _NAME_VALUE for each parameter in the order given,
+then _sample_N for a mismatch sample. The deck's log is run.log and a post
+script's is post.log; a figure is a line "name = number", and a name printed
+twice keeps both values in order.
+"""
+
+import math
+import re
+from pathlib import Path
+
+from meas import wrdata
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def figures(folder, logs=("run.log", "post.log")):
+    values = {}
+    for log in logs:
+        path = Path(folder) / log
+        if not path.is_file():
+            raise wrdata.MeasureError(f"{path}: no such file")
+        for line in path.read_text().splitlines():
+            match = FIGURE.match(line.strip())
+            if not match:
+                continue
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise wrdata.MeasureError(f"{path}: not a number: {line.strip()}") from None
+            if not math.isfinite(value):
+                raise wrdata.MeasureError(f"{path}: not finite: {line.strip()}")
+            values.setdefault(match.group(1), []).append(value)
+    return values
+
+
+def parse(name, parameters):
+    """(corner, {parameter: text}, sample or None), or None for a folder of another sweep."""
+    pattern = r"(?P<corner>[a-z0-9]+(?:_[a-z0-9]+)*?)"
+    for index, parameter in enumerate(parameters):
+        pattern += rf"_{re.escape(parameter)}_(?P<p{index}>[0-9.eE+-]+[a-z]?)"
+    pattern += r"(?:_sample_(?P<sample>\d+))?"
+    match = re.fullmatch(pattern, name)
+    if not match:
+        return None
+    values = {parameter: match.group(f"p{index}") for index, parameter in enumerate(parameters)}
+    sample = match.group("sample")
+    return match.group("corner"), values, None if sample is None else int(sample)
+
+
+def collect(root, bench, parameters, logs=("run.log", "post.log")):
+    """Every run of the bench under root, as dicts with corner, the parameters, sample and figures."""
+    runs = Path(root) / "spec" / bench
+    if not runs.is_dir():
+        raise wrdata.MeasureError(f"{runs}: no {bench} runs")
+    found = []
+    for folder in sorted(runs.iterdir()):
+        parsed = parse(folder.name, parameters) if folder.is_dir() else None
+        if parsed is None:
+            continue
+        corner, values, sample = parsed
+        found.append({"corner": corner, **values, "sample": sample, "folder": folder,
+                      "figures": figures(folder, logs)})
+    if not found:
+        raise wrdata.MeasureError(f"{runs}: no runs with {' '.join(parameters)}")
+    return found
+
+
+def one(run, name):
+    """The run's only value of a figure."""
+    values = run["figures"].get(name)
+    if not values:
+        raise wrdata.MeasureError(f"{run['folder']}: no {name}")
+    if len(values) != 1:
+        raise wrdata.MeasureError(f"{run['folder']}: {name} printed {len(values)} times")
+    return values[0]
+
+
+def every(run, name, count=None):
+    values = run["figures"].get(name)
+    if not values:
+        raise wrdata.MeasureError(f"{run['folder']}: no {name}")
+    if count is not None and len(values) != count:
+        raise wrdata.MeasureError(f"{run['folder']}: {name} printed {len(values)} times, not {count}")
+    return values
+
+
+def corner_order(runs, order=()):
+    found = {run["corner"] for run in runs}
+    return [corner for corner in order if corner in found] + sorted(found - set(order))
