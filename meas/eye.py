@@ -72,27 +72,19 @@ def sweep(samples_at, bits, indices, opening, max_delay_bits, period, points):
     return best
 
 
-def droop(samples, bits, indices, swing):
-    """Worst fall towards 0 V at the end of each long run, in % of the half swing.
+def droop(samples, bits, indices, swing, settle_bits=4):
+    """Worst fall towards 0 V over each long run, in % of the half swing.
 
-    The reference is the mean level of the same bit value over the rest of the judged bits.
+    The fall runs from the run's bit settle_bits, past the edge's own settling, to its last bit.
     """
-    judged_bits = bits[indices]
-    inside = np.zeros(len(indices), dtype=bool)
-    ends = []
-    for first, length, level in runs(list(judged_bits)):
-        if length >= RUN_LENGTH:
-            inside[first:first + length] = True
-            ends.append((first + length - 1, level))
-    if not ends:
+    found = [(first, length, level) for first, length, level in runs(list(bits[indices])) if length >= RUN_LENGTH]
+    if not found:
         raise wrdata.MeasureError(f"no run of {RUN_LENGTH} identical bits among the judged bits")
-    worst = None
-    for last, level in ends:
-        reference = samples[(judged_bits == level) & ~inside].mean()
-        fall = (reference - samples[last]) if level else (samples[last] - reference)
-        value = 100 * fall / (swing / 2)
-        worst = value if worst is None else max(worst, value)
-    return worst
+    falls = []
+    for first, length, level in found:
+        start, end = samples[first + settle_bits], samples[first + length - 1]
+        falls.append(100 * ((start - end) if level else (end - start)) / (swing / 2))
+    return max(falls)
 
 
 def evaluate(time, signal, bits, first_bit, period, skip=8, max_delay_bits=4, points=200, indices=None,

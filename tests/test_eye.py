@@ -122,8 +122,8 @@ def test_droop_is_the_worse_run_in_either_order(ones_fall, zeros_fall):
     assert len(runs) == 2
     for (first, length), fall in zip(runs, (ones_fall, zeros_fall)):
         inside = (index >= first) & (index < first + length)
-        # linear fall towards 0 V, reaching the given fraction at the run's last bit
-        progress = np.clip((time - START - first * PERIOD) / ((length - 1) * PERIOD), 0, 1)
+        # linear fall towards 0 V from the run's fifth bit, reaching the given fraction at its last bit
+        progress = np.clip((time - START - (first + 4) * PERIOD) / ((length - 5) * PERIOD), 0, 1)
         signal = np.where(inside, signal * (1 - fall * progress), signal)
     result = eye.evaluate(time, signal, bits, START, PERIOD, indices=np.arange(250, 600), long_runs=True)
     assert result["droop_pct"] == pytest.approx(6, abs=0.3)
