@@ -23,7 +23,7 @@ def test_no_bench_rebuilds_the_macro():
 
 
 def test_loop_benches_open_the_macro():
-    for name in ("loop.sp", "cmloop.sp"):
+    for name in ("loop.sp", "cmloop.sp", "olloop.sp"):
         assert "durmast_tia_open" in instantiated(ROOT / "benches" / name)
 
 
