@@ -5,7 +5,7 @@ durmast-tia cmloop: output common-mode loop by Tian's method, broken in place at
 .include benches/la_load.spice
 
 * the macro with vtrim split: y is the trim gate in the core, x the amplifier output
-xopen iin iin rin rin y x outp outn en ibias vdd 0 durmast_tia_open
+xopen iin iin rin rin y x ocp ocp ocn ocn outp outn outp outn en ibias vdd 0 durmast_tia_open
 vprobe y x dc 0 ac 1
 iprobe 0 y dc 0 ac 0
 

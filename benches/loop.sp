@@ -5,7 +5,7 @@ durmast-tia loop: each tia's shunt-feedback loop by Tian's method, broken in pla
 .include benches/la_load.spice
 
 * the macro with each feedback return brought out to a probe
-xopen y_main x_main y_replica x_replica vtrim vtrim outp outn en ibias vdd 0 durmast_tia_open
+xopen y_main x_main y_replica x_replica vtrim vtrim ocp ocp ocn ocn outp outn outp outn en ibias vdd 0 durmast_tia_open
 
 * probes: voltage from the gate side (y) to the return (x), current into y
 vprobe_main y_main x_main dc 0 ac 1

@@ -1,13 +1,14 @@
 .subckt durmast_tia iin outp outn en ibias vdd vss
-* feedback returns joined to the tia inputs beside the core's edge
-xopen iin iin rin rin vtrim vtrim outp outn en ibias vdd vss durmast_tia_open
+* feedback returns joined to the tia inputs beside the core's edge, the offset loop closed at the outputs
+xopen iin iin rin rin vtrim vtrim ocp ocp ocn ocn outp outn outp outn en ibias vdd vss durmast_tia_open
 .ends durmast_tia
 
-* the stability benches break the three loops at these ports
-.subckt durmast_tia_open iin iin_fb rin rin_fb trim_gate vtrim outp outn en ibias vdd vss
-xcore iin iin_fb rin rin_fb dp dn lp ln trim_gate vcms vbp en_buf en_b vss vss vdd vss core
+* the stability benches break the four loops at these ports
+.subckt durmast_tia_open iin iin_fb rin rin_fb trim_gate vtrim ocp_gate ocp ocn_gate ocn sp sn outp outn en ibias vdd vss
+xcore iin iin_fb rin rin_fb dp dn lp ln trim_gate vcms vbp en_buf en_b ocp_gate ocn_gate vdd vss core
 xbias ibias en vcms vtrim vbp en_b en_buf pre vdd vss bias
-xstartup pre vdd vss startup
+xstartup pre good vdd vss startup
+xocl sp sn ocp ocn vbp en_b good vdd vss ocl
 
 * coils, off the drawn core
 xl1p lp vdd vss coil l=6n $ 6 nh lifts the extracted core to 3.3 ghz at ss_hot, 0.66 db of peaking at ff_cold
@@ -22,4 +23,8 @@ cwire_vtrim vtrim vss 5f
 cwire_vcms vcms vss 5f
 cwire_outp outp vss 8f
 cwire_outn outn vss 8f
+cwire_ocp ocp vss 5f
+cwire_ocn ocn vss 5f
+cwire_sp sp vss 5f
+cwire_sn sn vss 5f
 .ends durmast_tia_open

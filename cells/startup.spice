@@ -1,4 +1,4 @@
-.subckt startup pre vdd vss
+.subckt startup pre good vdd vss
 
 * supply-good detector
 xrdet1 vdd rdet1 vss rppd w=0.5u l=240u $ 123 kohm unit, tap at half the supply trips between 0.67 and 0.96 v rising

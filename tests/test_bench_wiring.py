@@ -3,7 +3,7 @@
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-BLOCKS = {"core", "tia", "pd_dummy", "postamp", "bias", "startup", "coil"}
+BLOCKS = {"core", "tia", "pd_dummy", "postamp", "bias", "startup", "ocl", "coil"}
 
 
 def instantiated(path):
@@ -31,5 +31,20 @@ def test_macro_closes_every_loop():
     text = (ROOT / "cells" / "durmast_tia.spice").read_text()
     top = text.split(".ends durmast_tia")[0]
     line = next(line for line in top.splitlines() if line.startswith("xopen"))
-    iin, iin_fb, rin, rin_fb, trim_gate, vtrim = line.split()[1:7]
-    assert (iin, rin, trim_gate) == (iin_fb, rin_fb, vtrim)
+    ports = line.split()[1:-1]
+    assert len(ports) == 18
+    iin, iin_fb, rin, rin_fb, trim_gate, vtrim, ocp_gate, ocp, ocn_gate, ocn, sp, sn, outp, outn = ports[:14]
+    assert (iin, rin, trim_gate, ocp_gate, ocn_gate) == (iin_fb, rin_fb, vtrim, ocp, ocn)
+    assert (sp, sn) == (outp, outn)
+    assert ocp != ocn
+
+
+def test_open_macro_ports_match_its_instances():
+    text = (ROOT / "cells" / "durmast_tia.spice").read_text()
+    header = next(line for line in text.splitlines() if line.startswith(".subckt durmast_tia_open"))
+    ports = header.split()[2:]
+    assert ports[6:12] == ["ocp_gate", "ocp", "ocn_gate", "ocn", "sp", "sn"]
+    for name in ("loop.sp", "cmloop.sp"):
+        line = next(line for line in (ROOT / "benches" / name).read_text().splitlines()
+                    if line.startswith("xopen"))
+        assert len(line.split()) - 2 == len(ports), name
