@@ -63,8 +63,11 @@ echo "tail_v = $tail_op"
 meas ac zt_low find zt at=1k
 if zt_low lt tz - 3
   meas ac f_low when zt=tz-3 rise=1 from=1k to=100meg
+  meas ac top_low max zt from=1k to=100meg
   let f_low_mhz = f_low / 1e6
+  let peak_low_db = top_low - tz
   echo "f_low_mhz = $&f_low_mhz"
+  echo "peak_low_db = $&peak_low_db"
 else
   echo "no high-pass corner above 1 kHz: $&zt_low dBohm at 1 kHz"
 end

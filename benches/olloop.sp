@@ -11,10 +11,9 @@ vprobe_n y_n x_n dc 0 ac 1 180
 iprobe_p 0 y_p dc 0 ac 0
 iprobe_n 0 y_n dc 0 ac 0 180
 
-* large-error state: the loop block's outputs must supply break_current apart, which holds a standing error
-.param break_current=0 held_large=20u
-iheld_p x_p 0 dc {break_current / 2}
-iheld_n 0 x_n dc {break_current / 2}
+* large-error state: ocp must supply break_current, which only a standing error beyond the fast path's dead zone gives
+.param break_current=0 held_large=5u
+iheld x_p 0 dc {break_current}
 
 xpd pdsrc iin 0 photodiode
 xload outp outn vdd_la 0 la_load
@@ -64,9 +63,9 @@ foreach held 0 $large
   let ok_bias = (-$idd_dc gt 2e-3) & (-$idd_dc lt 20e-3)
   let ok_op = (abs(vcm_op - $vcm_dc) lt 5e-3) & (abs(error_op - $error_dc) lt 2e-3)
   if ok_window & ok_trim & ok_bias & ok_op
-    echo "$state-error operating point good: output common mode $vcm_dc V, outp - outn $error_dc V, vtrim $trim_dc V"
+    echo "operating point good, {$state} error: output common mode $vcm_dc V, outp - outn $error_dc V, vtrim $trim_dc V"
   else
-    echo "$state-error operating point wrong, no figures: output common mode $vcm_dc V (op $&vcm_op), outp - outn $error_dc V (op $&error_op), vtrim $trim_dc V, supply current $idd_dc A"
+    echo "operating point wrong, no figures, {$state} error: output common mode $vcm_dc V (op $&vcm_op), outp - outn $error_dc V (op $&error_op), vtrim $trim_dc V, supply current $idd_dc A"
     quit
   end
 
