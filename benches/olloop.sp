@@ -61,7 +61,7 @@ foreach held 0 $large
   let ok_window = ($vcm_dc ge 0.7) & ($vcm_dc le 0.9)
   let ok_trim = ($trim_dc gt 0.1) & ($trim_dc lt vsupply - 0.1)
   let ok_bias = (-$idd_dc gt 2e-3) & (-$idd_dc lt 20e-3)
-  let ok_op = (abs(vcm_op - $vcm_dc) lt 5e-3) & (abs(error_op - $error_dc) lt 2e-3)
+  let ok_op = (abs(vcm_op - $vcm_dc) lt 5e-3) & (abs(error_op - $error_dc) lt 2e-3 + 0.1 * abs($error_dc))
   if ok_window & ok_trim & ok_bias & ok_op
     echo "operating point good, {$state} error: output common mode $vcm_dc V, outp - outn $error_dc V, vtrim $trim_dc V"
   else

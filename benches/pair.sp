@@ -45,7 +45,7 @@ end
 * 254 bits of the second burst judged from 100 ns after it starts, then four bits of latency
 set judge = "$&judge"
 set stop = "$&stop"
-tran 5p $stop 0 10p
+tran 10p $stop 0 20p
 meas tran outp_mid avg v(outp) from=$judge to=$stop
 meas tran outn_mid avg v(outn) from=$judge to=$stop
 meas tran trim_mid avg v(xdut.vtrim) from=$judge to=$stop

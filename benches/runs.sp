@@ -33,7 +33,7 @@ else
 end
 
 * 300 bits judged from 100 ns after the light hold both runs, then four bits of latency
-tran 5p 172n 0 10p
+tran 10p 172n 0 20p
 meas tran outp_mid avg v(outp) from=111n to=172n
 meas tran outn_mid avg v(outn) from=111n to=172n
 meas tran trim_mid avg v(xdut.vtrim) from=111n to=172n

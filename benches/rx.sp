@@ -44,7 +44,7 @@ foreach light_ns 11 70
   let stop = judge + 51.8e-9
   set judge = "$&judge"
   set stop = "$&stop"
-  tran 5p $stop 0 10p
+  tran 10p $stop 0 20p
   meas tran outp_mid avg v(outp) from=$judge to=$stop
   meas tran outn_mid avg v(outn) from=$judge to=$stop
   meas tran trim_mid avg v(xdut.vtrim) from=$judge to=$stop
