@@ -6,9 +6,11 @@ xnbias nbias nbias vss vss sg13_lv_nmos w=5u l=2u ng=5 $ 5 ua per finger
 xnpbias pbias nbias vss vss sg13_lv_nmos w=1u l=2u ng=1 $ 5 ua
 xppbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ long pmos reference, 2.5 ua per um
 
-* sense low-pass
-xrsp sp gp vss rppd w=0.5u l=76u $ 40 kohm, light on the 336 ohm output
-xrsn sn gn vss rppd w=0.5u l=76u $ matches xrsp
+* sense low-pass, slow for the tracking pair and fast for the dead-zone pairs
+xrsp sp gp vss rppd w=0.5u l=192u $ 100 kohm into the tracking gates, about 1.5 mhz
+xrsn sn gn vss rppd w=0.5u l=192u $ matches xrsp
+xrfsp sp fgp vss rppd w=0.5u l=95u $ 50 kohm into about 50 um2 of gate, the pattern ripple stays under the dead zone
+xrfsn sn fgn vss rppd w=0.5u l=95u $ matches xrfsp
 
 * tracking transconductor
 xtp tp gp ttail vss sg13_lv_nmos w=40u l=5u ng=8 $ 200 um2, weak inversion, sets the residual offset
@@ -16,27 +18,36 @@ xtn tn gn ttail vss sg13_lv_nmos w=40u l=5u ng=8 $ matches xtp
 xttail ttail nbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 $ 2 ua
 xtlp tp tp vdd vdd sg13_lv_pmos w=10u l=10u ng=2 $ 100 um2, low vsg keeps the pair saturated at ss_cold
 xtln tn tn vdd vdd sg13_lv_pmos w=10u l=10u ng=2 $ matches xtlp
-xtop ocp tp vdd vdd sg13_lv_pmos w=10u l=10u ng=2 $ 1:1 into the integrator
-xton ocn tn vdd vdd sg13_lv_pmos w=10u l=10u ng=2 $ matches xtop
+xtop ocp tp vdd vdd sg13_lv_pmos w=5u l=10u ng=1 $ half the load, f_low near 0.5 mhz
+xton ocn tn vdd vdd sg13_lv_pmos w=5u l=10u ng=1 $ matches xtop
 
 * fast path for ocp, silent until sp - sn passes about 5 mv
-* the sn device is one finger in six wider, so the dead zone is ratiometric
-xfap fra gp fatail vss sg13_lv_nmos w=12u l=2u ng=12 $ 24 um2
-xfan fqa gn fatail vss sg13_lv_nmos w=14u l=2u ng=14 $ 7/6 of xfap
+* the sn device is one finger in six wider, so the dead zone is ratiometric; both pair drains sit on
+* diodes because at l=2u a drain moved by 0.2 v shifts the current by as much as the dead zone
+xfap fpa fgp fatail vss sg13_lv_nmos w=6u l=2u ng=6 $ 12 um2, small so that the fast sense pole sits near 25 mhz
+xfan fqa fgn fatail vss sg13_lv_nmos w=7u l=2u ng=7 $ 7/6 of xfap
 xfatail fatail nbias vss vss sg13_lv_nmos w=2u l=2u ng=2 $ 10 ua
-xfaq fqa fqa vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ copies the sn side
-xfam fra fqa vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ into the rectifier node
+xfapd fpa fpa vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ sp side
+xfaq fqa fqa vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ sn side
+xfam fra fqa vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ pushes the sn side into the rectifier node
+xfapm fna fpa vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ copies the sp side
+xfand fna fna vss vss sg13_lv_nmos w=2u l=4u ng=1 $ long, so the pull holds still as the node rises
+xfanm fra fna vss vss sg13_lv_nmos w=2u l=4u ng=1 $ pulls the sp side from the rectifier node
 xfar fra fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ carries only the excess of the sp side
-xfao ocp fra vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 $ 2.5 x the excess
+xfao ocp fra vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 $ 3 x the excess, the fastest setting that does not overshoot at tt
 
 * fast path for ocn, mirror image
-xfbn frb gn fbtail vss sg13_lv_nmos w=12u l=2u ng=12 $ matches xfap
-xfbp fqb gp fbtail vss sg13_lv_nmos w=14u l=2u ng=14 $ matches xfan
+xfbn fpb fgn fbtail vss sg13_lv_nmos w=6u l=2u ng=6 $ matches xfap
+xfbp fqb fgp fbtail vss sg13_lv_nmos w=7u l=2u ng=7 $ matches xfan
 xfbtail fbtail nbias vss vss sg13_lv_nmos w=2u l=2u ng=2 $ matches xfatail
-xfbq fqb fqb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ matches xfaq
-xfbm frb fqb vdd vdd sg13_lv_pmos w=4u l=1u ng=2 $ matches xfam
+xfbpd fpb fpb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ matches xfapd
+xfbq fqb fqb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ matches xfaq
+xfbm frb fqb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ matches xfam
+xfbpm fnb fpb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ matches xfapm
+xfbnd fnb fnb vss vss sg13_lv_nmos w=2u l=4u ng=1 $ matches xfand
+xfbnm frb fnb vss vss sg13_lv_nmos w=2u l=4u ng=1 $ matches xfanm
 xfbr frb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfar
-xfbo ocn frb vdd vdd sg13_lv_pmos w=5u l=0.5u ng=2 $ matches xfao
+xfbo ocn frb vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 $ matches xfao
 
 * integrator
 xcip ocp vss cap_cmim w=32u l=32u $ 1.5 pf, f_low near 0.4 mhz with the tracking pair
@@ -49,7 +60,7 @@ xpctail ctail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ 5 ua
 xcp cpar ocp ctail vdd sg13_lv_pmos w=4u l=1u ng=2 $ parallel pair, the lower gate wins
 xcn cpar ocn ctail vdd sg13_lv_pmos w=4u l=1u ng=2 $ matches xcp
 xcr cref vref ctail vdd sg13_lv_pmos w=8u l=1u ng=4 $ both of xcp and xcn
-xdcref cref cref vss vss sg13_lv_nmos w=25u l=20u ng=5 $ 2.5 x a pull
+xdcref cref cref vss vss sg13_lv_nmos w=50u l=20u ng=10 $ 5 x a pull, so 2.5 ua here balances the 0.5 ua pushes
 xpullp ocp cref vss vss sg13_lv_nmos w=10u l=20u ng=2 $ 200 um2, matched pulls set the offset with the tracking pair
 xpulln ocn cref vss vss sg13_lv_nmos w=10u l=20u ng=2 $ matches xpullp
 
@@ -57,8 +68,8 @@ xpulln ocn cref vss vss sg13_lv_nmos w=10u l=20u ng=2 $ matches xpullp
 xdcpar cpar cpar vss vss sg13_lv_nmos w=2u l=2u ng=1 $ takes the parallel pair's current
 xmcpar crect cpar vss vss sg13_lv_nmos w=2u l=2u ng=1 $ 1:1
 xpcth crect pbias vdd vdd sg13_lv_pmos w=1.4u l=2u ng=1 $ 3.5 ua threshold, 70 % of the tail
-xcrect crect crect vdd vdd sg13_lv_pmos w=1u l=0.5u ng=1 $ carries the excess
-xcsp ocp crect vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 $ 10 x the excess
+xcrect crect crect vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ carries the excess
+xcsp ocp crect vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 $ 20 x the excess, lifts both from reset in about 15 ns without overshoot
 xcsn ocn crect vdd vdd sg13_lv_pmos w=10u l=0.5u ng=5 $ matches xcsp
 
 * reset to equal drives while en is low or the supply is not good
