@@ -7,8 +7,8 @@ xnpbias pbias nbias vss vss sg13_lv_nmos w=1u l=2u ng=1 $ 5 ua
 xppbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ long pmos reference, 2.5 ua per um
 
 * sense low-pass, slow for the tracking pair and fast for the dead-zone pairs
-xrsp sp gp vss rppd w=0.5u l=192u $ 100 kohm into the tracking gates, about 1.5 mhz
-xrsn sn gn vss rppd w=0.5u l=192u $ matches xrsp
+xrsp sp gp vss rppd w=0.5u l=95u $ 50 kohm into the tracking gates, about 3 mhz
+xrsn sn gn vss rppd w=0.5u l=95u $ matches xrsp
 xrfsp sp fgp vss rppd w=0.5u l=95u $ 50 kohm into about 50 um2 of gate, the pattern ripple stays under the dead zone
 xrfsn sn fgn vss rppd w=0.5u l=95u $ matches xrfsp
 
@@ -18,8 +18,20 @@ xtn tn gn ttail vss sg13_lv_nmos w=40u l=5u ng=8 $ matches xtp
 xttail ttail nbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 $ 2 ua
 xtlp tp tp vdd vdd sg13_lv_pmos w=10u l=10u ng=2 $ 100 um2, low vsg keeps the pair saturated at ss_cold
 xtln tn tn vdd vdd sg13_lv_pmos w=10u l=10u ng=2 $ matches xtlp
-xtop ocp tp vdd vdd sg13_lv_pmos w=5u l=10u ng=1 $ half the load, f_low near 0.5 mhz
-xton ocn tn vdd vdd sg13_lv_pmos w=5u l=10u ng=1 $ matches xtop
+xtop ocp tp vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 $ a quarter of the load, so a lagging sense cannot push far during acquisition
+xton ocn tn vdd vdd sg13_lv_pmos w=2.5u l=10u ng=1 $ matches xtop
+
+* tracking start: the load diodes wake at vdd and their own 0.5 ua would take about 1 us to pull
+* 150 um2 of gate down, so each is pulled down at enable until it conducts, then the pull stays off
+xensp en_l en_b vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 $ minimum
+xensn en_l en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ minimum
+xkhp kp en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ arms the pull while en is low
+xksp kp tp vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ disarms it once the load conducts
+xkpp kd kp tp vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ the pull
+xkhn kn en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches xkhp
+xksn kn tn vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ matches xksp
+xkpn kd kn tn vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xkpp
+xksw kd en_l vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ opens the pulls' path in power-down, so no current flows
 
 * fast path for ocp, silent until sp - sn passes about 5 mv
 * the sn device is one finger in six wider, so the dead zone is ratiometric; both pair drains sit on
@@ -34,7 +46,7 @@ xfapm fna fpa vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ copies the sp side
 xfand fna fna vss vss sg13_lv_nmos w=2u l=4u ng=1 $ long, so the pull holds still as the node rises
 xfanm fra fna vss vss sg13_lv_nmos w=2u l=4u ng=1 $ pulls the sp side from the rectifier node
 xfar fra fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ carries only the excess of the sp side
-xfao ocp fra vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 $ 3 x the excess, the fastest setting that does not overshoot at tt
+xfao ocp fra vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ 2 x the excess, 3 x overshoots at ss_cold
 
 * fast path for ocn, mirror image
 xfbn fpb fgn fbtail vss sg13_lv_nmos w=6u l=2u ng=6 $ matches xfap
@@ -47,7 +59,7 @@ xfbpm fnb fpb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ matches xfapm
 xfbnd fnb fnb vss vss sg13_lv_nmos w=2u l=4u ng=1 $ matches xfand
 xfbnm frb fnb vss vss sg13_lv_nmos w=2u l=4u ng=1 $ matches xfanm
 xfbr frb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfar
-xfbo ocn frb vdd vdd sg13_lv_pmos w=6u l=0.5u ng=3 $ matches xfao
+xfbo ocn frb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ matches xfao
 
 * integrator
 xcip ocp vss cap_cmim w=32u l=32u $ 1.5 pf, f_low near 0.4 mhz with the tracking pair
@@ -60,7 +72,7 @@ xpctail ctail pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ 5 ua
 xcp cpar ocp ctail vdd sg13_lv_pmos w=4u l=1u ng=2 $ parallel pair, the lower gate wins
 xcn cpar ocn ctail vdd sg13_lv_pmos w=4u l=1u ng=2 $ matches xcp
 xcr cref vref ctail vdd sg13_lv_pmos w=8u l=1u ng=4 $ both of xcp and xcn
-xdcref cref cref vss vss sg13_lv_nmos w=50u l=20u ng=10 $ 5 x a pull, so 2.5 ua here balances the 0.5 ua pushes
+xdcref cref cref vss vss sg13_lv_nmos w=20u l=4u ng=4 $ 10 x a pull in w/l, so 2.5 ua here balances the 0.25 ua pushes, small so it wakes in tens of ns
 xpullp ocp cref vss vss sg13_lv_nmos w=10u l=20u ng=2 $ 200 um2, matched pulls set the offset with the tracking pair
 xpulln ocn cref vss vss sg13_lv_nmos w=10u l=20u ng=2 $ matches xpullp
 
