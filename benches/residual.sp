@@ -14,23 +14,24 @@ set num_threads=1
 option method=gear reltol=1e-4
 save v(outp) v(outn) v(xdut.vtrim) v(xload.outp) v(xload.outn)
 
-* two windows of 20 tone periods at the end must agree, so the loop has settled
-tran 50p 1.5u 0 100p
+* two windows of 40 tone periods at the end must agree, so the loop has settled
+* the run lasts several time constants of the tracking loop, whose corner can be as low as 0.1 mhz
+tran 50p 5u 0 500p
 let vdiff = v(outp) - v(outn)
 let vla = v(xload.outp) - v(xload.outn)
 let phase = 2 * pi * 100e6 * (time - 11e-9)
 let vsin = vdiff * sin(phase)
 let vcos = vdiff * cos(phase)
-meas tran early avg vdiff from=1.1u to=1.3u
-meas tran late avg vdiff from=1.3u to=1.5u
-meas tran la_late avg vla from=1.3u to=1.5u
-meas tran tone_sin integ vsin from=1.1u to=1.5u
-meas tran tone_cos integ vcos from=1.1u to=1.5u
-meas tran outp_end avg v(outp) from=1.3u to=1.5u
-meas tran outn_end avg v(outn) from=1.3u to=1.5u
-meas tran trim_end avg v(xdut.vtrim) from=1.3u to=1.5u
+meas tran early avg vdiff from=4.2u to=4.6u
+meas tran late avg vdiff from=4.6u to=5u
+meas tran la_late avg vla from=4.6u to=5u
+meas tran tone_sin integ vsin from=4.2u to=5u
+meas tran tone_cos integ vcos from=4.2u to=5u
+meas tran outp_end avg v(outp) from=4.6u to=5u
+meas tran outn_end avg v(outn) from=4.6u to=5u
+meas tran trim_end avg v(xdut.vtrim) from=4.6u to=5u
 let vcm_end = (outp_end + outn_end) / 2
-let tz_ohm = 2 * sqrt(tone_sin^2 + tone_cos^2) / 400e-9 / 1e-6
+let tz_ohm = 2 * sqrt(tone_sin^2 + tone_cos^2) / 800e-9 / 1e-6
 let drift = abs(late - early)
 let ok_state = (vcm_end ge 0.7) & (vcm_end le 0.9) & (trim_end gt 0.1) & (trim_end lt vsupply - 0.1)
 if ok_state & (drift lt 0.2e-3) & (tz_ohm gt 100)
