@@ -83,9 +83,10 @@ LOUD, SOFT = 200, 20
 def collect_pairs(root):
     pairs = []
     for run in runlog.collect(root, "pair", PAIR_PARAMETERS):
-        if run["loud_first"] not in ("0", "1"):
+        loud_first = runlog.number(run, "loud_first")
+        if loud_first not in (0, 1):
             raise wrdata.MeasureError(f"{run['folder']}: loud_first is {run['loud_first']}, not 0 or 1")
-        pairs.append({"corner": run["corner"], "loud_first": run["loud_first"] == "1",
+        pairs.append({"corner": run["corner"], "loud_first": loud_first == 1,
                       "gap_ns": seconds(run["gap"]) * 1e9, "errors": int(runlog.one(run, "errors_0v")),
                       "eye": runlog.one(run, "eye_0v_pct")})
     return pairs

@@ -23,10 +23,10 @@ def cases(root):
     for run in runlog.collect(root, BENCH, [PARAMETER]):
         if run["sample"] is not None:
             raise wrdata.MeasureError(f"{run['folder']}: a mismatch sample has no place in this table")
-        try:
-            phase = int(run[PARAMETER])
-        except ValueError:
-            raise wrdata.MeasureError(f"{run['folder']}: not a whole bit: {run[PARAMETER]}") from None
+        phase = runlog.number(run, PARAMETER)
+        if phase != int(phase):
+            raise wrdata.MeasureError(f"{run['folder']}: not a whole bit: {run[PARAMETER]}")
+        phase = int(phase)
         found.append({"corner": run["corner"], "phase": phase,
                       "eye": min(runlog.every(run, "eye_0v_pct", 2)),
                       "errors": int(max(runlog.every(run, "errors_0v", 2)))})

@@ -1,7 +1,8 @@
 """Run folders that `signoff sim BENCH --at NAME=VALUE ... --samples N` leaves, and their figures.
 
-A folder is named CORNER, then _NAME_VALUE for each parameter in the order given,
-then _sample_N for a mismatch sample. The deck's log is run.log and a post
+A folder is named CORNER, then _NAME_VALUE for each parameter (signoff sorts them
+by name and writes a plain number as a float, 0 as 0.0), then _sample_N for a
+mismatch sample. The deck's log is run.log and a post
 script's is post.log; a figure is a line "name = number", and a name printed
 twice keeps both values in order.
 """
@@ -37,14 +38,17 @@ def figures(folder, logs=("run.log", "post.log")):
 
 def parse(name, parameters):
     """(corner, {parameter: text}, sample or None), or None for a folder of another sweep."""
-    pattern = r"(?P<corner>[a-z0-9]+(?:_[a-z0-9]+)*?)"
-    for index, parameter in enumerate(parameters):
-        pattern += rf"_{re.escape(parameter)}_(?P<p{index}>[0-9.eE+-]+[a-z]?)"
-    pattern += r"(?:_sample_(?P<sample>\d+))?"
-    match = re.fullmatch(pattern, name)
-    if not match:
+    for order in (sorted(parameters), list(parameters)):
+        pattern = r"(?P<corner>[a-z0-9]+(?:_[a-z0-9]+)*?)"
+        for index, parameter in enumerate(order):
+            pattern += rf"_{re.escape(parameter)}_(?P<p{index}>[0-9.eE+-]+[a-z]?)"
+        pattern += r"(?:_sample_(?P<sample>\d+))?"
+        match = re.fullmatch(pattern, name)
+        if match:
+            break
+    else:
         return None
-    values = {parameter: match.group(f"p{index}") for index, parameter in enumerate(parameters)}
+    values = {parameter: match.group(f"p{index}") for index, parameter in enumerate(order)}
     sample = match.group("sample")
     return match.group("corner"), values, None if sample is None else int(sample)
 
@@ -84,6 +88,14 @@ def every(run, name, count=None):
     if count is not None and len(values) != count:
         raise wrdata.MeasureError(f"{run['folder']}: {name} printed {len(values)} times, not {count}")
     return values
+
+
+def number(run, parameter):
+    """A parameter given as a plain number, which signoff writes as a float."""
+    try:
+        return float(run[parameter])
+    except ValueError:
+        raise wrdata.MeasureError(f"{run['folder']}: {parameter} is not a number: {run[parameter]}") from None
 
 
 def corner_order(runs, order=()):

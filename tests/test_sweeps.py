@@ -33,13 +33,15 @@ def config(tmp_path):
 
 def test_folder_names_with_corners_parameters_and_samples():
     assert runlog.parse("ss_cold_light_mean_10u_sample_12", ["light_mean"]) == ("ss_cold", {"light_mean": "10u"}, 12)
+    # signoff sorts the parameters by name and writes plain numbers as floats
+    assert runlog.parse("tt_gap_1n_loud_first_0.0", ["loud_first", "gap"]) == ("tt", {"loud_first": "0.0", "gap": "1n"}, None)
     assert runlog.parse("tt_loud_first_0_gap_1n", ["loud_first", "gap"]) == ("tt", {"loud_first": "0", "gap": "1n"}, None)
-    assert runlog.parse("ff_hot_prbs_phase_15", ["prbs_phase"]) == ("ff_hot", {"prbs_phase": "15"}, None)
+    assert runlog.parse("ff_hot_prbs_phase_15.0", ["prbs_phase"]) == ("ff_hot", {"prbs_phase": "15.0"}, None)
     assert runlog.parse("tt_en_high_400n_en_low_5n", ["prbs_phase"]) is None
 
 
 def test_repeated_figures_keep_their_order(tmp_path):
-    path = folder(tmp_path, "rx", "tt_prbs_phase_0", post="eye_0v_pct = 71\neye_0v_pct = 64.5\n")
+    path = folder(tmp_path, "rx", "tt_prbs_phase_0.0", post="eye_0v_pct = 71\neye_0v_pct = 64.5\n")
     assert runlog.figures(path)["eye_0v_pct"] == [71, 64.5]
     (path / "post.log").write_text("eye_0v_pct = 7l\n")
     with pytest.raises(wrdata.MeasureError):
@@ -50,7 +52,7 @@ def test_repeated_figures_keep_their_order(tmp_path):
 
 
 def phase_run(root, corner, phase, early, late, errors=(0, 0)):
-    folder(root, "rx", f"{corner}_prbs_phase_{phase}",
+    folder(root, "rx", f"{corner}_prbs_phase_{phase}.0",
            post=f"eye_pct = 90\nerrors = 0\neye_0v_pct = {early}\nerrors_0v = {errors[0]}\ncentre_mv = 0.3\n"
                 f"eye_0v_pct = {late}\nerrors_0v = {errors[1]}\ncentre_mv = 0.2\n")
 
@@ -79,7 +81,7 @@ def test_phases_tie_goes_to_more_errors_then_the_lower_phase():
 
 
 def test_phases_fail_on_a_missing_or_single_record(tmp_path):
-    folder(tmp_path, "rx", "tt_prbs_phase_0", post="eye_0v_pct = 70\nerrors_0v = 0\n")
+    folder(tmp_path, "rx", "tt_prbs_phase_0.0", post="eye_0v_pct = 70\nerrors_0v = 0\n")
     assert phases.main([str(tmp_path), "--config", str(config(tmp_path))]) == 1
     assert phases.main([str(tmp_path / "none"), "--config", str(config(tmp_path))]) == 1
 
@@ -119,7 +121,7 @@ def burst_runs(root):
 
 
 def pair_run(root, corner, loud_first, gap, errors, eye):
-    folder(root, "pair", f"{corner}_loud_first_{loud_first}_gap_{gap}",
+    folder(root, "pair", f"{corner}_gap_{gap}_loud_first_{loud_first}.0",
            post=f"eye_pct = 90\nerrors = 0\nbits = 254\neye_0v_pct = {eye}\nerrors_0v = {errors}\ncentre_mv = 1\n")
 
 
@@ -128,11 +130,11 @@ def test_pairs_table_names_the_hardest_in_either_order(tmp_path, capsys, soft_fi
     burst_runs(tmp_path / "gaps")
     pairs = tmp_path / "pairs"
     for corner in ("tt", "ss_cold"):
-        for gap in ("0", "1n", "20n"):
+        for gap in ("0.0", "1n", "20n"):
             pair_run(pairs, corner, 1, gap, 0, 70)
             pair_run(pairs, corner, 0, gap, 0, 75)
-    hard = ("0", "1n") if soft_first_is_hard else ("1", "0")
-    (pairs / "spec" / "pair" / f"ss_cold_loud_first_{hard[0]}_gap_{hard[1]}" / "post.log").write_text(
+    hard = ("0", "1n") if soft_first_is_hard else ("1", "0.0")
+    (pairs / "spec" / "pair" / f"ss_cold_gap_{hard[1]}_loud_first_{hard[0]}.0" / "post.log").write_text(
         "eye_0v_pct = 35\nerrors_0v = 2\n")
     arguments = [str(tmp_path / "gaps"), "--pairs", str(pairs), "--config", str(config(tmp_path))]
     assert bursts.main(arguments) == 0
