@@ -2,7 +2,7 @@ durmast-tia pair: a burst of 200 uA peak to peak and one of 20 uA peak to peak, 
 .include benches/fixture.inc
 .include benches/prbs7.inc
 
-* defaults are the hardest case of the recorded pairs
+* loud_first sets the order of the two bursts and gap the time with en low between them
 .param loud_first=1 gap=0
 .param first_high={loud_first ? 200u : 20u} second_high={loud_first ? 20u : 200u}
 .param light=11n first_end=111n

@@ -15,7 +15,7 @@ option method=gear reltol=1e-4
 save v(outp) v(outn) v(xdut.vtrim) v(xload.outp) v(xload.outn)
 
 * two windows of 40 tone periods at the end must agree, so the loop has settled
-* the run lasts several time constants of the tracking loop, whose corner can be as low as 0.1 mhz
+* the run lasts several time constants of the tracking loop, about 1 us at its 0.16 mhz corner at tt
 tran 50p 5u 0 500p
 let vdiff = v(outp) - v(outn)
 let vla = v(xload.outp) - v(xload.outn)
