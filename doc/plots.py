@@ -19,6 +19,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from meas import config, datasheet, wake, wrdata  # noqa: E402
+from meas import eye as eye_measure  # noqa: E402
 from meas.prbs import prbs7  # noqa: E402
 
 CONFIG = "signoff/durmast_tia.toml"
@@ -99,21 +100,28 @@ def wake_up(paths, footer, out, settled_ns=None):
     finish(figure_, footer, out)
 
 
-def eye(paths, footer, out, start=110e-9, period=200e-12, bits=254, skip=8):
-    columns = wrdata.read(paths["tt"], ["time", "v(outp)", "v(outn)"])
+def eye(paths, footer, out, period=200e-12):
+    record = Path(paths["tt"])
+    columns = wrdata.read(record, ["time", "v(outp)", "v(outn)"])
+    timing = eye_measure.read_timing(record.with_suffix(".timing"))
+    indices = eye_measure.judged(timing["first_bit"], timing["enable"], timing["light"], period,
+                                 timing["judged_bits"])
     time = columns["time"]
     signal = (columns["v(outp)"] - columns["v(outn)"]) * 1e3
-    pattern = prbs7(bits)
+    pattern = prbs7(int(indices[-1]) + 8)
     figure_, axes = figure(4.8, 3.6)
     grid = np.linspace(0, 2 * period, 200)
-    for index in range(skip, bits - 3):
-        begin = start + index * period
+    for index in indices[:-3]:
+        begin = timing["first_bit"] + index * period
         axes.plot(grid * 1e12, np.interp(begin + grid, time, signal), color="tab:blue",
                   linewidth=0.4, alpha=0.5 if pattern[index] else 0.3)
+    axes.axhline(0.0, color="tab:red", linewidth=0.8, label="decision at 0 V")
     axes.set_xlabel("time in two bit periods (ps)")
     axes.set_ylabel("outp - outn (mV)")
-    axes.set_title("PRBS7, 20 uA peak to peak, 5 Gb/s, tt", fontsize=9)
+    axes.set_title("PRBS7, 20 uA peak to peak, 5 Gb/s, tt\nlight at en + 1 ns, bits from 100 ns after it",
+                   fontsize=9)
     axes.grid(True, linewidth=0.3)
+    axes.legend(fontsize=8, loc="lower right")
     finish(figure_, footer, out)
 
 
