@@ -260,7 +260,8 @@ def plot_corners(spec_dir, bench, which, corners):
 
 
 def offsets(spec_dir, corners):
-    folder = Path(spec_dir) / "psrr"
+    """Residual offset over each corner's mismatch samples, from the residual testbench."""
+    folder = Path(spec_dir) / "residual"
     if not folder.is_dir():
         raise MeasureError(f"{folder}: no such folder")
     table = {}
@@ -269,10 +270,11 @@ def offsets(spec_dir, corners):
                    if re.fullmatch(re.escape(corner) + r"_sample_\d+", path.name)]
         if not samples:
             continue
-        logs = [printed(path / "run.log", ["offset_mv", "offset_ua"]) for path in sorted(samples)]
+        logs = [printed(path / "run.log", ["offset_mv", "offset_ua", "la_offset_mv"]) for path in sorted(samples)]
         millivolts = np.array([log["offset_mv"] for log in logs])
         microamps = np.array([log["offset_ua"] for log in logs])
-        table[corner] = (len(logs), millivolts.mean(), millivolts.std(), microamps.std())
+        limiting = np.array([log["la_offset_mv"] for log in logs])
+        table[corner] = (len(logs), millivolts.mean(), millivolts.std(), microamps.max(), limiting.std())
     return table
 
 
@@ -518,14 +520,16 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
             "and `outn` for the limiting stage. The post-amplifier's loads are peaked by a bridged-shunt-series "
             f"network ({BANDWIDTH_EXTENSION}, Section III). A replica TIA with a dummy photodiode network drives "
             "the other input of the post-amplifier, so supply ripple reaches both outputs alike. The macro "
-            "powers down between bursts and wakes from `en`.", ""]
+            "powers down between bursts and wakes from `en`. An offset-cancellation loop senses the outputs and "
+            "sinks the photocurrent's mean and the offset at the two TIA inputs, so the output is centred on 0 V "
+            "for a decision there.", ""]
 
     out += ["## Pins", "", "| Pin | Direction | Function |", "|---|---|---|"]
     out += [f"| {', '.join(f'`{pin}`' for pin in names_.split(', '))} | {direction} | {function} |"
             for names_, direction, function in PINS]
     out += ["", "## Block diagram", "", "```", block_diagram(readme or ROOT / "README.md"), "```", "",
-            "The core (main and replica TIA, dummy network, post-amplifier) is the drawn block. The bias, "
-            "start-up circuit and the four coils are placed outside it.", ""]
+            "The core (main and replica TIA, dummy network, post-amplifier, the loop's two sinks) is the drawn "
+            "block. The bias, start-up circuit, the loop block and the four coils are placed outside it.", ""]
 
     out += ["## Operating conditions", "",
             "| Condition | Range |", "|---|---|",
@@ -546,12 +550,13 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
         out.append(spec_line(spec, values, source(bench), reasons.get(spec["name"])))
     out += ["",
             "Least and greatest are taken over every corner and sample. Where a testbench gives a row several "
-            "values at one corner (both TIA loops, two ramps or windows, the mismatch samples), the typical "
+            "values at one corner (both TIA loops, the loop's two states, two light timings, two ramps or windows, "
+            "the mismatch samples), the typical "
             "column holds the one nearest the limit. A stretch row gates nothing. Rows from the testbench "
             "`model` come from the behavioural model. Every other testbench simulates the C-only extraction of "
-            "the drawn core, with the bias, start-up circuit, coils and top level as schematics with "
-            "estimated wire loads. signoff's values file labels these figures \"schematic\" because the bias "
-            "and start-up circuit have no layout.", "",
+            "the drawn core, with the bias, start-up circuit, loop block, coils and top level as schematics "
+            "with estimated wire loads. signoff's values file labels these figures \"schematic\" because the "
+            "bias, start-up circuit and loop block have no layout.", "",
             "| Row | Figure | Measured as |", "|---|---|---|"]
     out += [f"| {spec['name']} | `{spec['figure']}` | {spec.get('about', '')} |" for spec in merged["spec"]]
     out.append("")
@@ -571,24 +576,35 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
     out += ["## Offset", ""]
     table = offsets(spec_dir, names)
     if table:
-        out += ["The untrimmed differential output offset is printed by the psrr testbench for every sample of the "
-                "fixed-seed mismatch run. The extraction gives every finger its own mismatch draw.", "",
-                "| Corner | Samples | Mean (mV) | Sigma (mV) | Sigma referred to the input (uA) |",
-                "|---|---|---|---|---|"]
-        out += [f"| {corner} | {count} | {number(mean)} | {number(sigma)} | {number(referred)} |"
-                for corner, (count, mean, sigma, referred) in table.items()]
+        out += ["The offset-cancellation loop removes the photocurrent's mean and the untrimmed offset at the TIA "
+                "inputs. The residual testbench applies the 10 uA mean of the PRBS, lets the loop settle and "
+                "prints the output offset that is left, referred to the input through the transimpedance at "
+                "100 MHz of the same run, for every sample of the fixed-seed mismatch run. The offset at the "
+                "drains of the limiting stage's copy is that stage's own and is given for its later use. The "
+                "extraction gives every finger its own mismatch draw.", "",
+                "| Corner | Samples | Mean (mV) | Sigma (mV) | Worst referred to the input (uA) "
+                "| Sigma at the limiting stage's drains (mV) |",
+                "|---|---|---|---|---|---|"]
+        out += [f"| {corner} | {count} | {number(mean)} | {number(sigma)} | {number(worst)} | {number(limiting)} |"
+                for corner, (count, mean, sigma, worst, limiting) in table.items()]
         missing = [corner for corner in names if corner not in table]
         if missing:
             out += ["", f"The run has no mismatch samples at {', '.join(missing)}."]
     else:
         out.append("The run has no mismatch samples, so no offset is given.")
-    out.append("")
+    out += ["", "## Burst timing", "",
+            "The loop is reset to equal sink drives while `en` is low or the supply is not yet good, so every "
+            "burst starts from zero correction, whatever the length of the `en` gap before it. The burst's "
+            "light may start when `en` rises or later, and bits are valid from 100 ns after the later of "
+            "the two. While the error is large the loop integrates fast, and as the error falls it steps "
+            "down to tracking, so a soft burst after a loud one and light arriving late are acquired by the "
+            "error itself, without a timer.", ""]
 
     out += ["## Power-on", "",
             "After the supply ramps up in 100 ns with `en` low, the start-up circuit holds `pre` while the "
-            "pre-charge divider draws current. The powered-down row is judged 17 us after the ramp, at least "
-            "twice the longest hold. The current is averaged from 1 to 5 us, and the hold is measured from the "
-            "start of the ramp (supply testbench, `ipo_ua` and `pre_hold_us`).", "",
+            "pre-charge divider draws current. The powered-down row judges this current too, averaged from 1 "
+            "to 5 us, as well as the current 17 us after the ramp, at least twice the longest hold. The hold is "
+            "measured from the start of the ramp (supply testbench, `ipo_ua` and `pre_hold_us`).", "",
             "| Corner | Current while `pre` is held (uA) | `pre` falls after (us) |", "|---|---|---|"]
     out += [f"| {corner} | {number(found['ipo_ua'])} | {number(found['pre_hold_us'])} |"
             for corner, found in power_on(spec_dir, names).items()]
