@@ -2,6 +2,8 @@ PYTHON ?= python3
 PYTHON_EXE ?= python3
 CONFIG := signoff/durmast_tia.toml
 CORNER ?= tt
+# simulations side by side in the sweep targets
+JOBS ?= 2
 
 CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 
@@ -53,9 +55,9 @@ layout-png: layout
 # enable gaps from a settled enabled state and pulses from a settled power-down, five corners,
 # then loud and soft burst pairs with en low between them
 # a missed row (exit 1) is a result to record, so the table is still written; any other failure stops
-BURST_GAPS := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 2 --out build/bursts/gaps --at en_high=400n --at en_low=0.5n,1n,1.5n,2n,3n,5n,20n,100n,1000n
-BURST_PULSES := signoff sim $(CONFIG) burst --corner $(CORNERS) -j 2 --out build/bursts/pulses --at en_high=10n,30n,60n --at en_low=1u
-BURST_PAIRS := signoff sim $(CONFIG) pair --corner $(CORNERS) -j 2 --out build/bursts/pairs --at loud_first=1,0 --at gap=0,1n,20n
+BURST_GAPS := signoff sim $(CONFIG) burst --corner $(CORNERS) -j $(JOBS) --out build/bursts/gaps --at en_high=400n --at en_low=0.5n,1n,1.5n,2n,3n,5n,20n,100n,1000n
+BURST_PULSES := signoff sim $(CONFIG) burst --corner $(CORNERS) -j $(JOBS) --out build/bursts/pulses --at en_high=10n,30n,60n --at en_low=1u
+BURST_PAIRS := signoff sim $(CONFIG) pair --corner $(CORNERS) -j $(JOBS) --out build/bursts/pairs --at loud_first=1,0 --at gap=0,1n,20n
 
 bursts: layout
 	$(BURST_GAPS) || test $$? -eq 1
@@ -66,7 +68,7 @@ bursts: layout
 	mv build/bursts/bursts.md doc/bursts.md
 
 # the PRBS start against the offset loop, over 16 bits at the five corners
-PHASES_RUN := signoff sim $(CONFIG) rx --corner $(CORNERS) -j 2 --out build/phases --at prbs_phase=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
+PHASES_RUN := signoff sim $(CONFIG) rx --corner $(CORNERS) -j $(JOBS) --out build/phases --at prbs_phase=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
 phases: layout
 	$(PHASES_RUN) || test $$? -eq 1
@@ -74,7 +76,7 @@ phases: layout
 	mv build/phases/phases.md doc/phases.md
 
 # start-up with the 10 uA photocurrent mean, nominal and 30 mismatch samples
-STARTUP_MEAN_RUN := signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --samples 30 -j 2 --out build/startup_mean --at light_mean=10u
+STARTUP_MEAN_RUN := signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --samples 30 -j $(JOBS) --out build/startup_mean --at light_mean=10u
 
 startup-mean: layout
 	$(STARTUP_MEAN_RUN) || test $$? -eq 1
