@@ -33,37 +33,46 @@ xksn kn tn vdd vdd sg13_lv_pmos w=1u l=1u ng=1 $ matches xksp
 xkpn kd kn tn vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xkpp
 xksw kd en_l vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ opens the pulls' path in power-down, so no current flows
 
-* fast path for ocp, silent until sp - sn passes about 5 mv
-* the sn device is one finger in six wider, so the dead zone is ratiometric; both pair drains sit on
+* fast path for ocp, silent until sp - sn passes about 4 mv
+* the sn device is one finger in eight wider, so the dead zone is ratiometric; both pair drains sit on
 * diodes because at l=2u a drain moved by 0.2 v shifts the current by as much as the dead zone
-xfap fpa fgp fatail vss sg13_lv_nmos w=6u l=2u ng=6 $ 12 um2, small so that the fast sense pole sits near 25 mhz
-xfan fqa fgn fatail vss sg13_lv_nmos w=7u l=2u ng=7 $ 7/6 of xfap
-xfatail fatail nbias vss vss sg13_lv_nmos w=2u l=2u ng=2 $ 10 ua
-xfapd fpa fpa vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ sp side
-xfaq fqa fqa vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ sn side
-xfam fra fqa vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ pushes the sn side into the rectifier node
-xfapm fna fpa vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ copies the sp side
-xfand fna fna vss vss sg13_lv_nmos w=2u l=4u ng=1 $ long, so the pull holds still as the node rises
-xfanm fra fna vss vss sg13_lv_nmos w=2u l=4u ng=1 $ pulls the sp side from the rectifier node
+* the rectifier node turns off on the 1/8 surplus of the sn side, so the tail is large and the node small
+xfap fpa fgp fatail vss sg13_lv_nmos w=8u l=2u ng=8 $ 16 um2
+xfan fqa fgn fatail vss sg13_lv_nmos w=9u l=2u ng=9 $ 9/8 of xfap
+xfatail fatail nbias vss vss sg13_lv_nmos w=4u l=2u ng=4 $ 20 ua
+xfapd fpa fpa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ sp side, wide for headroom at ss_cold
+xfaq fqa fqa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ sn side
+xfam fra fqa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ pushes the sn side into the rectifier node
+xfapm fna fpa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ copies the sp side
+xfand fna fna vss vss sg13_lv_nmos w=4u l=4u ng=2 $ long, so the pull holds still as the node rises
+xfanm fra fna vss vss sg13_lv_nmos w=4u l=4u ng=2 $ pulls the sp side from the rectifier node
 xfar fra fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ carries only the excess of the sp side
-xfao ocp fra vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ 2 x the excess, 3 x overshoots at ss_cold
+xfao ocp fra vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 $ pushes ocp by 1.5 x the excess, 2 x overshoots at ss_cold and 1 x is slow at ss_hot
+xfac fma fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ copies the excess
+xfmd fma fma vss vss sg13_lv_nmos w=1u l=1u ng=1 $ folds it down
+xfmo ocn fma vss vss sg13_lv_nmos w=1.5u l=1u ng=1 $ pulls ocn by 1.5 x the excess, so an overshoot is undone on the larger sink
 
 * fast path for ocn, mirror image
-xfbn fpb fgn fbtail vss sg13_lv_nmos w=6u l=2u ng=6 $ matches xfap
-xfbp fqb fgp fbtail vss sg13_lv_nmos w=7u l=2u ng=7 $ matches xfan
-xfbtail fbtail nbias vss vss sg13_lv_nmos w=2u l=2u ng=2 $ matches xfatail
-xfbpd fpb fpb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ matches xfapd
-xfbq fqb fqb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ matches xfaq
-xfbm frb fqb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ matches xfam
-xfbpm fnb fpb vdd vdd sg13_lv_pmos w=4u l=2u ng=2 $ matches xfapm
-xfbnd fnb fnb vss vss sg13_lv_nmos w=2u l=4u ng=1 $ matches xfand
-xfbnm frb fnb vss vss sg13_lv_nmos w=2u l=4u ng=1 $ matches xfanm
+xfbn fpb fgn fbtail vss sg13_lv_nmos w=8u l=2u ng=8 $ matches xfap
+xfbp fqb fgp fbtail vss sg13_lv_nmos w=9u l=2u ng=9 $ matches xfan
+xfbtail fbtail nbias vss vss sg13_lv_nmos w=4u l=2u ng=4 $ matches xfatail
+xfbpd fpb fpb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfapd
+xfbq fqb fqb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfaq
+xfbm frb fqb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfam
+xfbpm fnb fpb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfapm
+xfbnd fnb fnb vss vss sg13_lv_nmos w=4u l=4u ng=2 $ matches xfand
+xfbnm frb fnb vss vss sg13_lv_nmos w=4u l=4u ng=2 $ matches xfanm
 xfbr frb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfar
-xfbo ocn frb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2 $ matches xfao
+xfbo ocn frb vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 $ matches xfao
+xfbc fmb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfac
+xfbd fmb fmb vss vss sg13_lv_nmos w=1u l=1u ng=1 $ matches xfmd
+xfbmo ocp fmb vss vss sg13_lv_nmos w=1.5u l=1u ng=1 $ matches xfmo
 
 * integrator
-xcip ocp vss cap_cmim w=32u l=32u $ 1.5 pf, f_low near 0.4 mhz with the tracking pair
-xcin ocn vss cap_cmim w=32u l=32u $ matches xcip
+xcip ocpc vss cap_cmim w=32u l=32u $ 1.5 pf
+xcin ocnc vss cap_cmim w=32u l=32u $ matches xcip
+xrzp ocp ocpc vss rppd w=1u l=19u $ 5 kohm zero near 20 mhz, takes back the fast push as the error falls
+xrzn ocn ocnc vss rppd w=1u l=19u $ matches xrzp
 
 * common mode: the lower of ocp and ocn against a replica sink at a few ua
 xpref vref pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ 5 ua
