@@ -25,6 +25,6 @@ cwire_outp outp vss 8f
 cwire_outn outn vss 8f
 cwire_ocp ocp vss 5f
 cwire_ocn ocn vss 5f
-cwire_sp sp vss 5f
-cwire_sn sn vss 5f
+cwire_sp sp vss 2f
+cwire_sn sn vss 2f
 .ends durmast_tia_open

@@ -9,7 +9,7 @@ xppbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ long pmos reference, 2
 * sense low-pass, slow for the tracking pair and fast for the dead-zone pairs
 xrsp sp gp vss rppd w=0.5u l=95u $ 50 kohm into the tracking gates, about 3 mhz
 xrsn sn gn vss rppd w=0.5u l=95u $ matches xrsp
-xrfsp sp fgp vss rppd w=0.5u l=95u $ 50 kohm into about 50 um2 of gate, the pattern ripple stays under the dead zone
+xrfsp sp fgp vss rppd w=0.5u l=95u $ 50 kohm into about 35 um2 of gate, the pattern ripple stays under the dead zone
 xrfsn sn fgn vss rppd w=0.5u l=95u $ matches xrfsp
 
 * tracking transconductor
@@ -38,14 +38,14 @@ xksw kd en_l vss vss sg13_lv_nmos w=2u l=0.5u ng=1 $ opens the pulls' path in po
 * diodes because at l=2u a drain moved by 0.2 v shifts the current by as much as the dead zone
 * the rectifier node turns off on the 1/8 surplus of the sn side, so the tail is large and the node small
 xfap fpa fgp fatail vss sg13_lv_nmos w=8u l=2u ng=8 $ 16 um2
-xfan fqa fgn fatail vss sg13_lv_nmos w=9u l=2u ng=9 $ 9/8 of xfap
+xfan fqa fgn fatail vss sg13_lv_nmos w=9u l=2u ng=9 $ 9/8 of xfap, 7/6 is too slow at ss_hot
 xfatail fatail nbias vss vss sg13_lv_nmos w=4u l=2u ng=4 $ 20 ua
 xfapd fpa fpa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ sp side, wide for headroom at ss_cold
 xfaq fqa fqa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ sn side
 xfam fra fqa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ pushes the sn side into the rectifier node
 xfapm fna fpa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ copies the sp side
-xfand fna fna vss vss sg13_lv_nmos w=4u l=4u ng=2 $ long, so the pull holds still as the node rises
-xfanm fra fna vss vss sg13_lv_nmos w=4u l=4u ng=2 $ pulls the sp side from the rectifier node
+xfand fna fna vss vss sg13_lv_nmos w=8u l=8u ng=4 $ long, so the pull holds still as the node rises
+xfanm fra fna vss vss sg13_lv_nmos w=8u l=8u ng=4 $ pulls the sp side from the rectifier node
 xfar fra fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ carries only the excess of the sp side
 xfao ocp fra vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 $ pushes ocp by 1.5 x the excess, 2 x overshoots at ss_cold and 1 x is slow at ss_hot
 xfac fma fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ copies the excess
@@ -60,8 +60,8 @@ xfbpd fpb fpb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfapd
 xfbq fqb fqb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfaq
 xfbm frb fqb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfam
 xfbpm fnb fpb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfapm
-xfbnd fnb fnb vss vss sg13_lv_nmos w=4u l=4u ng=2 $ matches xfand
-xfbnm frb fnb vss vss sg13_lv_nmos w=4u l=4u ng=2 $ matches xfanm
+xfbnd fnb fnb vss vss sg13_lv_nmos w=8u l=8u ng=4 $ matches xfand
+xfbnm frb fnb vss vss sg13_lv_nmos w=8u l=8u ng=4 $ matches xfanm
 xfbr frb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfar
 xfbo ocn frb vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 $ matches xfao
 xfbc fmb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfac
