@@ -57,14 +57,16 @@ else
   quit
 end
 
+* the offset loop stays closed and takes over the loop gain below its own crossover of a few mhz,
+* so the sweep starts at 30 mhz, well below the tia loops' crossover near 2 ghz
 * main: voltage injection, then current injection
-ac dec 40 1meg 100g
+ac dec 40 30meg 100g
 let probe_current = i(vprobe_main)
 let probe_voltage = v(y_main)
 wrdata loop_main_v.txt probe_current probe_voltage
 alter @vprobe_main[acmag]=0
 alter @iprobe_main[acmag]=1
-ac dec 40 1meg 100g
+ac dec 40 30meg 100g
 let probe_current = i(vprobe_main)
 let probe_voltage = v(y_main)
 wrdata loop_main_i.txt probe_current probe_voltage
@@ -72,13 +74,13 @@ wrdata loop_main_i.txt probe_current probe_voltage
 * replica
 alter @iprobe_main[acmag]=0
 alter @vprobe_replica[acmag]=1
-ac dec 40 1meg 100g
+ac dec 40 30meg 100g
 let probe_current = i(vprobe_replica)
 let probe_voltage = v(y_replica)
 wrdata loop_replica_v.txt probe_current probe_voltage
 alter @vprobe_replica[acmag]=0
 alter @iprobe_replica[acmag]=1
-ac dec 40 1meg 100g
+ac dec 40 30meg 100g
 let probe_current = i(vprobe_replica)
 let probe_voltage = v(y_replica)
 wrdata loop_replica_i.txt probe_current probe_voltage
