@@ -8,6 +8,11 @@ bandwidth comes from bridged-shunt-series peaking in the post-amplifier ("Bandwi
 Extension Techniques for CMOS Amplifiers", Section III). A replica TIA with a dummy
 photodiode network makes the front end pseudo-differential, so supply ripple reaches both
 outputs alike. The macro powers down between bursts and wakes from `en` in under 100 ns.
+An offset-cancellation loop sinks the photocurrent's mean and the offset at the two TIA
+inputs, so the output is centred on 0 V, where the next stage decides. It integrates fast
+while the error is large and slowly once it is small, and it is reset while `en` is low.
+A burst's light may start when `en` rises or later, and its bits are valid from 100 ns after
+the later of the two.
 
 The circuit is hand-written SPICE for ngspice with sg13_lv MOS devices, rppd, rsil and
 cap_cmim. The coils are lumped models with a Q of 8 at 4 GHz and are placed outside the core.
@@ -15,25 +20,28 @@ cap_cmim. The coils are lumped models with a Q of 8 at 4 GHz and are placed outs
 ## Block diagram
 
 ```
-                 durmast_tia: durmast_tia_open with iin_fb, rin_fb and the trim gate closed
+                 durmast_tia: durmast_tia_open with iin_fb, rin_fb, the trim gate, the sink gates and sp, sn closed
               +------------------------------------------------------------------+
- iin --+----->| iin      tia (main)     ------- vt --+                           |-- dp/dn -- L2 3 nH --> outp/outn
-       +----->| iin_fb                               +--> postamp                |-- lp/ln -- L1 6 nH --> vdd
-         +--->| rin      tia (replica)  ------- vr --+    pair, RL, CB, Rt,      |
-         +--->| rin_fb   pd_dummy on rin                  trim, sense            |
-              +------------------------------------------------------------------+
-                  ^ en_b, vbp                 ^ en_buf, trim gate     | vcms
-              +---------+  pre  +-----------------------------------+
-              | startup |------>| bias: mirror, 2/3 VDD reference,  |<-- ibias (100 uA)
-              +---------+       | common-mode OTA, enable buffer    |<-- en
-                                +-----------------------------------+
+ iin --+----->| iin      tia (main), sink on ocp ----- vt --+                    |-- dp/dn -- L2 3 nH --> outp/outn --+
+       +----->| iin_fb                                      +--> postamp         |-- lp/ln -- L1 6 nH --> vdd         |
+         +--->| rin      tia (replica), sink on ocn - vr --+    pair, RL, CB,   |                                     |
+         +--->| rin_fb   pd_dummy on rin                         Rt, trim, sense |                                     |
+              +------------------------------------------------------------------+                                     |
+                  ^ en_b, vbp           ^ ocp, ocn          ^ en_buf, trim gate  | vcms                               |
+              +---------+  pre  +-----------------------------------+   +------------------------------------+        |
+              | startup |------>| bias: mirror, 2/3 VDD reference,  |   | ocl: sense, tracking pair,         |<- sp, sn
+              |         |       | common-mode OTA, enable buffer    |   | dead-zone fast pairs, integrator,  |
+              |         |--good-------------------------------------+-->| reset while en or good is low      |
+              +---------+       +-----------------------------------+   +------------------------------------+
+                                  ^ ibias (100 uA), en                    ^ vbp, en_b
 ```
 
-The core brings each TIA's feedback return (`iin_fb`, `rin_fb`) and the replica's input
-(`rin`) out as pins. `durmast_tia_open` holds the core, bias, start-up circuit, coils and
-wire loads once, with the feedback returns and the trim gate as ports, and `durmast_tia`
-joins them beside the core's edge. The stability testbenches open `durmast_tia_open` at
-those ports, so they break both TIA loops and the common-mode loop on the extracted core.
+The core brings each TIA's feedback return (`iin_fb`, `rin_fb`), the replica's input (`rin`) and the two sink
+gates (`ocp`, `ocn`) out as pins. `durmast_tia_open` holds the core, bias, start-up circuit, offset loop, coils and
+wire loads once, with the feedback returns, the trim gate, the sink gates and the loop's sense inputs (`sp`, `sn`)
+as ports, and `durmast_tia` joins them. The stability testbenches open `durmast_tia_open` at those ports, so they
+break both TIA loops, the common-mode loop and the offset loop on the extracted core. A later limiting chain can
+close the offset loop at its own decision node through `sp` and `sn`.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -49,13 +57,14 @@ testbench or digital flow.
 | Block | File | Contents |
 |---|---|---|
 | durmast_tia | `cells/durmast_tia.spice` | top level: `durmast_tia_open` (core, bias, startup, the four coils) with its loops closed |
-| core | `cells/core.spice`, `layout/core.py` | main and replica TIA, dummy network, post-amplifier; the drawn block |
+| core | `cells/core.spice`, `layout/core.py` | main and replica TIA, dummy network, post-amplifier, the two correction sinks; the drawn block |
 | tia | `cells/tia.spice` | shunt-feedback common-source TIA with a PMOS source and a power-down header |
 | pd_dummy | `cells/pd_dummy.spice` | 150 fF cap_cmim in series with 20 ohm rsil |
 | postamp | `cells/postamp.spice` | NMOS pair, rppd loads, bridge capacitors, resistor tail with trim NMOS, common-mode sense |
 | coil | `cells/coil.spice` | lumped coil: L, series R for Q = 8 at 4 GHz, 2.5 fF/nH at each end |
 | bias | `cells/bias.spice` | enable buffer, bias mirror, 2/3 VDD reference with a capacitor to `vdd`, common-mode OTA |
-| startup | `cells/startup.spice` | supply-good detector with hysteresis and a hold of `pre` of 5.9 to 8.4 us |
+| startup | `cells/startup.spice` | supply-good detector with hysteresis (`good`) and a hold of `pre` of 5.9 to 8.4 us |
+| ocl | `cells/ocl.spice` | offset-cancellation loop: sense, tracking pair, dead-zone fast pairs, integrating capacitors, common-mode hold, reset |
 
 ## Layout
 
