@@ -44,8 +44,8 @@ xfapd fpa fpa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ sp side, wide for headroom a
 xfaq fqa fqa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ sn side
 xfam fra fqa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ pushes the sn side into the rectifier node
 xfapm fna fpa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ copies the sp side
-xfand fna fna vss vss sg13_lv_nmos w=8u l=8u ng=4 $ long, so the pull holds still as the node rises
-xfanm fra fna vss vss sg13_lv_nmos w=8u l=8u ng=4 $ pulls the sp side from the rectifier node
+xfand fna fna vss vss sg13_lv_nmos w=4u l=4u ng=1 $ long, so the pull holds still as the node rises, and small so it wakes within tens of ns
+xfanm fra fna vss vss sg13_lv_nmos w=4u l=4u ng=1 $ pulls the sp side from the rectifier node
 xfar fra fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ carries only the excess of the sp side
 xfao ocp fra vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 $ pushes ocp by 1.5 x the excess, 2 x overshoots at ss_cold and 1 x is slow at ss_hot
 xfac fma fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ copies the excess
@@ -60,8 +60,8 @@ xfbpd fpb fpb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfapd
 xfbq fqb fqb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfaq
 xfbm frb fqb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfam
 xfbpm fnb fpb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfapm
-xfbnd fnb fnb vss vss sg13_lv_nmos w=8u l=8u ng=4 $ matches xfand
-xfbnm frb fnb vss vss sg13_lv_nmos w=8u l=8u ng=4 $ matches xfanm
+xfbnd fnb fnb vss vss sg13_lv_nmos w=4u l=4u ng=1 $ matches xfand
+xfbnm frb fnb vss vss sg13_lv_nmos w=4u l=4u ng=1 $ matches xfanm
 xfbr frb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfar
 xfbo ocn frb vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 $ matches xfao
 xfbc fmb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfac
