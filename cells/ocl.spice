@@ -47,10 +47,10 @@ xfapm fna fpa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ copies the sp side
 xfand fna fna vss vss sg13_lv_nmos w=4u l=4u ng=1 $ long, so the pull holds still as the node rises, and small so it wakes within tens of ns
 xfanm fra fna vss vss sg13_lv_nmos w=4u l=4u ng=1 $ pulls the sp side from the rectifier node
 xfar fra fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ carries only the excess of the sp side
-xfao ocp fra vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 $ pushes ocp by 1.5 x the excess, 2 x overshoots at ss_cold and 1 x is slow at ss_hot
+xfao ocp fra vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ pushes ocp by 2 x the excess, the 15 kohm zero keeps ss_cold from overshooting
 xfac fma fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ copies the excess
 xfmd fma fma vss vss sg13_lv_nmos w=1u l=1u ng=1 $ folds it down
-xfmo ocn fma vss vss sg13_lv_nmos w=1.5u l=1u ng=1 $ pulls ocn by 1.5 x the excess, so an overshoot is undone on the larger sink
+xfmo ocn fma vss vss sg13_lv_nmos w=2u l=1u ng=1 $ pulls ocn by 2 x the excess, so an overshoot is undone on the larger sink
 
 * fast path for ocn, mirror image
 xfbn fpb fgn fbtail vss sg13_lv_nmos w=8u l=2u ng=8 $ matches xfap
@@ -63,16 +63,16 @@ xfbpm fnb fpb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfapm
 xfbnd fnb fnb vss vss sg13_lv_nmos w=4u l=4u ng=1 $ matches xfand
 xfbnm frb fnb vss vss sg13_lv_nmos w=4u l=4u ng=1 $ matches xfanm
 xfbr frb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfar
-xfbo ocn frb vdd vdd sg13_lv_pmos w=3u l=0.5u ng=1 $ matches xfao
+xfbo ocn frb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ matches xfao
 xfbc fmb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfac
 xfbd fmb fmb vss vss sg13_lv_nmos w=1u l=1u ng=1 $ matches xfmd
-xfbmo ocp fmb vss vss sg13_lv_nmos w=1.5u l=1u ng=1 $ matches xfmo
+xfbmo ocp fmb vss vss sg13_lv_nmos w=2u l=1u ng=1 $ matches xfmo
 
 * integrator
 xcip ocpc vss cap_cmim w=32u l=32u $ 1.5 pf
 xcin ocnc vss cap_cmim w=32u l=32u $ matches xcip
-xrzp ocp ocpc vss rppd w=1u l=19u $ 5 kohm zero near 20 mhz, takes back the fast push as the error falls
-xrzn ocn ocnc vss rppd w=1u l=19u $ matches xrzp
+xrzp ocp ocpc vss rppd w=1u l=58u $ 15 kohm zero near 7 mhz, takes back the fast push as the error falls
+xrzn ocn ocnc vss rppd w=1u l=58u $ matches xrzp
 
 * common mode: the lower of ocp and ocn against a replica sink at a few ua
 xpref vref pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ 5 ua
@@ -82,8 +82,8 @@ xcp cpar ocp ctail vdd sg13_lv_pmos w=4u l=1u ng=2 $ parallel pair, the lower ga
 xcn cpar ocn ctail vdd sg13_lv_pmos w=4u l=1u ng=2 $ matches xcp
 xcr cref vref ctail vdd sg13_lv_pmos w=8u l=1u ng=4 $ both of xcp and xcn
 xdcref cref cref vss vss sg13_lv_nmos w=20u l=4u ng=4 $ 10 x a pull in w/l, so 2.5 ua here balances the 0.25 ua pushes, small so it wakes in tens of ns
-xpullp ocp cref vss vss sg13_lv_nmos w=10u l=20u ng=2 $ 200 um2, matched pulls set the offset with the tracking pair
-xpulln ocn cref vss vss sg13_lv_nmos w=10u l=20u ng=2 $ matches xpullp
+xpullp ocp cref vss vss sg13_lv_nmos w=5u l=10u ng=1 $ 50 um2, matched pulls set the offset with the tracking pair, small so the common mode settles within the wake-up
+xpulln ocn cref vss vss sg13_lv_nmos w=5u l=10u ng=1 $ matches xpullp
 
 * common-mode start: pushes both up while they sit well below vref
 xdcpar cpar cpar vss vss sg13_lv_nmos w=2u l=2u ng=1 $ takes the parallel pair's current
