@@ -47,7 +47,8 @@ xfapm fna fpa vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ copies the sp side
 xfand fna fna vss vss sg13_lv_nmos w=4u l=4u ng=1 $ long, so the pull holds still as the node rises, and small so it wakes within tens of ns
 xfanm fra fna vss vss sg13_lv_nmos w=4u l=4u ng=1 $ pulls the sp side from the rectifier node
 xfar fra fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ carries only the excess of the sp side
-xfao ocp fra vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ pushes ocp by 2 x the excess, the 15 kohm zero keeps ss_cold from overshooting
+xfath fra pbias vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 $ about 0.3 ua, holds the rectifier off against the mirrors' drain-voltage gain at 1.32 v
+xfao ocp fra vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ pushes ocp by 1.5 x the excess, 2 x overshoots at ss_cold and 1 x is slow at ss_hot
 xfac fma fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ copies the excess
 xfmd fma fma vss vss sg13_lv_nmos w=1u l=1u ng=1 $ folds it down
 xfmo ocn fma vss vss sg13_lv_nmos w=2u l=1u ng=1 $ pulls ocn by 2 x the excess, so an overshoot is undone on the larger sink
@@ -63,15 +64,16 @@ xfbpm fnb fpb vdd vdd sg13_lv_pmos w=8u l=2u ng=4 $ matches xfapm
 xfbnd fnb fnb vss vss sg13_lv_nmos w=4u l=4u ng=1 $ matches xfand
 xfbnm frb fnb vss vss sg13_lv_nmos w=4u l=4u ng=1 $ matches xfanm
 xfbr frb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfar
+xfbth frb pbias vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 $ matches xfath
 xfbo ocn frb vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ matches xfao
 xfbc fmb frb vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ matches xfac
 xfbd fmb fmb vss vss sg13_lv_nmos w=1u l=1u ng=1 $ matches xfmd
 xfbmo ocp fmb vss vss sg13_lv_nmos w=2u l=1u ng=1 $ matches xfmo
 
 * integrator
-xcip ocpc vss cap_cmim w=32u l=32u $ 1.5 pf
-xcin ocnc vss cap_cmim w=32u l=32u $ matches xcip
-xrzp ocp ocpc vss rppd w=1u l=58u $ 15 kohm zero near 7 mhz, takes back the fast push as the error falls
+xcip ocpc vss cap_cmim w=29u l=29u $ 1.25 pf
+xcin ocnc vss cap_cmim w=29u l=29u $ matches xcip
+xrzp ocp ocpc vss rppd w=1u l=58u $ 15 kohm zero near 8 mhz, takes back the fast push as the error falls
 xrzn ocn ocnc vss rppd w=1u l=58u $ matches xrzp
 
 * common mode: the lower of ocp and ocn against a replica sink at a few ua
