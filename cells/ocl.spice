@@ -48,7 +48,7 @@ xfand fna fna vss vss sg13_lv_nmos w=4u l=4u ng=1 $ long, so the pull holds stil
 xfanm fra fna vss vss sg13_lv_nmos w=4u l=4u ng=1 $ pulls the sp side from the rectifier node
 xfar fra fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ carries only the excess of the sp side
 xfath fra pbias vdd vdd sg13_lv_pmos w=0.5u l=8u ng=1 $ about 0.3 ua, holds the rectifier off against the mirrors' drain-voltage gain at 1.32 v
-xfao ocp fra vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ pushes ocp by 1.5 x the excess, 2 x overshoots at ss_cold and 1 x is slow at ss_hot
+xfao ocp fra vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ pushes ocp by 2 x the excess, the 15 kohm zero keeps ss_cold from overshooting
 xfac fma fra vdd vdd sg13_lv_pmos w=2u l=0.5u ng=1 $ copies the excess
 xfmd fma fma vss vss sg13_lv_nmos w=1u l=1u ng=1 $ folds it down
 xfmo ocn fma vss vss sg13_lv_nmos w=2u l=1u ng=1 $ pulls ocn by 2 x the excess, so an overshoot is undone on the larger sink
