@@ -8,7 +8,7 @@ xopen iin iin rin rin vtrim vtrim ocp ocp ocn ocn outp outn outp outn en ibias v
 xcore iin iin_fb rin rin_fb dp dn lp ln trim_gate vcms vbp en_buf en_b ocp_gate ocn_gate vdd vss core
 xbias ibias en vcms vtrim vbp en_b en_buf pre vdd vss bias
 xstartup pre good vdd vss startup
-xocl sp sn ocp ocn vbp en_b good vdd vss ocl
+xocl sp sn ocp ocn ibias en_b good vdd vss ocl
 
 * coils, off the drawn core
 xl1p lp vdd vss coil l=6n $ 6 nh lifts the extracted core to 3.3 ghz at ss_hot, 0.66 db of peaking at ff_cold

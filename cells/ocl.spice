@@ -1,7 +1,10 @@
-.subckt ocl sp sn ocp ocn vbp en_b good vdd vss
+.subckt ocl sp sn ocp ocn ibias en_b good vdd vss
 
-* bias, all from vbp so that power-down stops every branch
-xpbias nbias vbp vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ a quarter of the bias master, 25 ua
+* bias from a copy of the ibias diode, which is always on, so the loop wakes with en and not with vbp
+xcopy copyd ibias copys vss sg13_lv_nmos w=2u l=1u ng=1 $ one finger of the ibias diode, 20 ua
+xcopysw copys en_l vss vss sg13_lv_nmos w=2u l=0.13u ng=1 $ opens the copy in power-down, so every branch stops
+xcopyd copyd copyd vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 $ diode of the copy
+xpbias nbias copyd vdd vdd sg13_lv_pmos w=5u l=0.3u ng=1 $ 25 ua into the nmos reference
 xnbias nbias nbias vss vss sg13_lv_nmos w=5u l=2u ng=5 $ 5 ua per finger
 xnpbias pbias nbias vss vss sg13_lv_nmos w=1u l=2u ng=1 $ 5 ua
 xppbias pbias pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ long pmos reference, 2.5 ua per um
