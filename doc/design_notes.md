@@ -330,6 +330,63 @@ drawn core), from their drains on the inputs, and the redraw 26 MHz more (3.212 
 inputs' wiring (21.9 and 23.1 fF against 17.6 and 20.6 fF), the returns' 5.1 fF and the TIA
 outputs' 54.5 and 55.1 fF (52.2 and 52.1 fF before).
 
+## Offset-cancellation loop
+
+The loop block `ocl` senses `outp` and `outn` through `sp` and `sn`, integrates their difference on two capacitors
+and drives the two sinks of the core, one on each TIA input, through `ocp` and `ocn`. The difference of the sink
+currents takes the photocurrent's mean and the input-referred offset, and the smaller sink is held near the current
+of a diode-connected replica sink by the integrator's common mode, so the correction scales with the burst. A
+tracking pair sets the slow integration rate and the residual offset. Two unbalanced pairs, silent inside a dead
+zone of a few mV, push one integrator node and pull the other once the filtered error passes it, so a large error
+integrates fast and the rate steps down as the error falls. Every bias current comes from a PMOS copy on `vbp`,
+which is parked at `vdd` in power-down. While `en` is low or the start-up circuit's `good` is low, both
+integrator nodes are pulled to `vss`, so every burst starts from zero correction.
+
+### Sizing arithmetic
+
+| Figure | Value | Source |
+|---|---|---|
+| correction range | 100 uA of mean plus 4 sigma of offset, about 115 uA | the specification's loudest burst, the offset of the psrr mismatch run |
+| sink | sg13_lv_nmos 4 um by 0.5 um in two fingers, 130 uA at 0.56 to 0.66 V of gate, saturated down to 0.3 V of drain | dc sweep of the device at ff_hot and ss_cold |
+| sense for a 1 uA residual | 1 uA is 1.6 to 2.1 mV at the output; a 200 um2 pair device gives 3.9 mV um / sqrt(200) = 0.28 mV, 0.39 mV for the pair, and the loads and pulls add 0.2 to 0.3 mV each group | the kit's mismatch coefficients |
+| tracking corner | f_low below 1 MHz, so 72 identical bits (14.4 ns) droop by at most 9 % of the half swing: 1 - exp(-2 pi 1 MHz 14.4 ns) = 8.6 % | |
+| acquisition | 10 uA of mean needs ocp up by about 0.1 V (the main sink from about 3 to 13 uA at 150 uS); at 15 mV of error the fast path gives 3 to 6 uA, 2 to 4 mV/ns on 1.5 pF, tens of ns to the dead zone's edge | |
+
+Each sink's drain is the TIA input, so its headroom is the TIA's input level less its saturation voltage (schematic,
+operating point after a 3 us transient with the mean applied):
+
+| Corner, mean | Main sink | Replica sink | Vds | Vdsat main / replica | Residual at the output |
+|---|---|---|---|---|---|
+| ff_hot, 10 uA | 12.95 uA | 3.07 uA | 0.570 V | 0.162 / 0.138 V | 0.19 mV |
+| ff_hot, 100 uA | 101.6 uA | 2.08 uA | 0.570 V | 0.290 / 0.136 V | 0.68 mV |
+| ss_cold, 10 uA | 9.37 uA | 0.26 uA | 0.693 V | 0.105 / 0.086 V | 1.91 mV |
+| ss_cold, 100 uA | 99.0 uA | 0.23 uA | 0.694 V | 0.209 / 0.086 V | 2.67 mV |
+
+Both sinks stay saturated with at least 0.28 V to spare, and the correction reaches the 100 uA mean. At ss_cold the
+smaller sink sits at 0.2 to 0.3 uA, not a few uA.
+
+### Sizing attempts
+
+The runs below are scratch runs of the committed or the scratch testbenches at one corner, on the schematic core
+in the first three attempts and on the extracted core from the fourth. "Eye about 0 V" is the inner opening for a
+slicer at 0 V over the swing, from 100 ns after the light, with the light at `en` + 1 ns.
+
+| Attempt | Change | Seen | Cause, and what followed |
+|---|---|---|---|
+| 1 | tracking pair 40u/5u into PMOS diode loads mirrored 1:1 into 1.5 pF; two 7/6 dead-zone pairs, 2.5x out; one 40 kohm sense a side; common mode held by a PMOS pair against a replica sink of 2.5 uA | tt: no wrong bit, eye about 0 V 51.6 % (light at en + 1 ns) and 53.3 % (en + 60 ns), but the fast path overshot to about -7 mV | the one sense pole (40 kohm into about 250 um2 of gate) delayed the fast loop; separate senses |
+| 2 | tracking sense 100 kohm, fast sense 50 kohm into the fast pairs only, 1:2 tracking mirror | f_low 2.2 MHz with 2.6 dB of peaking near 5 MHz | the rectifiers conducted at zero error: at l = 2 um a drain 0.2 V off its diode moves the current by about 15 %, as much as the 7/6 ratio; both pair drains now sit on diodes and the sp side folds through a PMOS and a long NMOS mirror (f_low 0.35 MHz) |
+| 3 | smaller fast pairs 6u/7u, fast out 1x, 2x, 3x | eye about 0 V 35.2, 71.7, 75.4 % at tt | 1x was first order with about 60 ns; 3x kept |
+| 4 | a pull on each tracking load diode, armed while `en` is low and released by the load's own conduction; smaller common-mode diode; tracking sense 50 kohm, 1:4 mirror, fast out 2x | ss_cold before the fix: the centre stuck at -4.4 mV; after: tt 78.3 %, ss_cold 67.2 % | the load diodes and the common-mode diode woke at `vdd` with no current and took about 1 us to move their gates, so the tracking path had been dead in the earlier runs |
+| 5 | 9/8 dead zone on 20 uA tails, fast paths push one node and pull the other, 5 kohm zero in series with each capacitor | ss_hot 13 to 39 %, ss_cold 50.7 % to 3 wrong bits | the fast pair and the sinks run in weak inversion, so the fast state's gain goes as 1/T2 and one setting overshoots at ss_cold or is slow at ss_hot |
+| 6 | dead-zone NMOS mirrors at l = 8 um | f_low at ff_cold 4.8 MHz against 0.51 MHz at tt | at 1.32 V the copy and pull mirrors run 0.4 to 0.6 V off their diodes and gain current, which eats the dead zone |
+| 7 | dead-zone mirrors 4u/4u | the rectifier woke within tens of ns (it had waited about 50 ns to charge 256 um2 of mirror gate) | wake at ss_hot still 111 ns |
+| 8 | 15 kohm zero, fast push and pull 2x, common-mode pulls 50 um2 | wake: ss_hot 99.1 ns, ss_cold 82.6 ns, but ff_cold rang at about 25 MHz for the whole run (590 ns) | with no dead zone left at 1.32 V the fast path was a linear high-gain loop; the zero's proportional gain made it ring |
+| 9 | 0.3 uA from `pbias` into each rectifier node, 1.25 pF | wake: ss_hot 101.6 ns (the locked row missed), ff_cold 81.1 ns, tt 72.1 ns | the hold-off restores the dead zone at 1.32 V at a few ns of cost at ss_hot; a stronger push (2.25x, 2.5x, 3x) gave 98.1, 98.1 and 95.1 ns at ss_hot but 126 to 138 ns at ff_cold, and a 17 kohm zero 99.6 and 106.6 ns |
+| 10 | the loop's bias from a copy of the `ibias` diode, switched by `en`, in place of a PMOS copy on `vbp` | wake: ss_hot 86.6 ns, ss_cold 66.6 ns, ff_cold 57.6 ns | at ss_hot the internal nodes showed `vbp` settling about 40 ns after `en`, then the loop's references, then the common-mode start, so `ocp` and `ocn` left `vss` only 55 ns after `en` and the offset grew to 16.9 mV before the loop acted; the `ibias` diode is always on, so the loop's bias is there as `en` rises |
+
+Attempts 7 to 9 swept the push, zero, capacitor, hold-off and common-mode start over about 20 variants, each run
+by the wake testbench at ss_hot and ff_cold; the table gives the ones that set the direction.
+
 ## Behavioural model
 
 The model in `model/` computes the receiver's response from block parameters. The main TIA
@@ -529,3 +586,55 @@ point failed with a singular matrix. The model names the replica's input `xdut.r
 The first block noise runs named a test source with zero ac magnitude as their input, and
 ngspice made no noise plots. Each noise run now drives its shorted output node with the
 source it names.
+
+### A long run's droop read as ISI
+
+The first definition of the long-run droop compared each bit of the run with the mean level of the same bit over
+the PRBS, and read 13.8 % at tt on the schematic before the loop was wired, where the loop could not droop at all.
+That figure was the intersymbol interference between the PRBS and a settled run. The droop is taken along the run
+itself, from its fifth bit to its last.
+
+### Second burst left dark
+
+The first loud-then-soft testbench ended its PRBS include at 171 ns, so the second burst had no light and its bits
+were all judged as zeros. The include holds 1400 bits.
+
+### Large-error state that the loop block could not hold
+
+The first large-error state of the offset-loop testbench drew 5 uA from `ocp` and pushed 5 uA into `ocn`. Nothing
+in the loop block can sink current from `ocn` beyond its pull, so the output common mode fell to 0.54 V and `vtrim`
+to 0.02 V, and the testbench printed no figure. The current is drawn from `ocp` alone.
+
+### Phase margin read past 180 degrees
+
+The TIA loops' margin script does not wrap the margin, and read the offset loop's large-error state as 341.9 and
+321.7 degrees, a false pass, because that loop's phase leads to +160 degrees at its crossover. The offset-loop
+testbench has its own script, which brings each margin into (-180, 180], so the same records read -18.1 and -38.3
+degrees. A transient of that state on the first cut of the loop block never settled: the output cycled between
+17 and 35 mV at about 3 MHz, so the negative margin was real.
+
+### Run folders named in another order
+
+signoff names a run folder by its parameters sorted by name, with plain numbers written as floats
+(`tt_gap_0.0_loud_first_1.0`). The first table readers expected the order given on the command line and integer
+spellings, and found no runs. The reader follows signoff's spelling.
+
+### Phase parameter not seen as used
+
+signoff's check that a deck uses an `--at` parameter read `{light - prbs_phase * 200p}` as ending at the first
+space and refused the phase sweep. The expression is written without spaces.
+
+### TIA loop gain below one at the sweep's start
+
+With the offset loop wired, the TIA loop testbench gave no figure at ff_hot and ff_cold: the offset loop, which
+stays closed while the TIA loops are broken, takes over the loop gain below its own crossover (2.6 and 4.8 MHz there
+on the loop block's first state), so the measured gain at 1 MHz was below one, and the records showed the offset
+loop's resonance near 10 to 18 MHz. The sweep starts at 30 MHz, well below the TIA loops' crossover near 2 GHz, and
+reads 72.3 and 74.0 degrees there.
+
+### Residual offset run long enough to be slow
+
+The residual testbench first took the transimpedance from a 100 MHz tone through a 5 us transient, which held the
+step to 0.5 ns and took 82 s a run, 205 CPU minutes over the 150 runs of its mismatch row. The tone is gone: the
+transimpedance comes from an ac run about the settled operating point, which must match the transient's last window
+within 5 mV of common mode and 0.5 mV of difference. A run takes about 8 s and gives the same figures at tt (0.525 uA).
