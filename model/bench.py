@@ -62,6 +62,7 @@ def fit(header, cells, folder, root):
     blocks.simulate(blocks.loop_deck(header, cells, root, devices, PRBS_HIGH / 2, "loop_mean"),
                     "loop_mean_block.sp", folder)
     params["loop_mean"] = blocks.fit_loop(folder, devices, "loop_mean")
+    params["ocl_areas"] = blocks.ocl_areas(root / "cells" / "ocl.spice")
 
     op = blocks.read_op(folder, devices)
     params["i_m1"] = op[("m1", "main", "ids")]
@@ -91,9 +92,11 @@ def offset_loop(params, mean=10e-6, run_bits=72):
     transimpedance = receiver.response(frequency, params)
     f_low = loop.high_pass_corner(frequency, params["loop"], transimpedance)
     z_dc = abs(transimpedance[0])
-    leftover = loop.residual(params["loop_mean"], z_dc, mean, 0.0)
+    sigma, _ = loop.sense_offset(params["loop_mean"], params["ocl_areas"], blocks.MISMATCH)
+    leftover = loop.residual(params["loop_mean"], z_dc, mean, sigma)
     return {"f_low_mhz": f_low / 1e6, "droop_pct": 100 * loop.droop(f_low, run_bits * BIT_PERIOD),
-            "leftover_ua": leftover["leftover_ua"], "loop_dc_gain": leftover["loop_dc_gain"]}
+            "leftover_ua": leftover["leftover_ua"], "loop_dc_gain": leftover["loop_dc_gain"],
+            "residual_sigma_ua": leftover["offset_sigma_ua"], "sense_offset_mv": sigma * 1e3}
 
 
 def model_eye(params, bits=254, skip=8):
@@ -146,6 +149,8 @@ def main():
         "f_low_transistor_mhz": transistor["f_low_mhz"],
         "droop_pct": tracking["droop_pct"],
         "loop_leftover_ua": tracking["leftover_ua"],
+        "residual_sigma_ua": tracking["residual_sigma_ua"],
+        "sense_offset_mv": tracking["sense_offset_mv"],
         "loop_dc_gain": tracking["loop_dc_gain"],
         "loop_sense_pole_mhz": params["loop"]["wp"] / (2 * np.pi) / 1e6,
         "sink_gm_us": params["loop"]["gs"] * 1e6,

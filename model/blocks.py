@@ -131,6 +131,9 @@ def block_deck(header, cells, root, devices):
 
 
 LOOP_CORE = "xdut.xcore."
+LOOP_BLOCK = "xdut.xocl."
+# the devices of the loop block whose mismatch sets the residual offset, a pair of each
+OCL_ROLES = {"pair": ("xtp", "xtn"), "load": ("xtlp", "xtln"), "mirror": ("xtop", "xton"), "pull": ("xpullp", "xpulln")}
 LOOP_FIXTURE = """\
 xdut iin iin rin rin vtrim vtrim ocp ocp ocn ocn sp sn outp outn en ibias vdd 0 durmast_tia_open
 vsense_p sp outp dc 0 ac 0.5
@@ -147,6 +150,11 @@ rbias_shunt bias_supply ibias 10meg
 """
 
 
+def ocl_name(role, instance):
+    model = "sg13_lv_pmos" if role in ("load", "mirror") else "sg13_lv_nmos"
+    return f"@n.{LOOP_BLOCK}{instance}.n{model}"
+
+
 def loop_deck(header, cells, root, devices, mean=0.0, name="loop"):
     """The loop block in place, driven at its sense inputs with the loop closed at dc.
 
@@ -157,6 +165,10 @@ def loop_deck(header, cells, root, devices, mean=0.0, name="loop"):
     for device in devices:
         if device["role"] == "sink":
             control.append(f"print {mos_name(device, LOOP_CORE)}[gm] {mos_name(device, LOOP_CORE)}[ids] >> {name}_op.txt")
+    for role, instances in OCL_ROLES.items():
+        for instance in instances:
+            device = ocl_name(role, instance)
+            control.append(f"print {device}[gm] {device}[ids] >> {name}_op.txt")
     control += ["ac dec 20 100 100meg",
                 "let sense = v(sp) - v(sn)",
                 "let gates = v(ocp) - v(ocn)",
@@ -175,9 +187,9 @@ def fit_loop(folder, devices, name="loop"):
     values = {}
     for line in (Path(folder) / f"{name}_op.txt").read_text().splitlines():
         if "=" in line:
-            name, _, number = line.partition("=")
+            label, _, number = line.partition("=")
             try:
-                values[name.strip().lower()] = float(number)
+                values[label.strip().lower()] = float(number)
             except ValueError:
                 raise ModelError(f"{name}_op.txt: unreadable line {line!r}") from None
     sums = {"main": [0.0, 0.0], "replica": [0.0, 0.0]}
@@ -189,6 +201,15 @@ def fit_loop(folder, devices, name="loop"):
             if key not in values:
                 raise ModelError(f"{name}_op.txt: no {key}")
             sums[device["side"]][index] += abs(values[key])
+    for role, instances in OCL_ROLES.items():
+        for quantity in ("gm", "ids"):
+            found = []
+            for instance in instances:
+                key = f"{ocl_name(role, instance)}[{quantity}]".lower()
+                if key not in values:
+                    raise ModelError(f"{name}_op.txt: no {key}")
+                found.append(abs(values[key]))
+            params[f"{role}_{quantity}"] = float(np.mean(found))
     # a gate difference v moves each sink by half of it
     params["gs"] = (sums["main"][0] + sums["replica"][0]) / 2
     params["i_sink_main"], params["i_sink_replica"] = sums["main"][1], sums["replica"][1]
@@ -383,6 +404,25 @@ def read_op(folder, devices):
             index = (device["role"], device["side"], quantity)
             sums[index] = sums.get(index, 0.0) + abs(values[key])
     return sums
+
+
+def ocl_areas(path):
+    """Gate area of one device of each of the loop block's roles, from its schematic, in um2."""
+    cells = netlist.subcircuits([path])
+    if "ocl" not in cells:
+        raise ModelError(f"{path}: no subcircuit ocl")
+    sizes = {}
+    for words in cells["ocl"]["lines"]:
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        if "w" in parameters and "l" in parameters:
+            sizes[words[0].lower()] = netlist.value(parameters["w"]) * netlist.value(parameters["l"]) * 1e12
+    areas = {}
+    for role, instances in OCL_ROLES.items():
+        missing = [instance for instance in instances if instance not in sizes]
+        if missing:
+            raise ModelError(f"{path}: no {' '.join(missing)} in ocl")
+        areas[role] = float(np.mean([sizes[instance] for instance in instances]))
+    return areas
 
 
 def area(devices, role, side):

@@ -84,3 +84,23 @@ def residual(params, z_dc, mean_current, sense_offset_sigma):
     loop_dc = params["gs"] * z_dc * params["a0"]
     return {"offset_sigma_ua": sense_offset_sigma / z_dc * 1e6,
             "leftover_ua": mean_current / (1 + loop_dc) * 1e6, "loop_dc_gain": loop_dc}
+
+
+def sense_offset(params, areas, coefficients):
+    """Offset sigma at the sense inputs from the threshold mismatch of the loop block's pairs.
+
+    The tracking pair's own step counts whole. A load or mirror step moves its branch current by
+    gm times the step, which the pair must undo, so it counts by gm over the pair's gm; the mirror
+    and the pull drive the integrator node, which the pair reaches through the mirror's ratio.
+    """
+    ratio = params["mirror_ids"] / params["load_ids"]
+    pair = params["pair_gm"]
+    terms = {
+        "pair": coefficients["nmos_vt"] / np.sqrt(areas["pair"]),
+        "load": coefficients["pmos_vt"] / np.sqrt(areas["load"]) * params["load_gm"] / pair,
+        "mirror": coefficients["pmos_vt"] / np.sqrt(areas["mirror"]) * params["mirror_gm"] / (ratio * pair),
+        "pull": coefficients["nmos_vt"] / np.sqrt(areas["pull"]) * params["pull_gm"] / (ratio * pair),
+    }
+    # each term is one device's step; a side against the other doubles the power
+    sigma = float(np.sqrt(2 * sum(value ** 2 for value in terms.values())))
+    return sigma, {name: float(np.sqrt(2) * value) for name, value in terms.items()}

@@ -77,3 +77,26 @@ def test_residual_leftover_falls_with_the_loop_gain():
     assert found["loop_dc_gain"] == pytest.approx(19.8)
     assert found["leftover_ua"] == pytest.approx(10 / 20.8, rel=1e-6)
     assert found["offset_sigma_ua"] == pytest.approx(1.0)
+
+
+def test_sense_offset_of_the_pair_alone_and_with_a_load():
+    coefficients = {"nmos_vt": 3.9e-3, "pmos_vt": 2.2e-3}
+    areas = {"pair": 200.0, "load": 100.0, "mirror": 25.0, "pull": 50.0}
+    quiet = {"pair_gm": 1e-5, "load_gm": 0.0, "mirror_gm": 0.0, "pull_gm": 0.0,
+             "mirror_ids": 0.25e-6, "load_ids": 1e-6}
+    sigma, terms = loop.sense_offset(quiet, areas, coefficients)
+    # one device's step is 3.9 mV um over 14.1 um; two devices
+    assert sigma == pytest.approx(np.sqrt(2) * 3.9e-3 / np.sqrt(200), rel=1e-9)
+    loaded = dict(quiet, load_gm=0.5e-5)
+    sigma_loaded, terms = loop.sense_offset(loaded, areas, coefficients)
+    assert terms["load"] == pytest.approx(np.sqrt(2) * 2.2e-3 / 10 * 0.5, rel=1e-9)
+    assert sigma_loaded > sigma
+
+
+def test_loop_block_areas_are_read_from_its_schematic():
+    from model import blocks
+    from pathlib import Path
+    areas = blocks.ocl_areas(Path(__file__).resolve().parent.parent / "cells" / "ocl.spice")
+    assert areas["pair"] == pytest.approx(200.0)
+    with pytest.raises(ModelError):
+        blocks.ocl_areas(Path(__file__).resolve().parent / "cases" / "model_coils.spice")
