@@ -11,7 +11,7 @@ xstartup pre good vdd vss startup
 xocl sp sn ocp ocn ibias en_b good vdd vss ocl
 
 * coils, off the drawn core
-xl1p lp vdd vss coil l=6n $ 6 nh lifts the extracted core to 3.3 ghz at ss_hot, 0.66 db of peaking at ff_cold
+xl1p lp vdd vss coil l=6n $ 6 nh lifted the drawn core before the sinks to 3.3 ghz at ss_hot, 0.66 db of peaking at ff_cold
 xl1n ln vdd vss coil l=6n $ matches xl1p
 xl2p dp outp vss coil l=3n $ 2.5 to 3.5 nh moved the bandwidth by under 0.02 ghz
 xl2n dn outn vss coil l=3n $ matches xl2p

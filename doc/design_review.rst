@@ -5,7 +5,9 @@ The plan was reviewed before design work by reviewers who had no part in it. The
 concrete cases through it by hand and with the PDK's model files, ran no simulation, and
 reported the faults DR1 to DR10. A second reading of the plan and the specification gave
 cases R1 and R2, again without simulation. A review of the first receiver on the schematic,
-with ``.ci/run`` and some testbenches at five extra corners, gave DR11 to DR16. Each row
+with ``.ci/run`` and some testbenches at five extra corners, gave DR11 to DR16. A review of
+the drawn receiver gave DR17 to DR21, and a review of the offset-cancellation loop's plan,
+before its design, gave DR22 to DR26. Each row
 names the testbench or run that covers it and what that run has shown so far. "Signoff run"
 is the whole ``signoff run`` of ``signoff/durmast_tia.toml`` and ``signoff/core.toml`` in
 ``.ci/run`` on a clean clone, over the five corners, with the core simulated from the C-only
@@ -199,9 +201,9 @@ project, made once and not kept.
      - risks powered_down_current; undocumented start-up current
      - The ``supply`` testbench judges the powered-down current 17 us after the ramp and prints
        the current and hold of ``pre`` with ``en`` low (``ipo_ua``, ``pre_hold_us``). The
-       pre-charge current is stated in the README, not lowered.
-     - Signoff run: 1.9 to 3.2 uA powered down, and 34 to 56 uA for 5.9 to 8.4 us after
-       power-on.
+       pre-charge current was first stated in the README, then lowered (DR18).
+     - Signoff run before DR18: 1.9 to 3.2 uA powered down, and 34 to 56 uA for 5.9 to 8.4 us
+       after power-on. Since DR18 see that row.
    * - DR16
      - The planned layout fault, an Rf drawn one square short, cannot fail LVS, because resistor
        bodies are not compared.
