@@ -212,3 +212,97 @@ project, made once and not kept.
        ``layout/core.py``.
      - ``[[fault]]`` of ``signoff/core.toml`` (``tests/faults/dummy_cap_to_output.patch``).
        Signoff run: caught by LVS, and the clean core passes DRC and LVS.
+   * - DR17
+     - The next stage decides at 0 V. The replica sees no photocurrent, so the 10 uA mean of
+       the PRBS put the zero bits at 0 V plus the untrimmed offset and the ones at 34 to 44 mV;
+       decided at 0 V, 49 to 61 of 246 bits were wrong at every corner.
+     - blocks the product's use by the next stage
+     - The burst-mode offset-cancellation loop ``ocl`` with two sinks in the core, one on each
+       TIA input. The ``rx`` testbench decides at 0 V as well as at the output's mean.
+     - ``rx`` (own rows ``decision_at_zero`` and ``eye_at_zero``, light at ``en`` + 1 ns and
+       + 60 ns), ``residual``, ``runs`` and ``pair``. Signoff run: no bit wrong at 0 V at any
+       corner; the eye about 0 V is 80.2 to 91.6 % except at ss_hot (41.3 and 47.4 %, pending);
+       the mid-eye figures of the locked rows read 89.6 to 95.6 % with no error. Before the loop
+       (scratch run at tt on the schematic): 44 of 254 wrong at 0 V.
+   * - DR18
+     - After power-on with ``en`` low the pre-charge divider drew 34 to 56 uA for 5.9 to 8.4 us,
+       over the 20 uA of the powered-down row, which was judged only after the hold.
+     - risks powered_down_current
+     - The pre-charge divider is five times weaker (137 ns against 27 ns). The ``supply``
+       testbench prints the hold window's current as another ``ipd_ua``.
+     - ``supply``: signoff run 9.3 to 18.7 uA inside the hold (ff_hot) and 2.0 to 4.4 uA after
+       it. ``startup``: 323 to 479 ns after the 100 ns ramp (was 63 to 161 ns), within the
+       1000 ns row; ``wake_poweron`` 45.5 to 88.0 ns.
+   * - DR19
+     - The TIA sources' ground and the PMOS sources' supply ran on 0.94 um Metal1 rails fed
+       from one end, 21 to 42 mV at the A B B A columns, whose curved part a common-centroid
+       order does not cancel.
+     - risks the output offset and headroom at 1.08 V
+     - Ground strapped on Metal1 to Metal4 and the supply on Metal1 and Metal2, both fed from
+       both ends through via arrays; the single-cut feeds replaced by arrays.
+     - Hand calculation from the drawn geometry in ``doc/design_notes.md``: the A to B
+       difference went from -2.71 to -0.26 mV (ground) and from -2.38 to -0.50 mV (supply).
+       Not simulated, since the extraction is C only.
+   * - DR20
+     - The feedback-return pins sat 67 um (main) and 37 um (replica) from their inputs, joined
+       at the top level by equal 1 fF loads.
+     - risks input matching and bandwidth
+     - Both pins 1.2 um from their inputs; the join's load from the kit's Metal2 data, 0.09 fF.
+     - ``loop`` on the extracted core: signoff run 72.3 to 76.2 degrees for both TIAs, the two
+       within 0.2 degrees at every corner. ``ac`` at ss_hot: 3.07 GHz with the loop in
+       (3.21 GHz with the sinks drawn and no loop, scratch run).
+   * - DR21
+     - During wake-up the differential output swings about -29 to +35 mV and the common mode
+       overshoots after a short ``en`` gap; a fast loop that integrates this would carry it
+       into its final state.
+     - risks the loop's settling inside the wake row
+     - The loop is held in reset while ``en`` is low, its bias is a copy of the ``ibias`` diode
+       so it wakes with ``en``, and the fast paths act only past a dead zone of about 4 mV.
+     - ``wake`` and ``burst`` with the loop: signoff run 45.5 to 86.5 ns for the wake-up and
+       21.0 to 51.5 ns after a 5 ns gap, against 100 ns.
+   * - DR22
+     - A fast window timed from ``en`` closes before late light arrives, leaving the zeros up to
+       2.8 uA below 0 V; the same for a soft burst after a loud one and for power-on with ``en``
+       high.
+     - blocks 0 V decisions
+     - No timer: the error sets the speed. Two dead-zone pairs push the integrator once the
+       filtered error passes about 4 mV. Reset while ``en`` or ``good`` is low.
+     - ``rx`` with the light at ``en`` + 1 ns and + 60 ns: no wrong bit at 0 V at any corner.
+       ``pair`` (200 then 20 uA with no gap): 119, 15 and 1 wrong at ff_cold, ss_cold and tt
+       (pending). Start-up with the mean applied: ``make startup-mean``, not run in full.
+   * - DR23
+     - An abrupt end of a fast window freezes an error that depends on the pattern.
+     - risks the eye about 0 V
+     - The rate steps down with the error on one capacitor per side, with a zero resistor in
+       series, and nothing switches.
+     - ``rx`` eye about 0 V as in DR17; ``make phases`` (the PRBS start over 16 bits) was not
+       run in full in the session that built the loop, so the worst phase is not recorded.
+   * - DR24
+     - The bench's copy of the limiting stage has about 6 to 7 mV of offset sigma, three to four
+       times the loop's 1 uA budget, so a row at the macro's output does not guarantee the next
+       stage's decision.
+     - the next stage's own offset
+     - The rows judge ``outp - outn``; the limiting stage's offset is its own, and a later
+       limiting chain can close the loop through ``sp`` and ``sn``, ports of
+       ``durmast_tia_open``.
+     - ``residual`` prints the offset at the copy's drains (``la_offset_mv``) beside the
+       macro's; see the datasheet's offset table. Residual at the macro's output, 30 samples:
+       1.27 to 1.86 uA at worst (pending).
+   * - DR25
+     - A 150 uA steering tail leaves saturation at ff_hot above about 87 uA a side and needs 1.0
+       to 1.14 V of gate at ss_cold; its common current lifts both TIA outputs.
+     - blocks the correction range
+     - Two sinks, one a side (4 um by 0.5 um), the smaller held by the integrator's common mode
+       at a replica's current.
+     - Operating points with 10 and 100 uA of mean at ff_hot and ss_cold (schematic, scratch
+       runs, ``doc/design_notes.md``): both sinks saturated with at least 0.28 V to spare, the
+       main sink at 99 to 102 uA with 100 uA of mean. Noise: signoff run 0.515 to 0.795 uA,
+       against 0.52 to 0.79 uA before the loop. Output common mode over 30 samples: see
+       ``output_cm_mismatch``.
+   * - DR26
+     - A window timer reset by an RC of about 1 ns is emptied only to 37 % by a 1 ns ``en`` gap,
+       so the next window is short and freezes about 30 mV.
+     - brings DR6 back for short gaps
+     - No timer; the reset holds both integrator nodes at ``vss`` while ``en`` is low.
+     - ``make bursts`` with gaps of 0.5 to 3 ns: not run in full in the session that built the
+       loop. A single run with a 0.5 ns gap at tt on an earlier state of the loop woke in 36 ns.

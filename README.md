@@ -92,82 +92,83 @@ The picture is written by `doc/layout_png.py` (`make layout-png`).
 
 The figures below are from the whole `signoff run` of both configurations in `.ci/run`, on a
 clean clone. The core is the C-only extraction of the drawn layout, and the bias, start-up
-circuit, coils and top level are schematics with estimated wire loads. The five corners are
-the specification's: tt at 1.2 V and 27 C, ss at 1.08 V with wcs passives, ff at 1.32 V with
-bcs passives, each at -40 C and 85 C. The worst value over the corners is given with its
-corner. signoff labels these rows "on the schematic" because the bias and start-up circuit
-have no layout.
+circuit, offset loop block, coils and top level are schematics with estimated wire loads.
+The five corners are the specification's: tt at 1.2 V and 27 C, ss at 1.08 V with wcs
+passives, ff at 1.32 V with bcs passives, each at -40 C and 85 C. The worst value over the
+corners is given with its corner. signoff labels these rows "on the schematic" because the
+bias, start-up circuit and loop block have no layout.
 
 | Row | Limit | Worst | Corner | Testbench |
 |---|---|---|---|---|
-| transimpedance at 100 MHz | at least 60 dBohm | 63.9 dBohm | ff_hot | ac |
-| output common mode | 0.7 to 0.9 V | 0.717 and 0.881 V | ss_hot, ff_cold | ac |
-| the same, every one of 30 mismatch samples | 0.7 to 0.9 V | 0.708 and 0.891 V | ss_hot, ff_cold | psrr |
-| bandwidth | at least 3.0 GHz | 3.30 GHz | ss_hot | ac |
-| peaking | at most 1.5 dB | 0.66 dB | ff_cold | ac |
+| transimpedance at 100 MHz | at least 60 dBohm | 63.7 dBohm | ff_hot | ac |
+| output common mode | 0.7 to 0.9 V | 0.719 and 0.882 V | ss_hot, ff_cold | ac |
+| the same, every one of 30 mismatch samples | 0.7 to 0.9 V | see the datasheet | | psrr |
+| bandwidth | at least 3.0 GHz | 3.07 GHz | ss_hot | ac |
+| peaking | at most 1.5 dB | 0.56 dB | ff_cold | ac |
 | input noise, 10 MHz to 4 GHz | at most 1.2 uA rms | 0.79 uA rms | ff_hot | noise |
-| supply ripple referred to the input | at most 0.5 uA peak | 0.106 uA | ff_hot | psrr |
-| the same, worst of 30 mismatch samples | at most 0.5 uA peak | 0.129 uA | ff_hot | psrr |
-| wake-up from `en` | at most 100 ns | 38 ns | ss_hot | wake |
-| wake-up 500 ns after power-on | at most 100 ns | 37.6 ns | ss_hot | wake_poweron |
-| wake-up after a 5 ns `en` gap | at most 100 ns | 42 ns | ss_hot | burst |
-| active power | at most 20 mW at tt | 11.0 mW | tt | supply |
-| powered-down current, 17 us after power-on | at most 20 uA | 3.24 uA | ff_hot | supply |
-| TIA loop phase margin, main and replica | at least 45 deg | 72.1 deg | ff_cold | loop |
-| common-mode loop phase margin | at least 45 deg | 59.3 deg | ff_cold | cmloop |
-| start-up after a 100 ns or 1 us supply ramp | at most 1000 ns | 161 ns | ff_hot | startup |
-| start-up after a 100 ns ramp, output common mode judged | at most 1000 ns | 81 ns | ss_hot | startup |
+| supply ripple referred to the input, worst of 30 mismatch samples | at most 0.5 uA peak | see the datasheet | | psrr |
+| wake-up from `en`, the loop's settling in it | at most 100 ns | 86.5 ns | ss_hot | wake |
+| wake-up 500 ns after power-on | at most 100 ns | 88.0 ns | ss_hot | wake_poweron |
+| wake-up after a 5 ns `en` gap | at most 100 ns | 51.5 ns | ff_cold | burst |
+| active power | at most 20 mW at tt | 11.2 mW | tt | supply |
+| powered-down current, in the pre-charge hold and after it | at most 20 uA | 18.7 uA | ff_hot, in the hold | supply |
+| TIA loop phase margin, main and replica | at least 45 deg | 72.3 deg | ff_cold | loop |
+| common-mode loop phase margin | at least 45 deg | 59.0 deg | ff_cold | cmloop |
+| start-up after a 100 ns or 1 us supply ramp | at most 1000 ns | 479 ns | ss_hot | startup |
 | start-up after a 10 us ramp, from the supply's end of ramp | at most 1000 ns | 0 ns | every corner | startup |
-| PRBS7 eye at 5 Gb/s, 20 uA peak to peak | at least 50 % at tt | 96.2 % | tt | rx |
-| bit errors of the same | none | none | every corner | rx |
-| bandwidth, stretch | at least 4.5 GHz | 3.30 GHz, missed | ss_hot | ac |
-| eye from the model, stretch | at least 70 % | 94.5 % | ff_cold | model |
-| model bandwidth against the transistors | within 10 % | 0.75 % | ff_cold | model |
-| model bandwidth (own row) | at least 3.0 GHz | 3.32 GHz | ss_hot | model |
+| PRBS7 eye at 5 Gb/s, 20 uA peak to peak, mid-eye | at least 50 % at tt | 92.9 % | tt | rx |
+| bit errors of the same, mid-eye | none | none | every corner | rx |
+| bits wrong decided at 0 V, light at `en` + 1 ns and + 60 ns | none | none | every corner | rx |
+| eye about 0 V, the same runs | at least 50 % | 41.3 %, pending | ss_hot | rx |
+| residual offset with the 10 uA mean, input-referred | at most 1 uA | 0.995 uA | ss_cold | residual |
+| the same, each of 30 mismatch samples | at most 1 uA | 1.86 uA, pending | ff_hot | residual |
+| no bit wrong at 0 V after 72 identical ones and zeros | none | 66 wrong, pending | ff_cold | runs |
+| offset loop phase margin, small and large error | at least 45 deg | 54.9 deg | ss_cold, large error | olloop |
+| offset loop high-pass corner in tracking | at most 1 MHz | 3.31 MHz, pending | ff_hot | ac |
+| 200 then 20 uA peak to peak, no `en` gap, wrong at 0 V | none | 119 wrong, pending | ff_cold | pair |
+| bandwidth, stretch | at least 4.5 GHz | 3.07 GHz, missed | ss_hot | ac |
+| eye from the model, stretch | at least 70 % | 95.7 % | ff_cold | model |
+| model bandwidth against the transistors | within 10 % | 0.95 % | ff_cold | model |
+| model bandwidth (own row) | at least 3.0 GHz | 3.08 GHz | ss_hot | model |
 
-The 10 us ramp row is the project's own and runs from the supply reaching 99 % of its
-final value. The output common mode is 2/3 VDD by design and follows the supply, so from
-the supply's minimum (1.08 V), as the locked start-up row measures the shorter ramps, the
-same runs read 878 ns at tt and 1706 and 1716 ns at ff_cold and ff_hot, nearly all of it
-the rest of the ramp.
+The rows marked pending are the offset loop's own rows that the loop still misses, each listed
+in `signoff/pending` with its best figure and described, with the attempts made, in
+`doc/design_notes.md`. No locked row of the specification is among them.
 
-| Corner | Offset sigma, 30 samples | Referred to the input | Current while `pre` is held, `en` low | `pre` falls, from the start of the ramp |
-|---|---|---|---|---|
-| tt | 6.2 mV | 3.3 uA | 43 uA | 7.2 us |
-| ss_cold | 6.6 mV | 3.1 uA | 34 uA | 7.7 us |
-| ss_hot | 5.3 mV | 3.1 uA | 34 uA | 8.4 us |
-| ff_hot | 5.8 mV | 3.7 uA | 55 uA | 6.5 us |
-| ff_cold | 7.2 mV | 3.6 uA | 56 uA | 5.9 us |
+The burst's timing is a condition of use. The loop is held in reset while `en` is low or the
+supply is not yet good, so every burst starts from zero correction, whatever the length of the
+gap before it. The light may arrive when `en` rises or later, and bits are valid from 100 ns
+after the later of the two. The loop costs about 0.1 mW. It adds no input noise that the noise
+testbench resolves (0.515 to 0.795 uA against 0.52 to 0.79 uA before it), but it takes the
+bandwidth at ss_hot from 3.21 GHz (the drawn sinks alone) to 3.07 GHz, 7 % below the 3.30 GHz
+of the core before the sinks, over the loop's own budget of 3 %.
 
-The offset is the untrimmed differential output offset of the psrr testbench (`offset_mv`,
-`offset_ua`) over the fixed-seed mismatch run. The extraction has one device a finger, each
-with its own mismatch draw, so these figures are lower than the schematic's 9.1 mV at tt,
-where each instance takes one draw (see `doc/design_notes.md`). After power-on with `en`
-low, the pre-charge divider draws 34 to 56 uA (averaged from 1 to 5 us) until `pre` falls,
-5.9 to 8.4 us after the 100 ns ramp starts. That is above the 20 uA of the powered-down row,
-which is judged 17 us after the ramp, at least twice the longest hold
-(`ipo_ua` and `pre_hold_us` of the supply testbench).
+![Eye at tt, decided at 0 V](doc/eye_tt.png)
 
-The runs at the four crossings of the specification's ranges (ss with bcs passives, ff with
-wcs passives, ff hot at 1.08 V, ss cold at 1.32 V) meet every binding row on the extracted
-core, with 62.3 dBohm at ss_bcs and 3.56 GHz at ff_wcs at their least (`doc/crossings.md`,
-`make crossings`). The enable gaps of 5 to 1000 ns and pulses of 10 to 60 ns wake in 20.5 to
-42 ns and leave 1.9 to 3.2 uA in power-down (`doc/bursts.md`, `make bursts`). Both tables
-are generated by their make targets and are not run in CI. The crossings run was made before the
-model testbench existed, so the model's rows have no figure there.
+The residual offset over the mismatch run, and the offset at the limiting stage's copy, are
+tabulated per corner in `doc/datasheet.md`. The untrimmed offset before the loop was 5.3 to
+7.2 mV at the output, 3.1 to 3.7 uA referred to the input. After power-on with `en` low, the
+pre-charge divider draws 9.3 to 18.7 uA (averaged from 1 to 5 us) until `pre` falls, 5.9 to
+8.4 us after the 100 ns ramp starts, and the powered-down row judges that window as well.
 
-Five faults are planted as patches on a copy and must be caught: the replica's dummy network
+The crossing runs (`doc/crossings.md`, `make crossings`) and the enable-gap runs of
+`doc/bursts.md` were made before the offset loop was wired and have not been repeated with
+it. `make bursts` now also runs `en` gaps of 0.5 to 3 ns and the loud and soft burst pairs,
+`make phases` sweeps the PRBS start over 16 bits against the loop, and `make startup-mean`
+runs start-up with the 10 uA mean over 30 samples at tt, ss_cold and ff_hot. These three
+sweeps were written with the loop but not run in full yet: single points at tt on earlier
+states of the loop block ran (a 0.5 ns gap woke in 36 ns, and start-up with the mean took
+401 ns).
+
+Six faults are planted as patches on a copy and must be caught: the replica's dummy network
 left out of the schematic and the drawing fails supply_rejection, the OTA's output tied low
 fails the supply testbench, `pre` taken straight from the detector fails start_up_fast_ramp,
 L1 and L2 exchanged at the top level fail the bandwidth row on the transistors and the own
-row model_bandwidth in the model, and the dummy network's capacitor drawn onto the replica's
-output fails LVS. `.ci/run` on a
-clean clone, with the model testbench and the two coil-swap faults, took 9.7 minutes of wall
-time on 8 cores; its CPU time was not recorded.
+row model_bandwidth in the model, the offset loop's sense inputs exchanged at the top level
+fail residual_offset, and the dummy network's capacitor drawn onto the replica's output
+fails LVS.
 
 ![Transimpedance at the five corners](doc/ac_response.png)
-
-![Eye at tt](doc/eye_tt.png)
 
 ![Model against the transistors at the five corners](doc/model_ac.png)
 
@@ -190,9 +191,21 @@ The `model` testbench (`python3 -m model.bench`, a command testbench of
 the macro on the extracted core with alterable shorts that isolate each block, reads the
 coils from `cells/durmast_tia.spice`, runs the whole receiver's ac response on the same
 netlists, and prints both bandwidths, `bw_err_pct` and `eye_pct`. In the signoff run of
-`.ci/run` its bandwidth is within 0.75 % of the transistors' at every corner. Its noise is within 2 % of the `noise`
-testbench. It shows less peaking than the transistors (0.29 against 0.66 dB at ff_cold),
-and its supply and offset terms are estimates (`doc/design_notes.md`).
+`.ci/run` its bandwidth is within 0.95 % of the transistors' at every corner. It shows less
+peaking than the transistors, and its supply and offset terms are estimates
+(`doc/design_notes.md`).
+
+The model also holds the offset loop (`model/loop.py`). A block run drives the loop block in
+place at its sense inputs with the loop closed at dc, once with no light and once with the
+10 uA mean, and fits the transfer to the sink gates as an integrator with a finite gain and
+the sense pole, A0 / ((1 + s/w0)(1 + s/wp)). With the sinks' transconductance gs from the
+same run's operating point and the model's own transimpedance Z(s), the loop gain is
+T(s) = gs Z(s) H(s), and the closed-loop transimpedance Z/(1 + T) gives the high-pass corner.
+The residual offset is the mean's leftover, 10 uA/(1 + T(0)), beside the sigma of the loop
+block's offset from the mismatch of its tracking pair, loads, mirrors and pulls over the
+transimpedance. In the pre-CI runs of the model testbench at the five corners its corner
+agrees with the transistors' within 6 % (0.070 against 0.067 MHz at ss_cold, 3.34 against
+3.31 MHz at ff_hot), and at tt it gives a leftover of 0.31 uA and a sigma of 0.46 uA.
 `tests/test_model.py` checks the bandwidth extension of 1.85 for shunt peaking at
 m = sqrt 2, equation (5) and the model's network against a nodal solution at the paper's
 and the project's values, and the measurement code.
@@ -207,8 +220,9 @@ The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3, KL
 its Python module (`$PYTHON_EXE`), Magic, netgen and the `signoff` command of this
 machine's image. `signoff` is the project's sign-off: only a run whose last line reads
 SIGNOFF PASS is signed off. `signoff/core.toml` ends in SIGNOFF PASS. `signoff/durmast_tia.toml`
-ends in SIGNOFF PASS as well, with the stretch bandwidth row printed as missed (a stretch
-row gates nothing). `signoff/pending` is empty.
+ends in SIGNOFF OPEN: every row of the specification and every locked row is met, the stretch
+bandwidth row is printed as missed (a stretch row gates nothing), and the offset loop's own
+rows that it still misses stand in `signoff/pending`, which CI prints.
 
 The whole receiver at typical, a PRBS7 from enable on the extracted core, is the main job
 (it draws the core first):
@@ -221,13 +235,14 @@ The tests (pytest for the measurement scripts and `signoff run` on each configur
 
 `make sim BENCH=ac CORNER=ss_hot` runs one testbench at one corner. `make layout` draws the
 core into `build/layout/core.gds`, and `signoff extract signoff/core.toml core` checks LVS in
-seconds while drawing. `make crossings` and `make bursts` run the sweeps outside CI and
-rewrite `doc/crossings.md` and `doc/bursts.md`.
+seconds while drawing. `make crossings`, `make bursts`, `make phases` and `make startup-mean`
+run the sweeps outside CI and rewrite `doc/crossings.md`, `doc/bursts.md`, `doc/phases.md` and
+`doc/startup_mean.md` (`JOBS=N` sets the simulations side by side).
 
 ## Documents
 
 - `doc/design_review.rst`: the findings of the design review and the testbench that covers each.
-- `doc/design_notes.md`: the current split, the peaking network's sizing, the margin resizing, the offset contributions, the drawn core's parasitics and every design failure met, with its cause and fix.
+- `doc/design_notes.md`: the current split, the peaking network's sizing, the margin resizing, the offset contributions, the drawn core's parasitics, the supply rails, the offset loop's sizing and attempts, and every design failure met, with its cause and fix.
 - `doc/datasheet.md`: the reference datasheet with every row of the specification over the corners, the offset, power-on current, area, component sizes and plots, generated from a whole signoff run by `make datasheet`.
 - `doc/crossings.md` and `doc/bursts.md`: the runs at the crossings and the enable bursts, generated.
 - `doc/sensitivity.md`: the model's input sensitivity at each corner, generated by `make sensitivity`.
