@@ -2,6 +2,7 @@ durmast-tia core_tz: transimpedance at 100 MHz of the receiver around the drawn 
 .include benches/fixture.inc
 .include cells/bias.spice
 .include cells/startup.spice
+.include cells/ocl.spice
 
 vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 ven en_drive 0 dc {vdd}
