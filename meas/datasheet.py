@@ -64,6 +64,26 @@ DEVICES = [
     ("dummy photodiode resistor", "pd_dummy.spice", "pd_dummy", ["xrseries"]),
 ]
 
+OFFSET_LOOP = [
+    ("sense resistor, tracking", "ocl.spice", "ocl", ["xrsp", "xrsn"]),
+    ("sense resistor, fast paths", "ocl.spice", "ocl", ["xrfsp", "xrfsn"]),
+    ("tracking pair", "ocl.spice", "ocl", ["xtp", "xtn"]),
+    ("tracking load", "ocl.spice", "ocl", ["xtlp", "xtln"]),
+    ("tracking mirror into the integrator", "ocl.spice", "ocl", ["xtop", "xton"]),
+    ("dead-zone pair, narrow side", "ocl.spice", "ocl", ["xfap", "xfbn"]),
+    ("dead-zone pair, wide side", "ocl.spice", "ocl", ["xfan", "xfbp"]),
+    ("fast push", "ocl.spice", "ocl", ["xfao", "xfbo"]),
+    ("fast pull", "ocl.spice", "ocl", ["xfmo", "xfbmo"]),
+    ("rectifier hold-off", "ocl.spice", "ocl", ["xfath", "xfbth"]),
+    ("integrating capacitor", "ocl.spice", "ocl", ["xcip", "xcin"]),
+    ("zero resistor", "ocl.spice", "ocl", ["xrzp", "xrzn"]),
+    ("common-mode pull", "ocl.spice", "ocl", ["xpullp", "xpulln"]),
+    ("replica sink", "ocl.spice", "ocl", ["xdref"]),
+    ("reset switch", "ocl.spice", "ocl", ["xrenp", "xrenn", "xrgdp", "xrgdn"]),
+]
+
+SINKS = [("correction sink", "core.spice", "core", ["xsinkm", "xsinkr"])]
+
 COILS = [
     ("L1, shunt coil to vdd", "durmast_tia.spice", "durmast_tia_open", ["xl1p", "xl1n"]),
     ("L2, series coil to the output", "durmast_tia.spice", "durmast_tia_open", ["xl2p", "xl2n"]),
@@ -630,11 +650,16 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
             "![Drawn core](layout.png)", ""]
 
     devices = component_groups(cells, DEVICES, spec_dir / "ac" / TYPICAL / "run.sp")
+    # the extraction renames the core's devices, so the sinks are read from the schematic alone
+    sinks = component_groups(cells, SINKS)
+    loop_devices = component_groups(cells, OFFSET_LOOP, spec_dir / "ac" / TYPICAL / "run.sp")
     coils = component_groups(cells, COILS, spec_dir / "ac" / TYPICAL / "run.sp")
     out += ["## Components", "",
             "The sizes are those of the schematic netlists in `cells/`, which the drawn core matches by LVS, and "
             "equal those of the run's deck. W is the total width of one instance.", "",
             component_table(devices), "",
+            "The offset loop's sinks are in the core and its block `ocl` outside it:", "",
+            component_table(sinks + loop_devices), "",
             "The coils are lumped models (`cells/coil.spice`) with a Q of 8 at 4 GHz and 2.5 fF per nH at each "
             "end.", "", coil_table(coils), ""]
 
