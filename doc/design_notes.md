@@ -443,6 +443,33 @@ Swapping L1 and L2 (`tests/faults/coil_swap.patch`) takes the transistors at tt 
    computed from the network, the TIA's own conductance and capacitance stay flat (3.04 mS,
    180 fF) and the model reads 3.794 GHz at tt (0.17 %, signoff run).
 
+### The offset loop in the model
+
+The loop block's transfer from the sense inputs to the sink gates is measured in place with
+the loop closed at dc, by series sources between each output and its sense input, and fitted
+as A0 / ((1 + s/w0)(1 + s/wp)). The sinks' transconductance comes from the same run's
+operating point. Runs of the model testbench at the five corners on the committed netlists,
+before the clean-clone run:
+
+| Corner | f_low, model | f_low, transistors (the model's own whole-receiver run) | A0 | Leftover of the 10 uA mean |
+|---|---|---|---|---|
+| tt | 0.309 MHz | 0.303 MHz | 31 | 0.31 uA |
+| ss_cold | 0.070 MHz | 0.067 MHz | 12.8 | 0.72 uA |
+| ss_hot | 0.135 MHz | 0.132 MHz | 15.2 | 0.62 uA |
+| ff_cold | 2.69 MHz | 2.68 MHz | | |
+| ff_hot | 3.34 MHz | 3.31 MHz | | |
+
+The loop's dc gain A0 gs Z(0) with the mean applied is only 13 to 31 at the slow corners,
+which leaves 0.3 to 0.7 uA of the mean uncorrected, most of the residual that the
+residual testbench reads at ss_cold (0.995 uA). The mismatch term at tt is a sigma of
+0.46 uA. The model's supply term fell from about 0.1 to 0.016 uA once the loop was wired,
+because its block run holds the TIA nodes with the loop acting at low frequency; it stays an
+estimate.
+
+The first fit took 100 Hz to 3 MHz and failed at ss_cold, where a second pole above the
+sense pole brings the phase past -180 degrees by 3 MHz (worst log error 0.62 against the
+0.3 allowed). The band now ends where the lag passes 150 degrees.
+
 ## Design failures
 
 ### TIA open-loop gain stuck near 5
