@@ -451,15 +451,15 @@ as A0 / ((1 + s/w0)(1 + s/wp)). The sinks' transconductance comes from the same 
 operating point. Runs of the model testbench at the five corners on the committed netlists,
 before the clean-clone run:
 
-| Corner | f_low, model | f_low, transistors (the model's own whole-receiver run) | A0 | Leftover of the 10 uA mean |
+| Corner | f_low, model | f_low, transistors (the model's own whole-receiver run) | Loop dc gain with the mean | Leftover of the 10 uA mean |
 |---|---|---|---|---|
 | tt | 0.309 MHz | 0.303 MHz | 31 | 0.31 uA |
 | ss_cold | 0.070 MHz | 0.067 MHz | 12.8 | 0.72 uA |
 | ss_hot | 0.135 MHz | 0.132 MHz | 15.2 | 0.62 uA |
-| ff_cold | 2.69 MHz | 2.68 MHz | | |
-| ff_hot | 3.34 MHz | 3.31 MHz | | |
+| ff_cold | 2.69 MHz | 2.68 MHz | 214 | 0.05 uA |
+| ff_hot | 3.34 MHz | 3.31 MHz | 68 | 0.14 uA |
 
-The loop's dc gain A0 gs Z(0) with the mean applied is only 13 to 31 at the slow corners,
+The loop's dc gain A0 gs Z(0) with the mean applied is only 13 to 31 at tt and the slow corners,
 which leaves 0.3 to 0.7 uA of the mean uncorrected, most of the residual that the
 residual testbench reads at ss_cold (0.995 uA). The mismatch term at tt is a sigma of
 0.46 uA. The model's supply term fell from about 0.1 to 0.016 uA once the loop was wired,
