@@ -665,3 +665,14 @@ The residual testbench first took the transimpedance from a 100 MHz tone through
 step to 0.5 ns and took 82 s a run, 205 CPU minutes over the 150 runs of its mismatch row. The tone is gone: the
 transimpedance comes from an ac run about the settled operating point, which must match the transient's last window
 within 5 mV of common mode and 0.5 mV of difference. A run takes about 8 s and gives the same figures at tt (0.525 uA).
+
+### Supply rejection over the mismatch run at its limit with the loop
+
+The clean-clone signoff run with the loop wired read 0.502 uA for the worst of the 30 samples at
+ss_cold, over the 0.5 uA of the locked row (0.13 uA before the loop), with the worst at 1 GHz and
+rising with frequency. Above the zero, each sink gate sits behind the 15 kohm zero resistor, so
+the ripple that the PMOS drains of the fast push and the start circuit couple onto `ocp` and
+`ocn` stays there, and the sinks, whose currents differ once the loop has cancelled the offset,
+turn it into unequal input currents. A 100 fF capacitor straight on each sink gate shunts it:
+0.191 uA worst of 30 at ss_cold (signoff sim of psrr with 30 samples), with the wake-up at 47.5
+to 90.1 ns over the five corners.
