@@ -91,7 +91,12 @@ The picture is written by `doc/layout_png.py` (`make layout-png`).
 ## Results
 
 The figures below are from the whole `signoff run` of both configurations in `.ci/run`, on a
-clean clone. The core is the C-only extraction of the drawn layout, and the bias, start-up
+clean clone of the commit before the last change to the loop block. That run met every locked
+row but one: the supply rejection over the mismatch run read 0.502 uA at ss_cold (limit
+0.5 uA). The last change puts 100 fF straight on each sink gate; signoff sim runs of it give
+0.191 uA worst of 30 samples at ss_cold and a wake-up of 47.5 to 90.1 ns at the five corners
+(`doc/design_notes.md`). The whole signoff run of that last commit was not repeated in the
+session that made it, so the other figures below predate the change. The core is the C-only extraction of the drawn layout, and the bias, start-up
 circuit, offset loop block, coils and top level are schematics with estimated wire loads.
 The five corners are the specification's: tt at 1.2 V and 27 C, ss at 1.08 V with wcs
 passives, ff at 1.32 V with bcs passives, each at -40 C and 85 C. The worst value over the
@@ -102,12 +107,12 @@ bias, start-up circuit and loop block have no layout.
 |---|---|---|---|---|
 | transimpedance at 100 MHz | at least 60 dBohm | 63.7 dBohm | ff_hot | ac |
 | output common mode | 0.7 to 0.9 V | 0.719 and 0.882 V | ss_hot, ff_cold | ac |
-| the same, every one of 30 mismatch samples | 0.7 to 0.9 V | see the datasheet | | psrr |
+| the same, every one of 30 mismatch samples | 0.7 to 0.9 V | 0.711 V at ss_cold after the last change | ss_cold | psrr |
 | bandwidth | at least 3.0 GHz | 3.07 GHz | ss_hot | ac |
 | peaking | at most 1.5 dB | 0.56 dB | ff_cold | ac |
 | input noise, 10 MHz to 4 GHz | at most 1.2 uA rms | 0.79 uA rms | ff_hot | noise |
-| supply ripple referred to the input, worst of 30 mismatch samples | at most 0.5 uA peak | see the datasheet | | psrr |
-| wake-up from `en`, the loop's settling in it | at most 100 ns | 86.5 ns | ss_hot | wake |
+| supply ripple referred to the input, worst of 30 mismatch samples | at most 0.5 uA peak | 0.191 uA at ss_cold after the last change (0.502 uA before it) | ss_cold | psrr |
+| wake-up from `en`, the loop's settling in it | at most 100 ns | 90.1 ns (after the last change) | ss_hot | wake |
 | wake-up 500 ns after power-on | at most 100 ns | 88.0 ns | ss_hot | wake_poweron |
 | wake-up after a 5 ns `en` gap | at most 100 ns | 51.5 ns | ff_cold | burst |
 | active power | at most 20 mW at tt | 11.2 mW | tt | supply |
