@@ -113,8 +113,7 @@ def tia_nodes(s, gm, go, rf, cin, cout, cgd, cpd, rpd, current_in, current_out):
 
 # response figures
 
-def bandwidth(frequency, magnitude_db, reference=100e6):
-    """-3 dB frequency below the reference's level and the largest rise above it."""
+def checked(frequency, magnitude_db):
     frequency = np.asarray(frequency, dtype=float)
     magnitude_db = np.asarray(magnitude_db, dtype=float)
     if frequency.ndim != 1 or frequency.size != magnitude_db.size or frequency.size < 3:
@@ -123,6 +122,12 @@ def bandwidth(frequency, magnitude_db, reference=100e6):
         raise ModelError("frequency is not increasing")
     if not np.all(np.isfinite(magnitude_db)):
         raise ModelError("magnitude not finite")
+    return frequency, magnitude_db
+
+
+def bandwidth(frequency, magnitude_db, reference=100e6):
+    """-3 dB frequency below the reference's level and the largest rise above it."""
+    frequency, magnitude_db = checked(frequency, magnitude_db)
     if not frequency[0] <= reference < frequency[-1]:
         raise ModelError(f"reference {reference:g} Hz outside the sweep")
     level = np.interp(np.log(reference), np.log(frequency), magnitude_db)
@@ -144,14 +149,7 @@ def bandwidth(frequency, magnitude_db, reference=100e6):
 
 def low_corner(frequency, magnitude_db, reference=100e6):
     """-3 dB frequency of a high-pass skirt below the reference's level."""
-    frequency = np.asarray(frequency, dtype=float)
-    magnitude_db = np.asarray(magnitude_db, dtype=float)
-    if frequency.ndim != 1 or frequency.size != magnitude_db.size or frequency.size < 3:
-        raise ModelError("frequency and magnitude must be equal vectors of three or more points")
-    if np.any(np.diff(frequency) <= 0):
-        raise ModelError("frequency is not increasing")
-    if not np.all(np.isfinite(magnitude_db)):
-        raise ModelError("magnitude not finite")
+    frequency, magnitude_db = checked(frequency, magnitude_db)
     if not frequency[0] < reference <= frequency[-1]:
         raise ModelError(f"reference {reference:g} Hz outside the sweep")
     level = np.interp(np.log(reference), np.log(frequency), magnitude_db)

@@ -676,3 +676,9 @@ the ripple that the PMOS drains of the fast push and the start circuit couple on
 turn it into unequal input currents. A 100 fF capacitor straight on each sink gate shunts it:
 0.191 uA worst of 30 at ss_cold (signoff sim of psrr with 30 samples), with the wake-up at 47.5
 to 90.1 ns over the five corners.
+
+### Core testbench without the loop block
+
+The first clean-clone run with the loop wired stopped in `signoff/core.toml`: its testbench
+includes the bias and start-up cells by hand, and the top level now also instantiates `ocl`,
+so ngspice found no subcircuit for it. The testbench includes `cells/ocl.spice` as well.
