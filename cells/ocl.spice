@@ -78,8 +78,8 @@ xcip ocpc vss cap_cmim w=29u l=29u $ 1.25 pf
 xcin ocnc vss cap_cmim w=29u l=29u $ matches xcip
 xrzp ocp ocpc vss rppd w=1u l=58u $ 15 kohm zero near 8 mhz, takes back the fast push as the error falls
 xrzn ocn ocnc vss rppd w=1u l=58u $ matches xrzp
-xcfp ocp vss cap_cmim w=8.2u l=8.2u $ 100 ff straight on the sink gate, shunts supply ripple that the zero resistor leaves on it at 1 ghz
-xcfn ocn vss cap_cmim w=8.2u l=8.2u $ matches xcfp
+xcfp ocp vss cap_cmim w=5.8u l=5.8u $ 50 ff straight on the sink gate, shunts supply ripple that the zero resistor leaves on it at 1 ghz; with 15 kohm it puts a pole near 210 mhz, past the fast state's 20 mhz crossing
+xcfn ocn vss cap_cmim w=5.8u l=5.8u $ matches xcfp
 
 * common mode: the lower of ocp and ocn against a replica sink at a few ua
 xpref vref pbias vdd vdd sg13_lv_pmos w=2u l=2u ng=1 $ 5 ua

@@ -677,6 +677,19 @@ turn it into unequal input currents. A 100 fF capacitor straight on each sink ga
 0.191 uA worst of 30 at ss_cold (signoff sim of psrr with 30 samples), with the wake-up at 47.5
 to 90.1 ns over the five corners.
 
+### Offset-loop phase margin lost to the sink-gate capacitors
+
+The signoff run of the commit with the 100 fF sink-gate capacitors (the project's CI on b08e132)
+read offset_loop_stability 41.7 degrees at ss_cold, against 45, in the large-error state, where
+the loop crosses at 20.5 MHz. With the 15 kohm zero resistor each capacitor puts a pole at
+1/(2 pi 15 kohm 100 fF) = 106 MHz, which takes about 11 degrees at the crossing. The
+capacitors are halved to 50 fF: the pole moves to about 210 MHz. From signoff sim runs on the
+schematic of the loop block: olloop at ss_cold 46.5 degrees (crossing 21.3 MHz), 60.0 degrees
+or more at the other four corners; psrr at ss_cold over 30 samples 0.260 uA worst (the hand
+estimate from the two earlier runs, with about 62 fF already on each gate, was 0.28 uA); wake
+46.6 to 88.0 ns and wake_poweron 46.6 to 89.6 ns over the five corners. The 46.5 degrees leave
+little margin; a lower zero resistor would raise the pole but also the zero, and was not tried.
+
 ### Core testbench without the loop block
 
 The first clean-clone run with the loop wired stopped in `signoff/core.toml`: its testbench
