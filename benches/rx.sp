@@ -3,7 +3,7 @@ durmast-tia rx: PRBS7 of 0 and 20 uA at 5 Gb/s after enable, the light at en + 1
 .include benches/prbs7.inc
 
 * prbs_phase is the pattern's bit that arrives with the light
-.param light=11n prbs_phase=0 prbs_high=20u
+.param light=11n prbs_phase=15 prbs_high=20u
 .param prbs_first={light-prbs_phase*200p}
 vdd vdd 0 dc {vdd}
 ven en_drive 0 dc 0 pwl(0 0 10n 0 10.1n {vdd})

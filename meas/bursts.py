@@ -4,7 +4,8 @@ Reads the run folders that `signoff sim ... burst --at en_high=... --at en_low=.
 leaves: each holds the deck's log (ipd_ua) and the wake script's log (t_ns).
 The pairs of loud and soft bursts come from `signoff sim ... pair --at loud_first=...
 --at gap=...`, whose eye script prints the second burst's figures at 0 V.
-A run with a figure missing or unreadable stops the table.
+A run with a figure missing or unreadable stops the table, except a pair run that failed
+(see meas.runlog), which is listed with its reason and counts as harder than any figure.
 """
 
 import argparse
@@ -82,19 +83,25 @@ LOUD, SOFT = 200, 20
 
 def collect_pairs(root):
     pairs = []
-    for run in runlog.collect(root, "pair", PAIR_PARAMETERS):
+    for run in runlog.collect(root, "pair", PAIR_PARAMETERS, failed=True):
         loud_first = runlog.number(run, "loud_first")
         if loud_first not in (0, 1):
             raise wrdata.MeasureError(f"{run['folder']}: loud_first is {run['loud_first']}, not 0 or 1")
+        failed = run["failed"]
         pairs.append({"corner": run["corner"], "loud_first": loud_first == 1,
-                      "gap_ns": seconds(run["gap"]) * 1e9, "errors": int(runlog.one(run, "errors_0v")),
-                      "eye": runlog.one(run, "eye_0v_pct")})
+                      "gap_ns": seconds(run["gap"]) * 1e9, "failed": failed,
+                      "errors": None if failed else int(runlog.one(run, "errors_0v")),
+                      "eye": None if failed else runlog.one(run, "eye_0v_pct")})
     return pairs
 
 
 def hardest(pairs):
-    # of equal counts the smaller eye, then the shorter gap
-    return max(pairs, key=lambda pair: (pair["errors"], -pair["eye"], -pair["gap_ns"]))
+    # a failed run first; of equal counts the smaller eye, then the shorter gap
+    def key(pair):
+        if pair.get("failed"):
+            return (1, 0, 0, -pair["gap_ns"])
+        return (0, pair["errors"], -pair["eye"], -pair["gap_ns"])
+    return max(pairs, key=key)
 
 
 def pair_label(loud_first, gap_ns):
@@ -111,6 +118,8 @@ def render_pairs(pairs, limit, order):
         pair = table.get((*key, corner))
         if pair is None:
             return "not run"
+        if pair.get("failed"):
+            return "no figure, missed"
         text = f"{pair['errors']:d}, {pair['eye']:.3g} %"
         return text if pair["errors"] <= limit else f"{text}, missed"
 
@@ -118,9 +127,18 @@ def render_pairs(pairs, limit, order):
     rows = "".join(f"| {pair_label(*key)} | " + " | ".join(cell(key, corner) for corner in corners) + " |\n"
                    for key in keys)
     worst = hardest(pairs)
-    over = [pair for pair in pairs if pair["errors"] > limit]
+    failed = [pair for pair in pairs if pair.get("failed")]
+    over = [pair for pair in pairs if pair.get("failed") or pair["errors"] > limit]
     verdict = (f"{len(over)} of {len(pairs)} runs miss the {limit:g} wrong bits of the row."
                if over else f"Every run has at most {limit:g} wrong bits.")
+    if failed:
+        verdict += (f" {len(failed)} of them gave no figure:\n\n"
+                    + "".join(f"- {pair_label(pair['loud_first'], pair['gap_ns'])} at {pair['corner']}: "
+                              f"{pair['failed']}\n" for pair in failed) + "\n")
+    else:
+        verdict += " "
+    found = ("with no figure" if worst.get("failed")
+             else f"with {worst['errors']:d} wrong bits and an eye of {worst['eye']:.3g} %")
     return f"""
 ## Loud and soft bursts (bits wrong at 0 V, eye about 0 V)
 
@@ -130,7 +148,7 @@ second burst starts as `en` is high again, or at once when there is no gap. The 
 burst are decided at 0 V from 100 ns after it starts.
 
 {header}{rows}
-{verdict} The hardest is {pair_label(worst['loud_first'], worst['gap_ns'])} at {worst['corner']}, with {worst['errors']:d} wrong bits and an eye of {worst['eye']:.3g} %.
+{verdict}The hardest is {pair_label(worst['loud_first'], worst['gap_ns'])} at {worst['corner']}, {found}.
 That pair is the default of the `pair` testbench, which the `{PAIR_ROW}` row judges at every corner.
 """
 

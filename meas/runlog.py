@@ -5,6 +5,10 @@ by name and writes a plain number as a float, 0 as 0.0), then _sample_N for a
 mismatch sample. The deck's log is run.log and a post
 script's is post.log; a figure is a line "name = number", and a name printed
 twice keeps both values in order.
+
+A run that ngspice stopped (no post.log, and run.log names the stop) or whose post
+script printed its own error and no figure is a failed run: a sweep's table lists it
+with its reason instead of a figure. Any other missing or garbled log stops the table.
 """
 
 import math
@@ -36,6 +40,30 @@ def figures(folder, logs=("run.log", "post.log")):
     return values
 
 
+# lines of run.log that say ngspice stopped the run, and post.log's own error line
+STOPPED = re.compile(r"(timestep too small|simulation\(s\) aborted|no figures|singular matrix)", re.I)
+POST_ERROR = re.compile(r"^(\w+): (.+)$")
+
+
+def failure(folder):
+    """The reason a run failed, or None when its logs hold figures (or are missing or garbled)."""
+    folder = Path(folder)
+    run_log, post_log = folder / "run.log", folder / "post.log"
+    if not run_log.is_file():
+        return None
+    if not post_log.is_file():
+        for line in run_log.read_text().splitlines():
+            if STOPPED.search(line):
+                return "ngspice: " + " ".join(line.split())
+        return None
+    lines = [line.strip() for line in post_log.read_text().splitlines() if line.strip()]
+    if lines and not any(FIGURE.match(line) for line in lines):
+        errors = [line for line in lines if POST_ERROR.match(line)]
+        if errors:
+            return errors[0]
+    return None
+
+
 def parse(name, parameters):
     """(corner, {parameter: text}, sample or None), or None for a folder of another sweep."""
     for order in (sorted(parameters), list(parameters)):
@@ -53,8 +81,11 @@ def parse(name, parameters):
     return match.group("corner"), values, None if sample is None else int(sample)
 
 
-def collect(root, bench, parameters, logs=("run.log", "post.log")):
-    """Every run of the bench under root, as dicts with corner, the parameters, sample and figures."""
+def collect(root, bench, parameters, logs=("run.log", "post.log"), failed=False):
+    """Every run of the bench under root, as dicts with corner, the parameters, sample and figures.
+
+    With failed, a failed run comes back with its reason under "failed" and no figures.
+    """
     runs = Path(root) / "spec" / bench
     if not runs.is_dir():
         raise wrdata.MeasureError(f"{runs}: no {bench} runs")
@@ -64,8 +95,9 @@ def collect(root, bench, parameters, logs=("run.log", "post.log")):
         if parsed is None:
             continue
         corner, values, sample = parsed
-        found.append({"corner": corner, **values, "sample": sample, "folder": folder,
-                      "figures": figures(folder, logs)})
+        reason = failure(folder) if failed else None
+        found.append({"corner": corner, **values, "sample": sample, "folder": folder, "failed": reason,
+                      "figures": {} if reason else figures(folder, logs)})
     if not found:
         raise wrdata.MeasureError(f"{runs}: no runs with {' '.join(parameters)}")
     return found

@@ -114,6 +114,32 @@ def test_startup_mean_fails_on_a_missing_figure(tmp_path):
     assert startup_mean.main([str(tmp_path), "--config", str(config(tmp_path))]) == 1
 
 
+def stopped_run(root, bench, name, line):
+    """A run that ngspice stopped: run.log only, with the stop in it."""
+    path = root / "spec" / bench / name
+    path.mkdir(parents=True)
+    (path / "run.log").write_text("powered-down start good\n" + line + "\n")
+    return path
+
+
+def test_startup_mean_lists_a_stopped_run_and_judges_the_rest(tmp_path, capsys):
+    startup_run(tmp_path, "tt", None, 80, 72, 0)
+    startup_run(tmp_path, "tt", 1, 90, 70, 0)
+    stopped_run(tmp_path, "startup", "tt_light_mean_10u_sample_2",
+                'doAnalyses: TRAN:  Timestep too small; time = 1.4e-05, timestep = 1.25e-20: trouble with node "x"')
+    assert startup_mean.main([str(tmp_path), "--config", str(config(tmp_path))]) == 0
+    text = capsys.readouterr().out
+    assert "| start_up | 1000 | 80 | 90, 1 failed |" in text
+    assert "1 of 3 runs failed and gave no figure" in text
+    assert "- tt_light_mean_10u_sample_2: ngspice: doAnalyses: TRAN: Timestep too small" in text
+
+
+def test_startup_mean_fails_on_a_run_without_post_log_or_stop(tmp_path):
+    startup_run(tmp_path, "tt", None, 80, 72, 0)
+    stopped_run(tmp_path, "startup", "tt_light_mean_10u_sample_1", "tran simulation done")
+    assert startup_mean.main([str(tmp_path), "--config", str(config(tmp_path))]) == 1
+
+
 def burst_runs(root):
     path = folder(root, "burst", "tt_en_high_400n_en_low_0.5n", post="t_ns = 41\n")
     folder(root, "burst", "ss_cold_en_high_400n_en_low_0.5n", post="t_ns = 45\n")
@@ -148,6 +174,28 @@ def test_pairs_table_names_the_hardest_in_either_order(tmp_path, capsys, soft_fi
     # loud first comes first, gaps in order
     order = re.findall(r"^\| (\d+ then \d+ uA, en low [\d.]+ ns) \|", text, re.M)
     assert order[0] == "200 then 20 uA, en low 0 ns" and order[3] == "20 then 200 uA, en low 0 ns"
+
+
+@pytest.mark.parametrize("failed_first", [False, True])
+def test_pairs_rank_a_run_without_figure_hardest(tmp_path, capsys, failed_first):
+    burst_runs(tmp_path / "gaps")
+    pairs = tmp_path / "pairs"
+    pair_run(pairs, "tt", 1, "0.0", 0, 70)
+    pair_run(pairs, "tt", 0, "0.0", 0, 75)
+    # one run has many wrong bits, the other's eye script found no eye at all
+    failed, counted = (("1", "0.0"), ("0", "0.0")) if failed_first else (("0", "0.0"), ("1", "0.0"))
+    pair_run(pairs, "ss_cold", counted[0], counted[1], 120, -700)
+    path = folder(pairs, "pair", f"ss_cold_gap_{failed[1]}_loud_first_{failed[0]}.0",
+                  post="eye: no sampling delay gives a positive swing\n")
+    assert path.is_dir()
+    arguments = [str(tmp_path / "gaps"), "--pairs", str(pairs), "--config", str(config(tmp_path))]
+    assert bursts.main(arguments) == 0
+    text = capsys.readouterr().out
+    label = "200 then 20 uA, en low 0 ns" if failed_first else "20 then 200 uA, en low 0 ns"
+    assert f"The hardest is {label} at ss_cold, with no figure." in text
+    assert f"- {label} at ss_cold: eye: no sampling delay gives a positive swing" in text
+    assert "2 of 4 runs miss" in text
+    assert "120, -700 %, missed" in text
 
 
 def test_pairs_of_equal_errors_take_the_smaller_eye_then_the_shorter_gap():
