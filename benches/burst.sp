@@ -2,7 +2,7 @@ durmast-tia burst: enable high, low, then high again, PRBS mean with a 100 MHz t
 .include benches/fixture.inc
 
 * defaults are the burst with the longest wake-up over the recorded runs
-.param en_high=400n en_low=5n
+.param en_high=400n en_low=1000n
 vdd vdd 0 dc {vdd}
 ven en_drive 0 dc 0 pwl(0 0 20n 0 20.1n {vdd} {20n+en_high} {vdd} {20.1n+en_high} 0
 + {20n+en_high+en_low} 0 {20.1n+en_high+en_low} {vdd})

@@ -3,7 +3,7 @@ durmast-tia pair: a burst of 200 uA peak to peak and one of 20 uA peak to peak, 
 .include benches/prbs7.inc
 
 * loud_first sets the order of the two bursts and gap the time with en low between them
-.param loud_first=1 gap=0
+.param loud_first=0 gap=20n
 .param first_high={loud_first ? 200u : 20u} second_high={loud_first ? 20u : 200u}
 .param light=11n first_end=111n
 .param second_start={gap > 0 ? first_end + gap + 0.2n : first_end}

@@ -238,3 +238,15 @@ def test_pair_default_is_the_hardest_recorded_pair():
         return
     assert (defaults["loud_first"] == "1") == (found.group(1) == str(bursts.LOUD))
     assert bursts.seconds(defaults["gap"]) * 1e9 == pytest.approx(float(found.group(3)))
+
+
+def test_burst_default_is_the_longest_recorded_burst():
+    defaults = deck_defaults("burst.sp")
+    found = re.search(r"The longest is [\d.e+]+ ns, after a (gap|pulse) of ([\d.]+) ns",
+                      (ROOT / "doc" / "bursts.md").read_text())
+    assert found, "doc/bursts.md names no longest burst"
+    high, low = bursts.seconds(defaults["en_high"]), bursts.seconds(defaults["en_low"])
+    if found.group(1) == "gap":
+        assert high >= bursts.GAP_FROM and low * 1e9 == pytest.approx(float(found.group(2)))
+    else:
+        assert high < bursts.GAP_FROM and high * 1e9 == pytest.approx(float(found.group(2)))

@@ -687,11 +687,73 @@ capacitors are halved to 50 fF: the pole moves to about 210 MHz. From signoff si
 schematic of the loop block: olloop at ss_cold 46.5 degrees (crossing 21.3 MHz), 60.0 degrees
 or more at the other four corners; psrr at ss_cold over 30 samples 0.260 uA worst (the hand
 estimate from the two earlier runs, with about 62 fF already on each gate, was 0.28 uA); wake
-46.6 to 88.0 ns and wake_poweron 46.6 to 89.6 ns over the five corners. The 46.5 degrees leave
-little margin; a lower zero resistor would raise the pole but also the zero, and was not tried.
+46.6 to 88.0 ns and wake_poweron 46.6 to 89.6 ns over the five corners. The 46.5 degrees left
+little margin; the zero resistor was then cut to 10 kohm for the loud bursts (next note), which
+moves this pole to about 320 MHz and gives 73.3 degrees at ss_cold.
+
+### Loud bursts that limit-cycle the offset loop
+
+The first full run of the loud and soft burst pairs (`make bursts`, on the commit with the 50 fF
+sink-gate capacitors) found a 200 uA peak-to-peak burst not acquired within 100 ns at tt, ss_cold
+and ff_cold, even after a 20 ns `en` gap that resets the loop: 43, 76 and 120 bits wrong at 0 V,
+with the eye closed at mid-eye too. ss_hot and ff_hot had none. The pair row's own case, 200 then
+20 uA with no gap, gave 58, 33 and no figure at all (no sampling delay with a positive swing) at
+tt, ss_cold and ff_cold. The earlier single runs of that case (1, 15 and 119 wrong) were made on an
+earlier state of the loop block. A run at tt with the integrator's nodes saved (scratch run,
+schematic of the loop block) shows the cause: the loop limit-cycles with a period of about 30 ns,
+`ocp` swinging between 0.13 and 0.74 V and the two fast paths taking turns at full current. With
+the 100 uA mean the main sink's transconductance is several times that of the 5 uA large-error
+state in which offset_loop_stability is judged, and the fast pairs are driven past their linear
+range, so they act as a relay. Each reversal of up to 40 uA of push steps the sink gate by the push
+times the zero resistor, 0.6 V with 15 kohm, before the capacitor moves at all. The same pair with
+the 100 fF capacitors of the commit before gave 66 wrong at tt, so the capacitors did not cause it.
+
+Attempts, each a `signoff sim pair` run of the 20-then-200 uA case on a scratch copy:
+
+1. Zero resistor 10 kohm (l = 39 um): tt and ss_cold acquire with no wrong bit, with no gap and
+   after 20 ns (tt: eye about 0 V 43.1 % after the gap; ss_cold 29.0 % with no gap). ff_cold still
+   fails, 114 wrong, limit-cycling with a period of about 25 ns and `ocp` between 0.27 and 0.78 V.
+   The phase margin rises at every corner (ss_cold 73.3, ff_cold 57.6 degrees), the wake-up is 47.6
+   to 91.6 ns, and the supply rejection over 30 samples at ss_cold 0.264 uA. Kept.
+2. 7.5 and 5 kohm: ff_cold 89 and 70 wrong for the loud second burst, 128 and 134 for the soft one
+   after the loud one, and the small-error margin at ff_cold falls to 54.7 and 47.8 degrees.
+3. 10 kohm with the fast pairs' sense resistors halved to 25 kohm, so the relay reverses sooner:
+   ff_cold 91 and 131 wrong.
+4. 10 kohm with the fast tails halved to 10 uA, so each reversal is half as large: ff_cold 26 and 125
+   wrong, and slower acquisition at ss_hot, where the wake-up is already 91.6 ns.
+
+ff_cold stays a miss of the burst_pair row, listed in `signoff/pending`. What is left untried is a
+fast path that stays linear over the loud burst's error, with a tail that scales with the error up
+to a bound, or degeneration of the sinks, which caps their transconductance at 100 uA; the second
+changes the drawn core.
 
 ### Core testbench without the loop block
 
 The first clean-clone run with the loop wired stopped in `signoff/core.toml`: its testbench
 includes the bias and start-up cells by hand, and the top level now also instantiates `ocl`,
 so ngspice found no subcircuit for it. The testbench includes `cells/ocl.spice` as well.
+
+### Sweep tables that stopped on one failed run
+
+The first full runs of `make startup-mean` and `make bursts` wrote no table. In the start-up
+sweep, ngspice stopped one of the 93 runs (tt, mismatch sample 23, the 10 us ramp) with
+"timestep too small" at node `top` of the main TIA at 14.56 us, as the pre-charge hold ended;
+a rerun of the same deck with the nodes saved stopped at the same time, with every saved node
+still and `pre` at 1.2 V just before it. The sweep on the final loop block stopped another sample
+in the same way at the same node (ff_hot, sample 26, at 6.34 us, again as the hold ends); that one
+is listed in `doc/startup_mean.md`, and the cause, a numerical one or a fast event at the end of
+the hold, is not found. In the burst pairs, the eye script found no sampling
+delay with a positive swing at ff_cold, where the loop limit-cycles, and printed no figure. Both
+generators stopped at the first run without a figure, so the 92 and 28 other runs were not
+recorded. A run that ngspice stopped (no post-script log, and the deck's log names the stop) or
+whose post script printed its own error and no figure is now a failed run: the start-up table
+counts it in its cell and lists it with its reason, and the pairs table shows "no figure,
+missed" and ranks it harder than any count. A log that is missing or garbled in any other way
+still stops the table (`tests/test_sweeps.py`).
+
+### Burst testbench default behind its record
+
+With the loop, the longest wake-up of the recorded enable gaps and pulses is no longer after the
+5 ns gap (42 ns at ss_hot) but after the 1000 ns gap (90 ns at ss_hot), which the loop acquires
+from reset like a first wake-up. The testbench's default is now that gap, as the row says, and a
+test checks the default against `doc/bursts.md`.

@@ -14,22 +14,22 @@ from 100 ns after the later of `en` and the light, for a slicer at 0 V.
 
 | PRBS start (bits) | tt | ss_cold | ss_hot | ff_hot | ff_cold |
 |---|---|---|---|---|---|
-| 0 | 84.1 | 80.5 | 40, missed | 83.1 | 89.9 |
-| 1 | 84.1 | 81 | 40.4, missed | 83.1 | 89.9 |
-| 2 | 84.1 | 81.1 | 40.4, missed | 83.1 | 89.9 |
-| 3 | 84.1 | 81.1 | 40.3, missed | 83.1 | 89.9 |
-| 4 | 84.1 | 81.1 | 40.2, missed | 83.1 | 89.9 |
-| 5 | 84.2 | 81.1 | 40.2, missed | 83 | 89.9 |
-| 6 | 84.2 | 81.1 | 40.1, missed | 83 | 89.9 |
-| 7 | 84.1 | 81 | 40, missed | 83 | 89.9 |
-| 8 | 84.2 | 81 | 40, missed | 83 | 89.8 |
-| 9 | 84.5 | 81.7 | 40.1, missed | 83 | 89.7 |
-| 10 | 84.6 | 82.1 | 40, missed | 83 | 89.6 |
-| 11 | 84.5 | 82.1 | 40.1, missed | 83 | 89.5 |
-| 12 | 84.5 | 82 | 39.9, missed | 83 | 89.4 |
-| 13 | 84.4 | 82 | 39.8, missed | 83.1 | 89.2 |
-| 14 | 84.3 | 82 | 39.7, missed | 83.1 | 89.1 |
-| 15 | 84.3 | 82 | 39.6, missed | 83.1 | 89 |
+| 0 | 88.9 | 78.8 | 39.7, missed | 75.3 | 84.7 |
+| 1 | 88.9 | 78.7 | 40.1, missed | 75.3 | 84.6 |
+| 2 | 88.9 | 78.7 | 40.1, missed | 75.2 | 84.6 |
+| 3 | 88.9 | 78.6 | 40, missed | 75 | 84.5 |
+| 4 | 88.9 | 78.5 | 39.9, missed | 74.9 | 84.5 |
+| 5 | 88.9 | 78.4 | 39.8, missed | 74.8 | 84.4 |
+| 6 | 88.9 | 78.3 | 39.8, missed | 74.7 | 84.3 |
+| 7 | 89 | 78.3 | 39.7, missed | 74.6 | 84.3 |
+| 8 | 89 | 78.1 | 39.6, missed | 74.5 | 84.3 |
+| 9 | 89 | 78 | 39.7, missed | 74.5 | 84.2 |
+| 10 | 88.9 | 77.8 | 39.5, missed | 74.5 | 84.1 |
+| 11 | 88.9 | 77.6 | 39.7, missed | 74.4 | 84 |
+| 12 | 88.9 | 77.4 | 39.6, missed | 74.4 | 84 |
+| 13 | 88.8 | 77.3 | 39.4, missed | 74.4 | 84 |
+| 14 | 88.8 | 77.1 | 39.2, missed | 74.4 | 84 |
+| 15 | 88.9 | 77 | 39.1, missed | 74.3 | 83.9 |
 
 ## Bits wrong at 0 V
 
@@ -52,5 +52,5 @@ from 100 ns after the later of `en` and the light, for a slicer at 0 V.
 | 14 | 0 | 0 | 0 | 0 | 0 |
 | 15 | 0 | 0 | 0 | 0 | 0 |
 
-16 of 80 runs miss a row. The worst PRBS start is 15, with an eye of 39.6 % and 0 wrong bits at ss_hot.
+16 of 80 runs miss a row. The worst PRBS start is 15, with an eye of 39.1 % and 0 wrong bits at ss_hot.
 That start is the default of the `rx` testbench, which the `eye_at_zero` and `decision_at_zero` rows judge at every corner.
