@@ -12,8 +12,9 @@ names the testbench or run that covers it and what that run has shown so far. "S
 is the whole ``signoff run`` of ``signoff/durmast_tia.toml`` and ``signoff/core.toml`` in
 ``.ci/run`` on a clean clone, over the five corners, with the core simulated from the C-only
 extraction of its layout and the bias, start-up circuit, coils and top level as schematics.
-"Crossings" is ``make crossings`` (``doc/crossings.md``) and "bursts" is ``make bursts``
-(``doc/bursts.md``), on the same netlists. "Scratch run" is a run on a patched copy of the
+"Crossings" is ``make crossings`` (``doc/crossings.md``, made before the offset loop), and
+"bursts", "phases" and "startup-mean" are ``make bursts``, ``make phases`` and ``make startup-mean``
+(``doc/bursts.md``, ``doc/phases.md``, ``doc/startup_mean.md``), on the same netlists. "Scratch run" is a run on a patched copy of the
 project, made once and not kept.
 
 .. list-table::
@@ -268,15 +269,19 @@ project, made once and not kept.
      - No timer: the error sets the speed. Two dead-zone pairs push the integrator once the
        filtered error passes about 4 mV. Reset while ``en`` or ``good`` is low.
      - ``rx`` with the light at ``en`` + 1 ns and + 60 ns: no wrong bit at 0 V at any corner.
-       ``pair`` (200 then 20 uA with no gap): 119, 15 and 1 wrong at ff_cold, ss_cold and tt
-       (pending). Start-up with the mean applied: ``make startup-mean``, not run in full.
+       Bursts (``doc/bursts.md``), 200 and 20 uA in either order with ``en`` low 0, 1 and 20 ns:
+       114 to 126 wrong at ff_cold in five of six pairs, where the loop limit-cycles on the loud
+       burst, and 7 at ss_cold for 20 then 200 uA after 20 ns, none at tt, ss_hot and ff_hot
+       (pending). ``make startup-mean`` (``doc/startup_mean.md``): within 482 ns over 30 samples at
+       tt, ss_cold and ff_hot; one run stopped by ngspice is listed there.
    * - DR23
      - An abrupt end of a fast window freezes an error that depends on the pattern.
      - risks the eye about 0 V
      - The rate steps down with the error on one capacitor per side, with a zero resistor in
        series, and nothing switches.
-     - ``rx`` eye about 0 V as in DR17; ``make phases`` (the PRBS start over 16 bits) was not
-       run in full in the session that built the loop, so the worst phase is not recorded.
+     - ``make phases`` (``doc/phases.md``), the PRBS start over 16 bits at five corners: no wrong
+       bit at 0 V anywhere; the eye about 0 V is 39.1 to 40.1 % at ss_hot (pending) and 80 % or
+       more elsewhere. The worst start, 15, is the ``rx`` default.
    * - DR24
      - The bench's copy of the limiting stage has about 6 to 7 mV of offset sigma, three to four
        times the loop's 1 uA budget, so a row at the macro's output does not guarantee the next
@@ -287,7 +292,7 @@ project, made once and not kept.
        ``durmast_tia_open``.
      - ``residual`` prints the offset at the copy's drains (``la_offset_mv``) beside the
        macro's; see the datasheet's offset table. Residual at the macro's output, 30 samples:
-       1.27 to 1.86 uA at worst (pending).
+       1.40 (tt) to 1.90 uA (ff_hot) at worst (pending).
    * - DR25
      - A 150 uA steering tail leaves saturation at ff_hot above about 87 uA a side and needs 1.0
        to 1.14 V of gate at ss_cold; its common current lifts both TIA outputs.
@@ -304,5 +309,6 @@ project, made once and not kept.
        so the next window is short and freezes about 30 mV.
      - brings DR6 back for short gaps
      - No timer; the reset holds both integrator nodes at ``vss`` while ``en`` is low.
-     - ``make bursts`` with gaps of 0.5 to 3 ns: not run in full in the session that built the
-       loop. A single run with a 0.5 ns gap at tt on an earlier state of the loop woke in 36 ns.
+     - ``make bursts`` (``doc/bursts.md``) with gaps of 0.5, 1, 1.5, 2 and 3 ns at five corners:
+       12 to 69 ns, within 100 ns; the longest of all gaps and pulses is 90 ns after a 1 us gap at
+       ss_hot, now the ``burst`` default.
