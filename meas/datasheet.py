@@ -16,7 +16,7 @@ from pathlib import Path
 
 import numpy as np
 
-from meas import config, crossings, wrdata
+from meas import config, crossings, runlog, wrdata
 
 MeasureError = wrdata.MeasureError
 
@@ -284,18 +284,30 @@ def offsets(spec_dir, corners):
     folder = Path(spec_dir) / "residual"
     if not folder.is_dir():
         raise MeasureError(f"{folder}: no such folder")
-    table = {}
+    table, stopped = {}, []
     for corner in corners:
         samples = [path for path in folder.iterdir()
                    if re.fullmatch(re.escape(corner) + r"_sample_\d+", path.name)]
         if not samples:
             continue
-        logs = [printed(path / "run.log", ["offset_mv", "offset_ua", "la_offset_mv"]) for path in sorted(samples)]
+        logs, failed = [], []
+        for path in sorted(samples):
+            try:
+                logs.append(printed(path / "run.log", ["offset_mv", "offset_ua", "la_offset_mv"]))
+            except MeasureError:
+                # a run that ngspice stopped is listed; any other missing figure stops the datasheet
+                reason = runlog.failure(path)
+                if reason is None:
+                    raise
+                failed.append((path.name, reason))
+        if not logs:
+            raise MeasureError(f"{folder}: no sample at {corner} gave figures")
+        stopped.extend(failed)
         millivolts = np.array([log["offset_mv"] for log in logs])
         microamps = np.array([log["offset_ua"] for log in logs])
         limiting = np.array([log["la_offset_mv"] for log in logs])
         table[corner] = (len(logs), millivolts.mean(), millivolts.std(), microamps.max(), limiting.std())
-    return table
+    return table, stopped
 
 
 def power_on(spec_dir, corners):
@@ -415,7 +427,13 @@ def component_groups(folder, groups, deck=None):
     """
     folder = Path(folder)
     parsed = {}
-    run_cells = subcircuits(deck) if deck else None
+    run_cells = None
+    if deck:
+        # the run's deck holds some cells itself and includes the rest from cells.spice beside it
+        run_cells = subcircuits(deck)
+        beside = Path(deck).parent / "cells.spice"
+        if beside.is_file():
+            run_cells = {**subcircuits(beside), **run_cells}
     rows = []
     for label, file, cell, names in groups:
         if file not in parsed:
@@ -594,7 +612,7 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
                 "are tabulated in `doc/crossings.md` (`make crossings`), which is generated from its own run.", ""]
 
     out += ["## Offset", ""]
-    table = offsets(spec_dir, names)
+    table, stopped = offsets(spec_dir, names)
     if table:
         out += ["The offset-cancellation loop removes the photocurrent's mean and the untrimmed offset at the TIA "
                 "inputs. The residual testbench applies the 10 uA mean of the PRBS, lets the loop settle and "
@@ -610,6 +628,9 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
         missing = [corner for corner in names if corner not in table]
         if missing:
             out += ["", f"The run has no mismatch samples at {', '.join(missing)}."]
+        if stopped:
+            out += ["", "Samples that ngspice stopped, so they give no offset and are not counted above:", ""]
+            out += [f"- {name}: {reason}" for name, reason in stopped]
     else:
         out.append("The run has no mismatch samples, so no offset is given.")
     out += ["", "## Burst timing", "",

@@ -52,10 +52,10 @@ def failure(folder):
     if not run_log.is_file():
         return None
     if not post_log.is_file():
-        for line in run_log.read_text().splitlines():
-            if STOPPED.search(line):
-                return "ngspice: " + " ".join(line.split())
-        return None
+        stops = [line for line in run_log.read_text().splitlines() if STOPPED.search(line)]
+        # an error line names the stop better than a warning before it
+        stops.sort(key=lambda line: "error" not in line.lower())
+        return "ngspice: " + " ".join(stops[0].split()) if stops else None
     lines = [line.strip() for line in post_log.read_text().splitlines() if line.strip()]
     if lines and not any(FIGURE.match(line) for line in lines):
         errors = [line for line in lines if POST_ERROR.match(line)]

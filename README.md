@@ -91,12 +91,9 @@ The picture is written by `doc/layout_png.py` (`make layout-png`).
 ## Results
 
 The figures below are from the whole `signoff run` of both configurations in `.ci/run`, on a
-clean clone of the commit before the last change to the loop block. That run met every locked
-row but one: the supply rejection over the mismatch run read 0.502 uA at ss_cold (limit
-0.5 uA). The last change puts 100 fF straight on each sink gate; signoff sim runs of it give
-0.191 uA worst of 30 samples at ss_cold and a wake-up of 47.5 to 90.1 ns at the five corners
-(`doc/design_notes.md`). The whole signoff run of that last commit was not repeated in the
-session that made it, so the other figures below predate the change. The core is the C-only extraction of the drawn layout, and the bias, start-up
+clean clone of commit 3aeff0f, which met every locked row (SIGNOFF PASS for the core, SIGNOFF
+OPEN for the macro, open only on the rows in `signoff/pending`). The commits after it change only
+documents, the datasheet's generator and the text of the pending reasons. The core is the C-only extraction of the drawn layout, and the bias, start-up
 circuit, offset loop block, coils and top level are schematics with estimated wire loads.
 The five corners are the specification's: tt at 1.2 V and 27 C, ss at 1.08 V with wcs
 passives, ff at 1.32 V with bcs passives, each at -40 C and 85 C. The worst value over the
@@ -107,30 +104,30 @@ bias, start-up circuit and loop block have no layout.
 |---|---|---|---|---|
 | transimpedance at 100 MHz | at least 60 dBohm | 63.7 dBohm | ff_hot | ac |
 | output common mode | 0.7 to 0.9 V | 0.719 and 0.882 V | ss_hot, ff_cold | ac |
-| the same, every one of 30 mismatch samples | 0.7 to 0.9 V | 0.711 V at ss_cold after the last change | ss_cold | psrr |
+| the same, every one of 30 mismatch samples | 0.7 to 0.9 V | 0.708 V | ss_hot | psrr |
 | bandwidth | at least 3.0 GHz | 3.07 GHz | ss_hot | ac |
 | peaking | at most 1.5 dB | 0.56 dB | ff_cold | ac |
 | input noise, 10 MHz to 4 GHz | at most 1.2 uA rms | 0.79 uA rms | ff_hot | noise |
-| supply ripple referred to the input, worst of 30 mismatch samples | at most 0.5 uA peak | 0.191 uA at ss_cold after the last change (0.502 uA before it) | ss_cold | psrr |
-| wake-up from `en`, the loop's settling in it | at most 100 ns | 90.1 ns (after the last change) | ss_hot | wake |
-| wake-up 500 ns after power-on | at most 100 ns | 88.0 ns | ss_hot | wake_poweron |
-| wake-up after a 5 ns `en` gap | at most 100 ns | 51.5 ns | ff_cold | burst |
+| supply ripple referred to the input, worst of 30 mismatch samples | at most 0.5 uA peak | 0.264 uA | ss_cold | psrr |
+| wake-up from `en`, the loop's settling in it | at most 100 ns | 91.5 ns | ss_hot | wake |
+| wake-up 500 ns after power-on | at most 100 ns | 93.5 ns | ss_hot | wake_poweron |
+| wake-up after the recorded `en` gap or pulse with the longest wake-up (1 us gap) | at most 100 ns | 90.0 ns | ss_hot | burst |
 | active power | at most 20 mW at tt | 11.2 mW | tt | supply |
 | powered-down current, in the pre-charge hold and after it | at most 20 uA | 18.7 uA | ff_hot, in the hold | supply |
 | TIA loop phase margin, main and replica | at least 45 deg | 72.3 deg | ff_cold | loop |
 | common-mode loop phase margin | at least 45 deg | 59.0 deg | ff_cold | cmloop |
-| start-up after a 100 ns or 1 us supply ramp | at most 1000 ns | 479 ns | ss_hot | startup |
+| start-up after a 100 ns or 1 us supply ramp | at most 1000 ns | 478 ns | ss_hot | startup |
 | start-up after a 10 us ramp, from the supply's end of ramp | at most 1000 ns | 0 ns | every corner | startup |
 | PRBS7 eye at 5 Gb/s, 20 uA peak to peak, mid-eye | at least 50 % at tt | 92.9 % | tt | rx |
 | bit errors of the same, mid-eye | none | none | every corner | rx |
 | bits wrong decided at 0 V, light at `en` + 1 ns and + 60 ns | none | none | every corner | rx |
-| eye about 0 V, the same runs | at least 50 % | 41.3 %, pending | ss_hot | rx |
-| residual offset with the 10 uA mean, input-referred | at most 1 uA | 0.995 uA | ss_cold | residual |
-| the same, each of 30 mismatch samples | at most 1 uA | 1.86 uA, pending | ff_hot | residual |
-| no bit wrong at 0 V after 72 identical ones and zeros | none | 66 wrong, pending | ff_cold | runs |
-| offset loop phase margin, small and large error | at least 45 deg | 54.9 deg | ss_cold, large error | olloop |
-| offset loop high-pass corner in tracking | at most 1 MHz | 3.31 MHz, pending | ff_hot | ac |
-| 200 then 20 uA peak to peak, no `en` gap, wrong at 0 V | none | 119 wrong, pending | ff_cold | pair |
+| eye about 0 V, the same runs, at the worst recorded PRBS start | at least 50 % | 39.2 %, pending | ss_hot | rx |
+| residual offset with the 10 uA mean, input-referred | at most 1 uA | 0.997 uA | ss_cold | residual |
+| the same, each of 30 mismatch samples | at most 1 uA | 1.90 uA, and ss_cold sample 28 stopped by ngspice, pending | ff_hot | residual |
+| no bit wrong at 0 V after 72 identical ones and zeros | none | 28 wrong, pending | ff_cold | runs |
+| offset loop phase margin, small and large error | at least 45 deg | 57.6 deg | ff_cold | olloop |
+| offset loop high-pass corner in tracking | at most 1 MHz | 2.96 MHz, pending | ff_hot | ac |
+| the hardest recorded burst pair (20 then 200 uA peak to peak, `en` low 20 ns), wrong at 0 V | none | 126 wrong, pending | ff_cold | pair |
 | bandwidth, stretch | at least 4.5 GHz | 3.07 GHz, missed | ss_hot | ac |
 | eye from the model, stretch | at least 70 % | 95.7 % | ff_cold | model |
 | model bandwidth against the transistors | within 10 % | 0.95 % | ff_cold | model |
