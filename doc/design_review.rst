@@ -259,8 +259,9 @@ project, made once and not kept.
      - risks the loop's settling inside the wake row
      - The loop is held in reset while ``en`` is low, its bias is a copy of the ``ibias`` diode
        so it wakes with ``en``, and the fast paths act only past a dead zone of about 4 mV.
-     - ``wake`` and ``burst`` with the loop: signoff run 45.5 to 86.5 ns for the wake-up and
-       21.0 to 51.5 ns after a 5 ns gap, against 100 ns.
+     - ``wake`` and ``burst`` with the loop: signoff run at 3aeff0f 47.6 to 91.5 ns for the
+       wake-up and 47.6 to 90.0 ns after the 1 us gap (the longest of ``doc/bursts.md``), against
+       100 ns.
    * - DR22
      - A fast window timed from ``en`` closes before late light arrives, leaving the zeros up to
        2.8 uA below 0 V; the same for a soft burst after a loud one and for power-on with ``en``
