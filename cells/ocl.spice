@@ -76,7 +76,7 @@ xfbmo ocp fmb vss vss sg13_lv_nmos w=2u l=1u ng=1 $ matches xfmo
 * integrator
 xcip ocpc vss cap_cmim w=29u l=29u $ 1.25 pf
 xcin ocnc vss cap_cmim w=29u l=29u $ matches xcip
-xrzp ocp ocpc vss rppd w=1u l=39u $ 10 kohm zero near 13 mhz, takes back the fast push as the error falls; 15 kohm let a 200 ua burst limit-cycle at tt and ss_cold
+xrzp ocp ocpc vss rppd w=1u l=39u $ 10 kohm zero near 13 mhz, takes back the fast push as the error falls; with 15 kohm a 200 ua burst failed at tt and ss_cold, limit-cycling at tt
 xrzn ocn ocnc vss rppd w=1u l=39u $ matches xrzp
 xcfp ocp vss cap_cmim w=5.8u l=5.8u $ 50 ff straight on the sink gate, shunts supply ripple that the zero resistor leaves on it at 1 ghz; with 10 kohm it puts a pole near 320 mhz, past the fast state's crossing
 xcfn ocn vss cap_cmim w=5.8u l=5.8u $ matches xcfp

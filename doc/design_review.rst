@@ -281,7 +281,7 @@ project, made once and not kept.
      - The rate steps down with the error on one capacitor per side, with a zero resistor in
        series, and nothing switches.
      - ``make phases`` (``doc/phases.md``), the PRBS start over 16 bits at five corners: no wrong
-       bit at 0 V anywhere; the eye about 0 V is 39.1 to 40.1 % at ss_hot (pending) and 80 % or
+       bit at 0 V anywhere; the eye about 0 V is 39.1 to 40.1 % at ss_hot (pending) and 74 % or
        more elsewhere. The worst start, 15, is the ``rx`` default.
    * - DR24
      - The bench's copy of the limiting stage has about 6 to 7 mV of offset sigma, three to four
