@@ -42,17 +42,17 @@ xrssn dgn sgn vss rppd w=0.5u l=96u $ matches xrssp
 * slow transconductor: large pair for the residual, strong-inversion loads and 1:8 copies
 xsa sda sgp stail vss sg13_lv_nmos w=30u l=5u ng=6 $ 150 um2 each, weak inversion
 xsb sdb sgn stail vss sg13_lv_nmos w=30u l=5u ng=6 $ matches xsa
-xst stail nbias vss vss sg13_lv_nmos w=0.4u l=2u ng=1 $ 2 ua
-xsla sda sda vdd vdd sg13_lv_pmos w=5u l=10u ng=1 $ 0.2 v overdrive at 1 ua, pair still saturated at ss_cold
-xslb sdb sdb vdd vdd sg13_lv_pmos w=5u l=10u ng=1 $ matches xsla
-xs1p vgn sda vdd vdd sg13_lv_pmos w=1.25u l=20u ng=1 $ 1:8 push
-xs2p sq2 sdb vdd vdd sg13_lv_pmos w=1.25u l=20u ng=1 $ 1:8 copy for the pull
-xs2n sq2 sq2 vss vss sg13_lv_nmos w=0.5u l=25u ng=1 $ 0.2 v overdrive at 0.125 ua
-xs1n vgn sq2 vss vss sg13_lv_nmos w=0.5u l=25u ng=1 $ pull
-xs3p vgp sdb vdd vdd sg13_lv_pmos w=1.25u l=20u ng=1 $ matches xs1p
-xs4p sq1 sda vdd vdd sg13_lv_pmos w=1.25u l=20u ng=1 $ matches xs2p
-xs4n sq1 sq1 vss vss sg13_lv_nmos w=0.5u l=25u ng=1 $ matches xs2n
-xs3n vgp sq1 vss vss sg13_lv_nmos w=0.5u l=25u ng=1 $ matches xs1n
+xst stail nbias vss vss sg13_lv_nmos w=0.2u l=2u ng=1 $ 1 ua, high-pass corner near 0.45 mhz
+xsla sda sda vdd vdd sg13_lv_pmos w=3u l=6u ng=1 $ 0.2 v overdrive at 0.5 ua, pair still saturated at ss_cold
+xslb sdb sdb vdd vdd sg13_lv_pmos w=3u l=6u ng=1 $ matches xsla
+xs1p vgn sda vdd vdd sg13_lv_pmos w=0.75u l=12u ng=1 $ 1:8 push
+xs2p sq2 sdb vdd vdd sg13_lv_pmos w=0.75u l=12u ng=1 $ 1:8 copy for the pull
+xs2n sq2 sq2 vss vss sg13_lv_nmos w=0.5u l=12u ng=1 $ 0.15 v overdrive at 0.09 ua, short enough that this pole stays near 2 mhz
+xs1n vgn sq2 vss vss sg13_lv_nmos w=0.5u l=12u ng=1 $ pull
+xs3p vgp sdb vdd vdd sg13_lv_pmos w=0.75u l=12u ng=1 $ matches xs1p
+xs4p sq1 sda vdd vdd sg13_lv_pmos w=0.75u l=12u ng=1 $ matches xs2p
+xs4n sq1 sq1 vss vss sg13_lv_nmos w=0.5u l=12u ng=1 $ matches xs2n
+xs3n vgp sq1 vss vss sg13_lv_nmos w=0.5u l=12u ng=1 $ matches xs1n
 
 * fast transconductor: 10 ua tail in the fast state, 1.5 ua in the middle state, off when slow
 * the pair runs in strong inversion, so the fast state slews at 10 mv/ns for the same gm
