@@ -57,7 +57,7 @@ testbench or digital flow.
 | Block | File | Contents |
 |---|---|---|
 | durmast_tia | `cells/durmast_tia.spice` | top level: `durmast_tia_open` (core, bias, startup, the four coils) with its loops closed |
-| core | `cells/core.spice`, `layout/core.py` | main and replica TIA, dummy network, post-amplifier, the two correction sinks; the drawn block |
+| core | `cells/core.spice`, `layout/core.py` | main and replica TIA, dummy network, post-amplifier, the two correction sinks and their mirror diodes; the drawn block |
 | tia | `cells/tia.spice` | shunt-feedback common-source TIA with a PMOS source and a power-down header |
 | pd_dummy | `cells/pd_dummy.spice` | 150 fF cap_cmim in series with 20 ohm rsil |
 | postamp | `cells/postamp.spice` | NMOS pair, rppd loads, bridge capacitors, resistor tail with trim NMOS, common-mode sense |
@@ -69,10 +69,12 @@ testbench or digital flow.
 ## Layout
 
 The core is drawn by `layout/core.py` (`make layout`) with the PDK's PCells and plain wires,
-102.4 by 78.2 um (8006 um2). The input devices of the main and replica TIAs stand in four
+111.1 by 78.2 um (8688 um2). The input devices of the main and replica TIAs stand in four
 columns ordered A B B A, each under two rows of PMOS source halves, with dummies at the end
 of every row. The two correction sinks stand mirrored in the middle of the input row, each
-drain under its own input track. The TIA sources' ground and the PMOS sources' supply are
+drain under its own input track. Each sink's mirror diode stands on its outer side, with a
+dummy finger of the same length beyond it, and is joined to the sink's gate on Metal1 at the
+gate line, so no wire of the diodes crosses the input tracks. The TIA sources' ground and the PMOS sources' supply are
 strapped on Metal1 to Metal4 and fed from both ends, so the hand-calculated drop differs by
 0.26 and 0.50 mV between the A and B columns. RD and Rf are interleaved A B B A with shorted
 dummies, and both feedback returns leave the core 1.2 um from their inputs. The
@@ -81,7 +83,7 @@ own bridge capacitor, and the dummy photodiode network is placed at the end of t
 input track. The coils, bias, start-up circuit and offset loop block stay schematic and
 outside the core. `vdd` and `vss` have a pin at each end of the core, and both must be
 connected. `signoff run signoff/core.toml` checks it with the PDK's KLayout DRC deck and with
-LVS through Magic and netgen, and extracts it (C only, 354 fF of wiring). Every testbench of
+LVS through Magic and netgen, and extracts it (C only, 362 fF of wiring). Every testbench of
 `signoff/durmast_tia.toml` simulates that extraction.
 
 ![Drawn core](doc/layout.png)
