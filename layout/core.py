@@ -13,7 +13,7 @@ TIA_SOURCE = (2.0, 0.30, 16)    # half of xsrca or xsrcb, one in each source row
 TIA_HEAD = (4.0, 0.30, 6)
 TIA_PULL = (0.5, 0.13, 1)
 SINK = (2.0, 0.50, 2)           # xsinkm or xsinkr
-DIODE = (2.0, 0.50, 1)          # xdiodem or xdioder, also the dummy beyond each
+DIODE = (2.0, 0.50, 1)          # xdiodem or xdioder
 TIA_RD = (1.5, 13.5)            # half of xrd, two in parallel
 TIA_RF = (1.0, 4.8)             # half of xrf, two in parallel
 DIODE_CAP = 9.95
@@ -199,9 +199,9 @@ class Mos:
         self.box("m1", -0.45, self.height + 0.22, self.gate[0], self.height + 0.48)
 
 
-def dummy(kind, x, y, size, flip=False, rail=1.0, fingers=2, mirror=False):
+def dummy(kind, x, y, size, flip=False, rail=1.0):
     finger, length, _ = size
-    device = Mos(kind, x, y, (finger, length, fingers), flip=flip, rail=rail, mirror=mirror)
+    device = Mos(kind, x, y, (finger, length, 2), flip=flip, rail=rail)
     for x_strip in device.strips[1::2]:
         device.box("m1", x_strip - 0.08, -rail, x_strip + 0.08, 0)
     device.tie_gate(rail)
@@ -267,11 +267,10 @@ def span(size):
 
 
 # the sinks, their mirror diodes and the pulls share the middle of the input row, mirrored
-# about the axis, each diode outside its own sink with a dummy finger beyond it
+# about the axis, each diode outside its own sink
 SINK_X = (GAP + span(SINK)) / 2
 DIODE_X = SINK_X + (span(SINK) + span(DIODE)) / 2 + GAP
-GUARD_X = DIODE_X + span(DIODE) + GAP
-PULL_X = GUARD_X + (span(DIODE) + span(TIA_PULL)) / 2 + GAP
+PULL_X = DIODE_X + (span(DIODE) + span(TIA_PULL)) / 2 + GAP
 B_COLUMN = PULL_X + (span(TIA_PULL) + span(TIA_INPUT)) / 2 + GAP
 A_COLUMN = B_COLUMN + span(TIA_INPUT) + GAP
 columns = (-A_COLUMN, -B_COLUMN, B_COLUMN, A_COLUMN)
@@ -281,8 +280,6 @@ in_a1, in_b1, pull_b, sink_m, sink_r, pull_a, in_b2, in_a2 = line("nmos", Y_IN, 
     (SINK_X, SINK), (PULL_X, TIA_PULL), (B_COLUMN, TIA_INPUT), (A_COLUMN, TIA_INPUT)])
 diode_m = Mos("nmos", -DIODE_X - span(DIODE) / 2, Y_IN, DIODE)
 diode_r = Mos("nmos", DIODE_X - span(DIODE) / 2, Y_IN, DIODE, mirror=True)
-dummy("nmos", -GUARD_X - span(DIODE) / 2, Y_IN, DIODE, fingers=1)
-dummy("nmos", GUARD_X - span(DIODE) / 2, Y_IN, DIODE, fingers=1, mirror=True)
 
 
 def tie_diode(diode, sink):

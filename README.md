@@ -69,21 +69,22 @@ testbench or digital flow.
 ## Layout
 
 The core is drawn by `layout/core.py` (`make layout`) with the PDK's PCells and plain wires,
-111.1 by 78.2 um (8688 um2). The input devices of the main and replica TIAs stand in four
+106.7 by 78.2 um (8347 um2). The input devices of the main and replica TIAs stand in four
 columns ordered A B B A, each under two rows of PMOS source halves, with dummies at the end
 of every row. The two correction sinks stand mirrored in the middle of the input row, each
-drain under its own input track. Each sink's mirror diode stands on its outer side, with a
-dummy finger of the same length beyond it, and is joined to the sink's gate on Metal1 at the
-gate line, so no wire of the diodes crosses the input tracks. The TIA sources' ground and the PMOS sources' supply are
+drain under its own input track. Each sink's mirror diode stands on its outer side and is
+joined to the sink's gate on Metal1 at the gate line, so no wire of the diodes crosses the
+input tracks. The TIA sources' ground and the PMOS sources' supply are
 strapped on Metal1 to Metal4 and fed from both ends, so the hand-calculated drop differs by
-0.26 and 0.50 mV between the A and B columns. RD and Rf are interleaved A B B A with shorted
+0.26 and 0.50 mV between the A and B columns (calculated for the drawing before the mirror
+diodes). RD and Rf are interleaved A B B A with shorted
 dummies, and both feedback returns leave the core 1.2 um from their inputs. The
 post-amplifier pair is a cross-quad directly above the TIA outputs, each load sits under its
 own bridge capacitor, and the dummy photodiode network is placed at the end of the replica's
 input track. The coils, bias, start-up circuit and offset loop block stay schematic and
 outside the core. `vdd` and `vss` have a pin at each end of the core, and both must be
 connected. `signoff run signoff/core.toml` checks it with the PDK's KLayout DRC deck and with
-LVS through Magic and netgen, and extracts it (C only, 362 fF of wiring). Every testbench of
+LVS through Magic and netgen, and extracts it (C only, 358 fF of wiring). Every testbench of
 `signoff/durmast_tia.toml` simulates that extraction.
 
 ![Drawn core](doc/layout.png)

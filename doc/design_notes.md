@@ -301,27 +301,33 @@ substrate), so `cwire_fb` and `cwire_rfb` are 0.09 fF. Inside the core each retu
 ## Sinks in the drawing
 
 The two correction sinks stand in the middle of the TIA input row, mirrored about the axis
-between the power-down pulls, with their mirror diodes outside them (in_a1 in_b1 pull_b dummy
-diodem sinkm sinkr dioder dummy pull_a in_b2 in_a2). The dummy is one finger of the diodes'
-length, so the diode and both sink fingers see the same poly on either side. Each drain of a
-sink rises to its own input track, and the gates have their own Metal2 tracks to the `ocp` and
-`ocn` pins. Each diode's drain strip is tied up into its gate strap, which runs on Metal1 into
-its sink's gate strap, so the diodes add no riser across the tracks. The tracks run ocp, iin,
-rin, ocn, en_b, vbp from the gate line up, so each input has one sink gate and the other input
-beside it, and the supply-coupled `en_b` and `vbp` are two tracks from `rin`. The core is 111.1
-by 78.2 um (8688 um2) with 362 fF of wiring.
+between the power-down pulls, with their mirror diodes outside them (in_a1 in_b1 pull_b diodem
+sinkm sinkr dioder pull_a in_b2 in_a2). Each drain of a sink rises to its own input track, and
+the gates have their own Metal2 tracks to the `ocp` and `ocn` pins. Each diode's drain strip is
+tied up into its gate strap, which runs on Metal1 into its sink's gate strap, so the diodes add
+no riser across the tracks. The tracks run ocp, iin, rin, ocn, en_b, vbp from the gate line up,
+so each input has one sink gate and the other input beside it, and the supply-coupled `en_b`
+and `vbp` are two tracks from `rin`. The core is 106.7 by 78.2 um (8347 um2) with 358 fF of
+wiring.
+
+The diodes have no dummy finger between them and the pulls. Such a dummy widened the row by
+2.2 um a side and cost 9 MHz at ss_hot (3.197 against 3.207 GHz, scratch runs of the ac
+testbench on the drawn core with the loop block removed, the sink gates at vss and the sense
+wires left out). The diode's ratio to its sink sets only the loop gain and a pedestal current
+that the loop removes like any other input offset.
 
 The `ocp` track runs beside `iin` for about 11 um more than `ocn` beside `rin`, because `iin`
-starts at the outer A column. It is therefore placed 0.35 um above the gate line, 1.05 um
-below `iin`, where the other tracks keep the 0.8 um pitch. The extracted coupling of each sink
-gate to its own input is then 2.34 fF (`ocp` to `iin`) and 2.07 fF (`ocn` to `rin`), and to the
-other input 0.29 and 0.55 fF. At the regular pitch it was 3.26 and 2.07 fF with the diodes, and
-2.83 and 1.66 fF before them. Note that `ocn` also has 5.2 fF to `en_b` above it, where `ocp`
-has 0.04 fF.
+starts at the outer A column. It is therefore placed 0.35 um above the gate line, 1.05 um below
+`iin`, where the other tracks keep the 0.8 um pitch. The extracted coupling of each sink gate
+to its own input is then 2.22 fF (`ocp` to `iin`) and 1.88 fF (`ocn` to `rin`), and to the
+other input 0.29 and 0.55 fF. At the regular pitch it was 3.06 and 1.88 fF with the diodes, and
+2.83 and 1.66 fF before them. Note that `ocn` also has 5.0 fF to `en_b` above it, where `ocp`
+has 0.05 fF.
 
-With the diodes the bandwidth at ss_hot is 3.056 GHz against 3.068 GHz without them (scratch
-runs of the ac testbench on the drawn core, with the first loop block, which was not designed
-for the diodes and no longer sets the high-pass corner with them).
+The diodes cost 4 MHz at ss_hot, from the wider row: 3.207 against 3.211 GHz with the loop
+block removed as above, and 3.064 against 3.068 GHz with the first loop block, which was not
+designed for the diodes and no longer sets the high-pass corner with them (scratch runs of the
+ac testbench on the drawn core).
 
 ### Supply ripple up with the first placement of the sinks
 
