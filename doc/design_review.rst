@@ -6,8 +6,9 @@ concrete cases through it by hand and with the PDK's model files, ran no simulat
 reported the faults DR1 to DR10. A second reading of the plan and the specification gave
 cases R1 and R2, again without simulation. A review of the first receiver on the schematic,
 with ``.ci/run`` and some testbenches at five extra corners, gave DR11 to DR16. A review of
-the drawn receiver gave DR17 to DR21, and a review of the offset-cancellation loop's plan,
-before its design, gave DR22 to DR26. Each row
+the drawn receiver gave DR17 to DR21, a review of the offset-cancellation loop's plan,
+before its design, gave DR22 to DR26, and a review of the first loop block gave DR27 to DR33.
+Each row
 names the testbench or run that covers it and what that run has shown so far. "Signoff run"
 is the whole ``signoff run`` of ``signoff/durmast_tia.toml`` and ``signoff/core.toml`` in
 ``.ci/run`` on a clean clone, over the five corners, with the core simulated from the C-only
@@ -313,3 +314,14 @@ project, made once and not kept.
      - ``make bursts`` (``doc/bursts.md``) with gaps of 0.5, 1, 1.5, 2 and 3 ns at five corners:
        12 to 69 ns, within 100 ns; the longest of all gaps and pulses is 90 ns after a 1 us gap at
        ss_hot, now the ``burst`` default.
+   * - DR32
+     - The loop took the locked rows' margins: bandwidth at ss_hot 3.07 GHz, against 3.30 GHz
+       before the sinks and 3.21 GHz with the sinks alone.
+     - risks bandwidth at the crossings
+     - The second revision's sense loads ``outp`` and ``outn`` with at most about 0.5 fF a side,
+       wires included, for at least 3.2 GHz at ss_hot.
+     - Scratch runs of ``ac`` at ss_hot on the drawn core, one change each
+       (``doc/design_notes.md``): the first block's four 50 kohm rppd sense resistors, 4.7 fF
+       each at the output end, cost 119 MHz and its 2 fF sense wires 26 MHz; the sinks and the
+       loop's gate side less than 4 MHz. With the mirror diodes the core gives 3.207 GHz with no
+       loop.

@@ -147,7 +147,9 @@ after the later of the two. Bursts of 200 uA peak to peak are not acquired at ff
 loop limit-cycles (`doc/design_notes.md`); the bursts recorded without error there are of 20 uA. The loop costs about 0.1 mW. It adds no input noise that the noise
 testbench resolves (0.515 to 0.795 uA against 0.52 to 0.79 uA before it), but it takes the
 bandwidth at ss_hot from 3.21 GHz (the drawn sinks alone) to 3.07 GHz, 7 % below the 3.30 GHz
-of the core before the sinks, over the loop's own budget of 3 %.
+of the core before the sinks, over the loop's own budget of 3 %. Scratch runs place
+the loss on `outp` and `outn`, in the capacitance of the loop's sense resistors and sense wires
+(`doc/design_notes.md`).
 
 ![Eye at tt, decided at 0 V](doc/eye_tt.png)
 

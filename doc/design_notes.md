@@ -409,6 +409,38 @@ slicer at 0 V over the swing, from 100 ns after the light, with the light at `en
 Attempts 7 to 9 swept the push, zero, capacitor, hold-off and common-mode start over about 20 variants, each run
 by the wake testbench at ss_hot and ff_cold; the table gives the ones that set the direction.
 
+### Bandwidth taken by the loop block
+
+The first loop block took the bandwidth at ss_hot from 3.21 to 3.07 GHz. The loss is the
+capacitance that the loop's sense puts on `outp` and `outn`. The table below is from scratch
+runs of the ac testbench at ss_hot on the drawn core as it was before the mirror diodes, each
+with one change to the top level or the loop block.
+
+| Change | Bandwidth at ss_hot |
+|---|---|
+| none | 3.068 GHz |
+| 5 fF wire loads on `ocp` and `ocn` left out | 3.068 GHz |
+| 2 fF wire loads on `sp` and `sn` left out | 3.094 GHz |
+| the four sense resistors ideal 50 kohm, without their parasitic capacitance | 3.187 GHz |
+| `sp` and `sn` driven by ideal copies of `outp` and `outn`, the 2 fF wires kept | 3.182 GHz |
+| loop block removed, sink gates held at its operating level of 0.266 V | 3.181 GHz |
+| loop block removed, sink gates at `vss` | 3.184 GHz |
+| loop block and the `sp` and `sn` wires removed, sink gates at `vss` | 3.211 GHz |
+| the sense resistors ideal and the `sp` and `sn` wires left out | 3.214 GHz |
+| the sense resistors ideal, with 9.45 fF on each output in their place | 3.066 GHz |
+
+Of the 144 MHz, about 119 MHz is the sense resistors. Each is rppd 0.5 by 95 um (50 kohm), two
+hang on each output, and each shows 4.7 fF at its output end (ac run of one resistor at ss_hot
+and 3 GHz, its far end on 1 fF), so about 9.5 fF a side. The 2 fF sense wires take the other
+26 MHz. The sinks as the loop biases them, the gate side of the loop and the 5 fF gate wires
+change the bandwidth by less than 4 MHz. Every fF on each output costs about 13 MHz at
+ss_hot, and the rppd sense costs about 0.09 fF per kohm at its output end.
+
+With the mirror diodes the core gives 3.207 GHz at ss_hot with no loop and no sense wires, so
+the second revision's budget of 3.2 GHz leaves about 0.5 fF a side for everything that senses
+`outp` and `outn`, wires included. A resistor at the output end of the sense is the costliest
+choice.
+
 ## Behavioural model
 
 The model in `model/` computes the receiver's response from block parameters. The main TIA
