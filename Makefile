@@ -1,5 +1,15 @@
-PYTHON ?= python3
+# the layout runs with a python that has the klayout module, resolved before the
+# project's environment goes first on PATH
 PYTHON_EXE ?= python3
+PYTHON_EXE := $(shell command -v $(PYTHON_EXE))
+BASE_PYTHON := $(shell command -v python3)
+
+# the project's own environment, first on PATH for every recipe, so that the benches' post
+# commands (python3 -m ...) that signoff starts run in it too
+VENV := build/venv
+PYTHON := $(CURDIR)/$(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
 CONFIG := signoff/durmast_tia.toml
 CORNER ?= tt
 # simulations side by side in the sweep targets
@@ -9,25 +19,29 @@ CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 
 .PHONY: setup main sim test pytest signoff prbs plots datasheet layout layout-png bursts phases startup-mean crossings sensitivity clean
 
-# python packages the benches' scripts and tests import
-setup:
+# python packages the benches' scripts and tests import, in build/venv
+setup: $(VENV)/installed
+
+$(VENV)/installed:
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check numpy scipy matplotlib pytest
+	touch $@
 
 # the whole receiver from enable at one corner: PRBS eye and bit errors
 main: setup layout
 	signoff sim $(CONFIG) rx --corner $(CORNER)
 
 # one bench at one corner while designing: make sim BENCH=ac CORNER=ss_hot
-sim: layout
+sim: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 test: setup layout pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 # every configuration in signoff/, whole
-signoff:
+signoff: setup
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
 # datasheet and its plots from the last whole signoff run of both configurations
@@ -38,7 +52,7 @@ RUN_NAME ?=
 CROSSINGS_VALUES ?=
 NAMED := $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
 
-plots:
+plots: setup
 	$(PYTHON) doc/plots.py $(RUN) $(NAMED)
 
 datasheet: plots
@@ -47,6 +61,7 @@ datasheet: plots
 
 # the drawn core, from its script, and its picture
 layout:
+	@test -n "$(PYTHON_EXE)" || { echo "no python with the klayout module: set PYTHON_EXE" >&2; exit 1; }
 	$(PYTHON_EXE) layout/core.py build/layout/core.gds
 
 layout-png: layout
@@ -59,7 +74,7 @@ BURST_GAPS := signoff sim $(CONFIG) burst --corner $(CORNERS) -j $(JOBS) --out b
 BURST_PULSES := signoff sim $(CONFIG) burst --corner $(CORNERS) -j $(JOBS) --out build/bursts/pulses --at en_high=10n,30n,60n --at en_low=1u
 BURST_PAIRS := signoff sim $(CONFIG) pair --corner $(CORNERS) -j $(JOBS) --out build/bursts/pairs --at loud_first=1,0 --at gap=0,1n,20n
 
-bursts: layout
+bursts: setup layout
 	$(BURST_GAPS) || test $$? -eq 1
 	$(BURST_PULSES) || test $$? -eq 1
 	$(BURST_PAIRS) || test $$? -eq 1
@@ -70,7 +85,7 @@ bursts: layout
 # the PRBS start against the offset loop, over 16 bits at the five corners
 PHASES_RUN := signoff sim $(CONFIG) rx --corner $(CORNERS) -j $(JOBS) --out build/phases --at prbs_phase=0,1,2,3,4,5,6,7,8,9,10,11,12,13,14,15
 
-phases: layout
+phases: setup layout
 	$(PHASES_RUN) || test $$? -eq 1
 	$(PYTHON) -m meas.phases build/phases --command "$(PHASES_RUN)" > build/phases/phases.md
 	mv build/phases/phases.md doc/phases.md
@@ -78,7 +93,7 @@ phases: layout
 # start-up with the 10 uA photocurrent mean, nominal and 30 mismatch samples
 STARTUP_MEAN_RUN := signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --samples 30 -j $(JOBS) --out build/startup_mean --at light_mean=10u
 
-startup-mean: layout
+startup-mean: setup layout
 	$(STARTUP_MEAN_RUN) || test $$? -eq 1
 	$(PYTHON) -m meas.startup_mean build/startup_mean --command "$(STARTUP_MEAN_RUN)" > build/startup_mean/startup_mean.md
 	mv build/startup_mean/startup_mean.md doc/startup_mean.md
@@ -88,7 +103,7 @@ CROSSINGS := ss_bcs,ff_wcs,ff_hot_low,ss_cold_high
 BENCHES := ac noise psrr wake wake_poweron burst supply loop cmloop startup rx
 CROSSINGS_RUN := signoff sim sweeps/crossings.toml $(BENCHES) --corner $(CROSSINGS) --samples 0 -j 3 --out build/crossings
 
-crossings: layout
+crossings: setup layout
 	$(CROSSINGS_RUN) || test $$? -eq 1
 	$(PYTHON) -m meas.crossings build/crossings/spec/values.csv --command "$(CROSSINGS_RUN)" > build/crossings/crossings.md
 	mv build/crossings/crossings.md doc/crossings.md
@@ -96,12 +111,12 @@ crossings: layout
 # the model at the five corners and its PRBS15 sensitivity estimate, outside CI
 SENSITIVITY_RUN := signoff sim $(CONFIG) model --corner $(CORNERS) -j 3 --out build/model
 
-sensitivity: layout
+sensitivity: setup layout
 	$(SENSITIVITY_RUN) || test $$? -eq 1
 	$(PYTHON) -m model.sensitivity build/model/spec/model --command "$(SENSITIVITY_RUN)" > build/model/sensitivity.md
 	mv build/model/sensitivity.md doc/sensitivity.md
 
-prbs:
+prbs: setup
 	$(PYTHON) -m meas.prbs > benches/prbs7.inc
 	$(PYTHON) -m meas.prbs --pattern runs --bits 820 > benches/runs.inc
 

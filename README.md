@@ -228,16 +228,23 @@ peak to peak at a bit error ratio of 1e-12. These are model estimates.
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3, KLayout with
-its Python module (`$PYTHON_EXE`), Magic, netgen and the `signoff` command of this
-machine's image. `signoff` is the project's sign-off: only a run whose last line reads
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with its venv
+module (the python3-venv package on Debian and Ubuntu), KLayout with its Python module
+(`$PYTHON_EXE`), Magic, netgen and the `signoff` command of this machine's image. `signoff` is the project's sign-off: only a run whose last line reads
 SIGNOFF PASS is signed off. `signoff/core.toml` ends in SIGNOFF PASS. `signoff/durmast_tia.toml`
 ends in SIGNOFF OPEN: every row of the specification and every locked row is met, the stretch
 bandwidth row is printed as missed (a stretch row gates nothing), and the offset loop's own
 rows that it still misses stand in `signoff/pending`, which CI prints.
 
+`make setup` makes the project's own Python environment in `build/venv` with
+`python3 -m venv` and installs numpy, scipy, matplotlib and pytest into it from PyPI. Every
+target that runs Python or `signoff` depends on it and puts `build/venv/bin` first on PATH, so
+the testbenches' post commands (`python3 -m meas...`) run in it as well. The layout runs with
+`$PYTHON_EXE`, by default the `python3` found on PATH when make starts, which must import
+`klayout.db`. `.ci/run` installs make and python3-venv with apt-get where they are missing.
+
 The whole receiver at typical, a PRBS7 from enable on the extracted core, is the main job
-(it draws the core first):
+(it sets up the environment and draws the core first):
 
     make main
 
