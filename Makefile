@@ -44,13 +44,14 @@ pytest: setup
 signoff: setup
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do signoff run $$config || exit 1; done
 
-# datasheet and its plots from the last whole signoff run of both configurations
+# datasheet and its plots from the last whole signoff run of both configurations, named by
+# the commit it ran at (by default the checkout's), never by its folder
 # make datasheet RUN_NAME="CI run at commit <hash>" CROSSINGS_VALUES=build/crossings/spec/values.csv
 RUN ?= build/signoff/durmast_tia
 CORE_RUN ?= build/signoff/core
-RUN_NAME ?=
+RUN_NAME ?= signoff run at commit $(shell git rev-parse --short HEAD)
 CROSSINGS_VALUES ?=
-NAMED := $(if $(RUN_NAME),--run-name "$(RUN_NAME)")
+NAMED := --run-name "$(RUN_NAME)"
 
 plots: setup
 	$(PYTHON) doc/plots.py $(RUN) $(NAMED)

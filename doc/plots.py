@@ -148,7 +148,7 @@ DRAW = {"ac_response.png": response, "noise_density.png": noise_density, "supply
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("run", nargs="?", default=str(ROOT / "build/signoff/durmast_tia"))
-    parser.add_argument("--run-name", help="what made the run, such as a CI job and commit")
+    parser.add_argument("--run-name", help="what made the run and its commit, such as 'CI run at commit 3aeff0f'")
     parser.add_argument("--config", default=CONFIG)
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)

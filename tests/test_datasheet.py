@@ -91,3 +91,28 @@ def test_component_sizes():
     with pytest.raises(wrdata.MeasureError):
         datasheet.spice_number("4x")
 
+
+
+def test_run_named_by_commit_and_verdict(tmp_path):
+    (tmp_path / "report.json").write_text('{"verdict": "OPEN"}')
+    label = datasheet.run_label(tmp_path, "CI run at commit 3aeff0f")
+    assert label == "CI run at commit 3aeff0f, verdict OPEN"
+    assert datasheet.footer_label(tmp_path, "CI run at commit 3aeff0f") == "CI run at commit 3aeff0f (OPEN)"
+    for name in (None, "", "CI run", "CI run at commit 3aeff0f in /tmp/ciwork/build"):
+        with pytest.raises(wrdata.MeasureError):
+            datasheet.run_label(tmp_path, name)
+    (tmp_path / "report.json").write_text('{"name": "durmast_tia"}')
+    with pytest.raises(wrdata.MeasureError):
+        datasheet.run_label(tmp_path, "CI run at commit 3aeff0f")
+
+
+def test_machine_paths():
+    assert datasheet.machine_paths("from the run in `/tmp/ciwork/main/build/signoff/durmast_tia`, OPEN") == \
+        ["/tmp/ciwork/main/build/signoff/durmast_tia"]
+    assert datasheet.machine_paths("(/work/main/doc) and /opt/pdk") == ["/work/main/doc", "/opt/pdk"]
+    assert datasheet.machine_paths("1/(2 pi R C), 260 ohm/sq, `doc/eye_tt.png`, .ci/run at commit 3aeff0f") == []
+
+
+def test_committed_datasheet_names_no_machine_path():
+    text = (Path(__file__).parent.parent / "doc" / "datasheet.md").read_text()
+    assert datasheet.machine_paths(text) == []
