@@ -54,10 +54,10 @@ CROSSINGS_VALUES ?=
 NAMED := --run-name "$(RUN_NAME)"
 
 plots: setup
-	$(PYTHON) doc/plots.py $(RUN) $(NAMED)
+	$(PYTHON) -m docgen.plots $(RUN) $(NAMED)
 
 datasheet: plots
-	$(PYTHON) -m meas.datasheet $(RUN) --core $(CORE_RUN) --out doc/datasheet.md $(NAMED) \
+	$(PYTHON) -m docgen.datasheet $(RUN) --core $(CORE_RUN) --out doc/datasheet.md $(NAMED) \
 		$(if $(CROSSINGS_VALUES),--crossings $(CROSSINGS_VALUES))
 
 # the drawn core, from its script, and its picture
@@ -66,7 +66,7 @@ layout:
 	$(PYTHON_EXE) layout/core.py build/layout/core.gds
 
 layout-png: layout
-	$(PYTHON_EXE) doc/layout_png.py build/layout/core.gds doc/layout.png
+	$(PYTHON_EXE) docgen/layout_png.py build/layout/core.gds doc/layout.png
 
 # enable gaps from a settled enabled state and pulses from a settled power-down, five corners,
 # then loud and soft burst pairs with en low between them
@@ -79,7 +79,7 @@ bursts: setup layout
 	$(BURST_GAPS) || test $$? -eq 1
 	$(BURST_PULSES) || test $$? -eq 1
 	$(BURST_PAIRS) || test $$? -eq 1
-	$(PYTHON) -m meas.bursts build/bursts/gaps build/bursts/pulses --pairs build/bursts/pairs \
+	$(PYTHON) -m docgen.bursts build/bursts/gaps build/bursts/pulses --pairs build/bursts/pairs \
 		--command "$(BURST_GAPS)" --command "$(BURST_PULSES)" --command "$(BURST_PAIRS)" > build/bursts/bursts.md
 	mv build/bursts/bursts.md doc/bursts.md
 
@@ -88,7 +88,7 @@ PHASES_RUN := signoff sim $(CONFIG) rx --corner $(CORNERS) -j $(JOBS) --out buil
 
 phases: setup layout
 	$(PHASES_RUN) || test $$? -eq 1
-	$(PYTHON) -m meas.phases build/phases --command "$(PHASES_RUN)" > build/phases/phases.md
+	$(PYTHON) -m docgen.phases build/phases --command "$(PHASES_RUN)" > build/phases/phases.md
 	mv build/phases/phases.md doc/phases.md
 
 # start-up with the 10 uA photocurrent mean, nominal and 30 mismatch samples
@@ -96,7 +96,7 @@ STARTUP_MEAN_RUN := signoff sim $(CONFIG) startup --corner tt,ss_cold,ff_hot --s
 
 startup-mean: setup layout
 	$(STARTUP_MEAN_RUN) || test $$? -eq 1
-	$(PYTHON) -m meas.startup_mean build/startup_mean --command "$(STARTUP_MEAN_RUN)" > build/startup_mean/startup_mean.md
+	$(PYTHON) -m docgen.startup_mean build/startup_mean --command "$(STARTUP_MEAN_RUN)" > build/startup_mean/startup_mean.md
 	mv build/startup_mean/startup_mean.md doc/startup_mean.md
 
 # every testbench once at the crossings of the specification's ranges, outside CI
@@ -106,7 +106,7 @@ CROSSINGS_RUN := signoff sim sweeps/crossings.toml $(BENCHES) --corner $(CROSSIN
 
 crossings: setup layout
 	$(CROSSINGS_RUN) || test $$? -eq 1
-	$(PYTHON) -m meas.crossings build/crossings/spec/values.csv --command "$(CROSSINGS_RUN)" > build/crossings/crossings.md
+	$(PYTHON) -m docgen.crossings build/crossings/spec/values.csv --command "$(CROSSINGS_RUN)" > build/crossings/crossings.md
 	mv build/crossings/crossings.md doc/crossings.md
 
 # the model at the five corners and its PRBS15 sensitivity estimate, outside CI
@@ -114,7 +114,7 @@ SENSITIVITY_RUN := signoff sim $(CONFIG) model --corner $(CORNERS) -j 3 --out bu
 
 sensitivity: setup layout
 	$(SENSITIVITY_RUN) || test $$? -eq 1
-	$(PYTHON) -m model.sensitivity build/model/spec/model --command "$(SENSITIVITY_RUN)" > build/model/sensitivity.md
+	$(PYTHON) -m docgen.sensitivity build/model/spec/model --command "$(SENSITIVITY_RUN)" > build/model/sensitivity.md
 	mv build/model/sensitivity.md doc/sensitivity.md
 
 prbs: setup

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from meas import bursts, wrdata
+from docgen import bursts
+from meas import wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -1,6 +1,6 @@
 import pytest
 
-from meas import config
+from docgen import config
 
 
 def test_include_adds_rows_in_order(tmp_path):

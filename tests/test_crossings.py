@@ -1,6 +1,7 @@
 import pytest
 
-from meas import crossings, wrdata
+from docgen import crossings
+from meas import wrdata
 
 CONFIG = """
 [[corner]]

@@ -2,7 +2,8 @@ from pathlib import Path
 
 import pytest
 
-from meas import crossings, datasheet, wrdata
+from docgen import crossings, datasheet
+from meas import wrdata
 
 CASES = Path(__file__).parent / "cases"
 

@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model import blocks, netlist, network, receiver, sensitivity
+from docgen import sensitivity
+from model import blocks, netlist, network, receiver
 from model.network import ModelError
 
 CASES = Path(__file__).parent / "cases"

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import pytest
 
-from meas import bursts, phases, runlog, startup_mean, wrdata
+from docgen import bursts, phases, runlog, startup_mean
+from meas import wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
 

@@ -1,6 +1,6 @@
 """Writes the datasheet plots from the run folders of a whole `signoff run`.
 
-    python3 doc/plots.py [build/signoff/durmast_tia] [--run-name TEXT] [--out doc]
+    python3 -m docgen.plots [build/signoff/durmast_tia] --run-name TEXT [--out doc]
 
 Each figure carries a footer naming this script, the run it was drawn from and
 whether its curves come from the extracted core or the model.
@@ -16,11 +16,12 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
 
+from docgen import config, datasheet
+from meas import eye as eye_measure
+from meas import wake, wrdata
+from meas.prbs import prbs7
+
 ROOT = Path(__file__).resolve().parent.parent
-sys.path.insert(0, str(ROOT))
-from meas import config, datasheet, wake, wrdata  # noqa: E402
-from meas import eye as eye_measure  # noqa: E402
-from meas.prbs import prbs7  # noqa: E402
 
 CONFIG = "signoff/durmast_tia.toml"
 
@@ -30,7 +31,7 @@ def figure(width=6.4, height=3.6):
 
 
 def finish(figure_, footer, out):
-    figure_.text(0.01, 0.01, f"doc/plots.py, {footer}", fontsize=6, color="grey")
+    figure_.text(0.01, 0.01, f"docgen/plots.py, {footer}", fontsize=6, color="grey")
     figure_.tight_layout(rect=(0, 0.03, 1, 1))
     figure_.savefig(out)
     plt.close(figure_)

@@ -89,7 +89,7 @@ LVS through Magic and netgen, and extracts it (C only, 358 fF of wiring). Every 
 
 ![Drawn core](doc/layout.png)
 
-The picture is written by `doc/layout_png.py` (`make layout-png`).
+The picture is written by `docgen/layout_png.py` (`make layout-png`).
 
 ## Results
 
@@ -184,7 +184,7 @@ fails LVS.
 
 ![Model against the transistors at the five corners](doc/model_ac.png)
 
-The plots are written by `doc/plots.py` (`make plots`) from the run folders of the last
+The plots are written by `docgen/plots.py` (`make plots`) from the run folders of the last
 whole `signoff run`, and `doc/datasheet.md` holds them all with the tables (`make datasheet`).
 
 ## Behavioural model
@@ -259,6 +259,10 @@ run the sweeps outside CI and rewrite `doc/crossings.md`, `doc/bursts.md`, `doc/
 `doc/startup_mean.md` (`JOBS=N` sets the simulations side by side).
 
 ## Documents
+
+The generators of the documents and their pictures are in `docgen/`, apart from the
+testbenches' measurement scripts in `meas/`, and each generated file names the generator that
+made it.
 
 - `doc/design_review.rst`: the findings of the design review and the testbench that covers each.
 - `doc/design_notes.md`: the current split, the peaking network's sizing, the margin resizing, the offset contributions, the drawn core's parasitics, the supply rails, the offset loop's sizing and attempts, and every design failure met, with its cause and fix.
