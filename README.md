@@ -57,7 +57,7 @@ testbench or digital flow.
 | Block | File | Contents |
 |---|---|---|
 | durmast_tia | `cells/durmast_tia.spice` | top level: `durmast_tia_open` (core, bias, startup, the four coils) with its loops closed |
-| core | `cells/core.spice`, `layout/core.py` | main and replica TIA, dummy network, post-amplifier, the two correction sinks; the drawn block |
+| core | `cells/core.spice`, `layout/core.py` | main and replica TIA, dummy network, post-amplifier, the two correction sinks and their mirror diodes; the drawn block |
 | tia | `cells/tia.spice` | shunt-feedback common-source TIA with a PMOS source and a power-down header |
 | pd_dummy | `cells/pd_dummy.spice` | 150 fF cap_cmim in series with 20 ohm rsil |
 | postamp | `cells/postamp.spice` | NMOS pair, rppd loads, bridge capacitors, resistor tail with trim NMOS, common-mode sense |
@@ -69,24 +69,27 @@ testbench or digital flow.
 ## Layout
 
 The core is drawn by `layout/core.py` (`make layout`) with the PDK's PCells and plain wires,
-102.4 by 78.2 um (8006 um2). The input devices of the main and replica TIAs stand in four
+106.7 by 78.2 um (8347 um2). The input devices of the main and replica TIAs stand in four
 columns ordered A B B A, each under two rows of PMOS source halves, with dummies at the end
 of every row. The two correction sinks stand mirrored in the middle of the input row, each
-drain under its own input track. The TIA sources' ground and the PMOS sources' supply are
+drain under its own input track. Each sink's mirror diode stands on its outer side and is
+joined to the sink's gate on Metal1 at the gate line, so no wire of the diodes crosses the
+input tracks. The TIA sources' ground and the PMOS sources' supply are
 strapped on Metal1 to Metal4 and fed from both ends, so the hand-calculated drop differs by
-0.26 and 0.50 mV between the A and B columns. RD and Rf are interleaved A B B A with shorted
+0.26 and 0.50 mV between the A and B columns (calculated for the drawing before the mirror
+diodes). RD and Rf are interleaved A B B A with shorted
 dummies, and both feedback returns leave the core 1.2 um from their inputs. The
 post-amplifier pair is a cross-quad directly above the TIA outputs, each load sits under its
 own bridge capacitor, and the dummy photodiode network is placed at the end of the replica's
 input track. The coils, bias, start-up circuit and offset loop block stay schematic and
 outside the core. `vdd` and `vss` have a pin at each end of the core, and both must be
 connected. `signoff run signoff/core.toml` checks it with the PDK's KLayout DRC deck and with
-LVS through Magic and netgen, and extracts it (C only, 354 fF of wiring). Every testbench of
+LVS through Magic and netgen, and extracts it (C only, 358 fF of wiring). Every testbench of
 `signoff/durmast_tia.toml` simulates that extraction.
 
 ![Drawn core](doc/layout.png)
 
-The picture is written by `doc/layout_png.py` (`make layout-png`).
+The picture is written by `docgen/layout_png.py` (`make layout-png`).
 
 ## Results
 
@@ -144,7 +147,9 @@ after the later of the two. Bursts of 200 uA peak to peak are not acquired at ff
 loop limit-cycles (`doc/design_notes.md`); the bursts recorded without error there are of 20 uA. The loop costs about 0.1 mW. It adds no input noise that the noise
 testbench resolves (0.515 to 0.795 uA against 0.52 to 0.79 uA before it), but it takes the
 bandwidth at ss_hot from 3.21 GHz (the drawn sinks alone) to 3.07 GHz, 7 % below the 3.30 GHz
-of the core before the sinks, over the loop's own budget of 3 %.
+of the core before the sinks, over the loop's own budget of 3 %. Scratch runs place
+the loss on `outp` and `outn`, in the capacitance of the loop's sense resistors and sense wires
+(`doc/design_notes.md`).
 
 ![Eye at tt, decided at 0 V](doc/eye_tt.png)
 
@@ -179,7 +184,7 @@ fails LVS.
 
 ![Model against the transistors at the five corners](doc/model_ac.png)
 
-The plots are written by `doc/plots.py` (`make plots`) from the run folders of the last
+The plots are written by `docgen/plots.py` (`make plots`) from the run folders of the last
 whole `signoff run`, and `doc/datasheet.md` holds them all with the tables (`make datasheet`).
 
 ## Behavioural model
@@ -223,16 +228,23 @@ peak to peak at a bit error ratio of 1e-12. These are model estimates.
 
 ## Use
 
-The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3, KLayout with
-its Python module (`$PYTHON_EXE`), Magic, netgen and the `signoff` command of this
-machine's image. `signoff` is the project's sign-off: only a run whose last line reads
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with its venv
+module (the python3-venv package on Debian and Ubuntu), KLayout with its Python module
+(`$PYTHON_EXE`), Magic, netgen and the `signoff` command of this machine's image. `signoff` is the project's sign-off: only a run whose last line reads
 SIGNOFF PASS is signed off. `signoff/core.toml` ends in SIGNOFF PASS. `signoff/durmast_tia.toml`
 ends in SIGNOFF OPEN: every row of the specification and every locked row is met, the stretch
 bandwidth row is printed as missed (a stretch row gates nothing), and the offset loop's own
 rows that it still misses stand in `signoff/pending`, which CI prints.
 
+`make setup` makes the project's own Python environment in `build/venv` with
+`python3 -m venv` and installs numpy, scipy, matplotlib and pytest into it from PyPI. Every
+target that runs Python or `signoff` depends on it and puts `build/venv/bin` first on PATH, so
+the testbenches' post commands (`python3 -m meas...`) run in it as well. The layout runs with
+`$PYTHON_EXE`, by default the `python3` found on PATH when make starts, which must import
+`klayout.db`. `.ci/run` installs make and python3-venv with apt-get where they are missing.
+
 The whole receiver at typical, a PRBS7 from enable on the extracted core, is the main job
-(it draws the core first):
+(it sets up the environment and draws the core first):
 
     make main
 
@@ -247,6 +259,10 @@ run the sweeps outside CI and rewrite `doc/crossings.md`, `doc/bursts.md`, `doc/
 `doc/startup_mean.md` (`JOBS=N` sets the simulations side by side).
 
 ## Documents
+
+The generators of the documents and their pictures are in `docgen/`, apart from the
+testbenches' measurement scripts in `meas/`, and each generated file names the generator that
+made it.
 
 - `doc/design_review.rst`: the findings of the design review and the testbench that covers each.
 - `doc/design_notes.md`: the current split, the peaking network's sizing, the margin resizing, the offset contributions, the drawn core's parasitics, the supply rails, the offset loop's sizing and attempts, and every design failure met, with its cause and fix.
