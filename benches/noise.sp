@@ -5,6 +5,11 @@ vdd vdd 0 dc {vdd} pwl(0 0 100n {vdd})
 ven en_drive 0 dc {vdd}
 ipd 0 pdsrc dc 0 ac 1
 
+* the operating point does not converge at 100 uA with the state timers free, so they are tied to vdd
+* once the power-on transient has shown them there
+rhold_fast xdut.xopen.xocl.tfast vdd 1e12
+rhold_middle xdut.xopen.xocl.tmid vdd 1e12
+
 .csparam vsupply={vdd}
 
 .control
@@ -19,10 +24,14 @@ set in_worst = -1
 foreach mean 0 10 100
   let current = $mean * 1e-6
   alter @ipd[dc]=$&current
-  save v(outp) v(outn) v(xdut.vtrim) i(vdd) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid)
+  save v(outp) v(outn) v(xdut.vtrim) i(vdd) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.vzr) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid)
 
   * dc levels from power-on with the mean
+  alter @rhold_fast[resistance]=1e12
+  alter @rhold_middle[resistance]=1e12
   tran 2n 2u
+  meas tran fast_dc avg v(xdut.xopen.xocl.tfast) from=1.8u to=2u
+  meas tran middle_dc avg v(xdut.xopen.xocl.tmid) from=1.8u to=2u
   meas tran outp_dc avg v(outp) from=1.8u to=2u
   meas tran outn_dc avg v(outn) from=1.8u to=2u
   meas tran trim_dc avg v(xdut.vtrim) from=1.8u to=2u
@@ -33,23 +42,26 @@ foreach mean 0 10 100
   set error_dc = "$&error_dc"
   set trim_dc = "$&trim_dc"
   set idd_dc = "$&idd_dc"
+  set fast_dc = "$&fast_dc"
+  set middle_dc = "$&middle_dc"
 
+  alter @rhold_fast[resistance]=1
+  alter @rhold_middle[resistance]=1
   op
   let vcm_op = (v(outp) + v(outn)) / 2
   let error_op = v(outp) - v(outn)
-  let intp_op = v(xdut.xopen.xocl.intp)
-  let intn_op = v(xdut.xopen.xocl.intn)
-  let fast_op = v(xdut.xopen.xocl.tfast)
-  let middle_op = v(xdut.xopen.xocl.tmid)
+  * the integrator outputs are read from the zero level, where the correction is nothing
+  let intp_op = v(xdut.xopen.xocl.intp) - v(xdut.xopen.xocl.vzr)
+  let intn_op = v(xdut.xopen.xocl.intn) - v(xdut.xopen.xocl.vzr)
   let good_op = v(xdut.xopen.good)
   let ok_window = ($vcm_dc ge 0.7) & ($vcm_dc le 0.9)
   let ok_trim = ($trim_dc gt 0.1) & ($trim_dc lt vsupply - 0.1)
   let ok_bias = (-$idd_dc gt 2e-3) & (-$idd_dc lt 20e-3)
   let ok_op = (abs(vcm_op - $vcm_dc) lt 5e-3) & (abs(error_op - $error_dc) lt 1e-3)
-  let ok_loop = (intp_op ge -5e-3) & (intp_op le 0.6) & (intn_op ge -5e-3) & (intn_op le 0.6) & (fast_op gt vsupply - 0.1) & (middle_op gt vsupply - 0.1) & (good_op gt vsupply / 2)
+  let ok_loop = (intp_op ge -5e-3) & (intp_op le 0.6) & (intn_op ge -5e-3) & (intn_op le 0.6) & ($fast_dc gt vsupply - 0.1) & ($middle_dc gt vsupply - 0.1) & (good_op gt vsupply / 2)
   let ok_all = ok_window & ok_trim & ok_bias & ok_op & ok_loop
   set ok_all = "$&ok_all"
-  echo "$mean uA: output common mode $vcm_dc V (op $&vcm_op), outp - outn $error_dc V (op $&error_op), vtrim $trim_dc V, supply current $idd_dc A, intp $&intp_op V, intn $&intn_op V, tfast $&fast_op V, tmid $&middle_op V, good $&good_op V"
+  echo "$mean uA: output common mode $vcm_dc V (op $&vcm_op), outp - outn $error_dc V (op $&error_op), vtrim $trim_dc V, supply current $idd_dc A, intp above the zero level $&intp_op V, intn $&intn_op V, tfast $fast_dc V, tmid $middle_dc V, good $&good_op V"
   if $ok_all
     echo "operating point good"
   else

@@ -36,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save v(outp) v(outn) v(vtrim) i(vdd) v(y_p) v(y_n) i(vprobe_p) i(vprobe_n) v(xopen.good) v(xopen.xocl.intp) v(xopen.xocl.intn) v(xopen.xocl.tfast) v(xopen.xocl.tmid)
+save v(outp) v(outn) v(vtrim) i(vdd) v(y_p) v(y_n) i(vprobe_p) i(vprobe_n) v(xopen.good) v(xopen.xocl.intp) v(xopen.xocl.intn) v(xopen.xocl.vzr) v(xopen.xocl.tfast) v(xopen.xocl.tmid)
 
 set states = ( fast middle slow )
 foreach code 0 1 2
@@ -58,8 +58,9 @@ foreach code 0 1 2
     op
     let vcm_op = (v(outp) + v(outn)) / 2
     let error_op = v(outp) - v(outn)
-    let intp_op = v(xopen.xocl.intp)
-    let intn_op = v(xopen.xocl.intn)
+    * the integrator outputs are read from the zero level, where the correction is nothing
+    let intp_op = v(xopen.xocl.intp) - v(xopen.xocl.vzr)
+    let intn_op = v(xopen.xocl.intn) - v(xopen.xocl.vzr)
     let fast_op = v(xopen.xocl.tfast)
     let middle_op = v(xopen.xocl.tmid)
     let good_op = v(xopen.good)
@@ -72,7 +73,7 @@ foreach code 0 1 2
     let ok_enabled = (good_op gt vsupply / 2) & (trim_op gt 0.1) & (trim_op lt vsupply - 0.1) & (supply_op gt 2e-3) & (supply_op lt 20e-3)
     let ok_state = ok_cm & ok_error & ok_integrator & ok_timers & ok_enabled
     set ok_state = "$&ok_state"
-    echo "$state state, $mean uA: output common mode $&vcm_op V, outp - outn $&error_op V, intp $&intp_op V, intn $&intn_op V, tfast $&fast_op V, tmid $&middle_op V, good $&good_op V, vtrim $&trim_op V, supply $&supply_op A"
+    echo "$state state, $mean uA: output common mode $&vcm_op V, outp - outn $&error_op V, intp above the zero level $&intp_op V, intn $&intn_op V, tfast $&fast_op V, tmid $&middle_op V, good $&good_op V, vtrim $&trim_op V, supply $&supply_op A"
     if $ok_state
       echo "operating point good"
     else
