@@ -22,17 +22,18 @@ option method=gear reltol=1e-4
 save v(outp) v(outn) v(xdut.vtrim) v(xload.outp) v(xload.outn) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.vzr) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid)
 
 * two windows at the end must agree, so the loop has settled
-tran 1n 1.5u 0 10n
+* the slow state needs about 2 us at ss_hot and ff_cold
+tran 1n 2.5u 0 10n
 let vdiff = v(outp) - v(outn)
 let vla = v(xload.outp) - v(xload.outn)
-meas tran early avg vdiff from=1u to=1.25u
-meas tran late avg vdiff from=1.25u to=1.5u
-meas tran la_late avg vla from=1.25u to=1.5u
-meas tran outp_end avg v(outp) from=1.25u to=1.5u
-meas tran outn_end avg v(outn) from=1.25u to=1.5u
-meas tran trim_end avg v(xdut.vtrim) from=1.25u to=1.5u
-meas tran fast_end avg v(xdut.xopen.xocl.tfast) from=1.25u to=1.5u
-meas tran middle_end avg v(xdut.xopen.xocl.tmid) from=1.25u to=1.5u
+meas tran early avg vdiff from=2u to=2.25u
+meas tran late avg vdiff from=2.25u to=2.5u
+meas tran la_late avg vla from=2.25u to=2.5u
+meas tran outp_end avg v(outp) from=2.25u to=2.5u
+meas tran outn_end avg v(outn) from=2.25u to=2.5u
+meas tran trim_end avg v(xdut.vtrim) from=2.25u to=2.5u
+meas tran fast_end avg v(xdut.xopen.xocl.tfast) from=2.25u to=2.5u
+meas tran middle_end avg v(xdut.xopen.xocl.tmid) from=2.25u to=2.5u
 let slow_end = (fast_end gt vsupply - 0.1) & (middle_end gt vsupply - 0.1)
 set slow_end = "$&slow_end"
 let vcm_end = (outp_end + outn_end) / 2
