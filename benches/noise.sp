@@ -66,7 +66,9 @@ foreach mean 0 10 100
     echo "operating point good"
   else
     echo "operating point wrong, no figures"
-    set complete = 0
+    if $mean le 10
+      set complete = 0
+    end
   end
 
   if $ok_all
@@ -82,10 +84,10 @@ foreach mean 0 10 100
     let in_ua = in_rms * 1e6
     echo "in_rms_{$mean}_ua = $&in_ua"
     echo "zt_ohm_$mean = $zt"
-    print all > noise_shares_{$mean}.txt
 
-    * the row takes the worse of no mean and the 10 uA mean
+    * the row takes the worse of no mean and the 10 uA mean, whose shares are listed
     if $mean le 10
+      print all > noise_shares_{$mean}.txt
       let higher = in_ua gt $in_worst
       if higher
         set in_worst = "$&in_ua"

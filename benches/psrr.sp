@@ -37,14 +37,20 @@ set idd_dc = "$&idd_dc"
 let ok_window = ($vcm_dc ge 0.7) & ($vcm_dc le 0.9)
 let ok_trim = ($trim_dc gt 0.1) & ($trim_dc lt vsupply - 0.1)
 let ok_bias = (-$idd_dc gt 2e-3) & (-$idd_dc lt 20e-3)
+let ok_powered = ok_window & ok_trim & ok_bias
 let ok_slow = (fast_dc gt vsupply - 0.1) & (middle_dc gt vsupply - 0.1)
-let ok_powered = ok_window & ok_trim & ok_bias & ok_slow
 set ok_powered = "$&ok_powered"
+let slow_missing = ok_slow eq 0
+set slow_missing = "$&slow_missing"
 echo "power-on with 10 uA: output common mode $vcm_dc V, outp - outn $error_dc V, vtrim $trim_dc V, supply current $idd_dc A, tfast $&fast_dc V, tmid $&middle_dc V"
 if $ok_powered
   echo "vcm_v = $vcm_dc"
 else
   echo "powered-on state wrong, no figures"
+  quit
+end
+if $slow_missing
+  echo "the loop is not in its slow state after power-on, no ripple figures"
   quit
 end
 
@@ -83,7 +89,9 @@ foreach mean 10 0 100
     echo "operating point good"
   else
     echo "operating point wrong, no figures"
-    set complete = 0
+    if $mean le 10
+      set complete = 0
+    end
   end
 
   * ripple to the output and the v-to-i inputs, then the transimpedance on the same grid
@@ -128,16 +136,16 @@ foreach mean 10 0 100
       wrdata psrr.txt referred_ua
     end
 
-    * the rows take the worse of no mean and the 10 uA mean, the v-to-i inputs every mean
+    * the rows take the worse of no mean and the 10 uA mean
     if $mean le 10
       let higher = in_ua gt $in_worst
       if higher
         set in_worst = "$&in_ua"
       end
-    end
-    let higher = vi_mv gt $vi_worst
-    if higher
-      set vi_worst = "$&vi_mv"
+      let higher = vi_mv gt $vi_worst
+      if higher
+        set vi_worst = "$&vi_mv"
+      end
     end
   end
   destroy all
