@@ -301,11 +301,33 @@ substrate), so `cwire_fb` and `cwire_rfb` are 0.09 fF. Inside the core each retu
 ## Sinks in the drawing
 
 The two correction sinks stand in the middle of the TIA input row, mirrored about the axis
-between the power-down pulls (in_a1 in_b1 pull_b sinkm sinkr pull_a in_b2 in_a2). Each drain
-rises to its own input track, and the gates have their own Metal2 tracks to the `ocp` and `ocn`
-pins. The tracks run ocp, iin, rin, ocn, en_b, vbp from the gate line up, so each input has
-one sink gate and the other input beside it, and the supply-coupled `en_b` and `vbp` are two
-tracks from `rin`. The core is 102.4 by 78.2 um (8006 um2) with 354 fF of wiring.
+between the power-down pulls, with their mirror diodes outside them (in_a1 in_b1 pull_b diodem
+sinkm sinkr dioder pull_a in_b2 in_a2). Each drain of a sink rises to its own input track, and
+the gates have their own Metal2 tracks to the `ocp` and `ocn` pins. Each diode's drain strip is
+tied up into its gate strap, which runs on Metal1 into its sink's gate strap, so the diodes add
+no riser across the tracks. The tracks run ocp, iin, rin, ocn, en_b, vbp from the gate line up,
+so each input has one sink gate and the other input beside it, and the supply-coupled `en_b`
+and `vbp` are two tracks from `rin`. The core is 106.7 by 78.2 um (8347 um2) with 358 fF of
+wiring.
+
+The diodes have no dummy finger between them and the pulls. Such a dummy widened the row by
+2.2 um a side and cost 9 MHz at ss_hot (3.197 against 3.207 GHz, scratch runs of the ac
+testbench on the drawn core with the loop block removed, the sink gates at vss and the sense
+wires left out). The diode's ratio to its sink sets only the loop gain and a pedestal current
+that the loop removes like any other input offset.
+
+The `ocp` track runs beside `iin` for about 11 um more than `ocn` beside `rin`, because `iin`
+starts at the outer A column. It is therefore placed 0.35 um above the gate line, 1.05 um below
+`iin`, where the other tracks keep the 0.8 um pitch. The extracted coupling of each sink gate
+to its own input is then 2.22 fF (`ocp` to `iin`) and 1.88 fF (`ocn` to `rin`), and to the
+other input 0.29 and 0.55 fF. At the regular pitch it was 3.06 and 1.88 fF with the diodes, and
+2.83 and 1.66 fF before them. Note that `ocn` also has 5.0 fF to `en_b` above it, where `ocp`
+has 0.05 fF.
+
+The diodes cost 4 MHz at ss_hot, from the wider row: 3.207 against 3.211 GHz with the loop
+block removed as above, and 3.064 against 3.068 GHz with the first loop block, which was not
+designed for the diodes and no longer sets the high-pass corner with them (scratch runs of the
+ac testbench on the drawn core).
 
 ### Supply ripple up with the first placement of the sinks
 
@@ -386,6 +408,38 @@ slicer at 0 V over the swing, from 100 ns after the light, with the light at `en
 
 Attempts 7 to 9 swept the push, zero, capacitor, hold-off and common-mode start over about 20 variants, each run
 by the wake testbench at ss_hot and ff_cold; the table gives the ones that set the direction.
+
+### Bandwidth taken by the loop block
+
+The first loop block took the bandwidth at ss_hot from 3.21 to 3.07 GHz. The loss is the
+capacitance that the loop's sense puts on `outp` and `outn`. The table below is from scratch
+runs of the ac testbench at ss_hot on the drawn core as it was before the mirror diodes, each
+with one change to the top level or the loop block.
+
+| Change | Bandwidth at ss_hot |
+|---|---|
+| none | 3.068 GHz |
+| 5 fF wire loads on `ocp` and `ocn` left out | 3.068 GHz |
+| 2 fF wire loads on `sp` and `sn` left out | 3.094 GHz |
+| the four sense resistors ideal 50 kohm, without their parasitic capacitance | 3.187 GHz |
+| `sp` and `sn` driven by ideal copies of `outp` and `outn`, the 2 fF wires kept | 3.182 GHz |
+| loop block removed, sink gates held at its operating level of 0.266 V | 3.181 GHz |
+| loop block removed, sink gates at `vss` | 3.184 GHz |
+| loop block and the `sp` and `sn` wires removed, sink gates at `vss` | 3.211 GHz |
+| the sense resistors ideal and the `sp` and `sn` wires left out | 3.214 GHz |
+| the sense resistors ideal, with 9.45 fF on each output in their place | 3.066 GHz |
+
+Of the 144 MHz, about 119 MHz is the sense resistors. Each is rppd 0.5 by 95 um (50 kohm), two
+hang on each output, and each shows 4.7 fF at its output end (ac run of one resistor at ss_hot
+and 3 GHz, its far end on 1 fF), so about 9.5 fF a side. The 2 fF sense wires take the other
+26 MHz. The sinks as the loop biases them, the gate side of the loop and the 5 fF gate wires
+change the bandwidth by less than 4 MHz. Every fF on each output costs about 13 MHz at
+ss_hot, and the rppd sense costs about 0.09 fF per kohm at its output end.
+
+With the mirror diodes the core gives 3.207 GHz at ss_hot with no loop and no sense wires, so
+the second revision's budget of 3.2 GHz leaves about 0.5 fF a side for everything that senses
+`outp` and `outn`, wires included. A resistor at the output end of the sense is the costliest
+choice.
 
 ## Behavioural model
 
