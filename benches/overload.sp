@@ -41,18 +41,20 @@ end
 
 * trtol 70 and steps up to 100 ps as in the late rx runs
 let stop = overload_end + recovery
+let before = overload_start - 50e-9
+let after = stop - 50e-9
 set stop = "$&stop"
+set before = "$&before"
+set after = "$&after"
 tran 10p $stop 0 100p
 
 * enabled and settled before the overload and at the end
-let before = overload_start - 50e-9
-let after = stop - 50e-9
-meas tran outp_before avg v(outp) from=$&before to=$&overload_start
-meas tran outn_before avg v(outn) from=$&before to=$&overload_start
-meas tran trim_before avg v(xdut.vtrim) from=$&before to=$&overload_start
-meas tran outp_end avg v(outp) from=$&after to=$stop
-meas tran outn_end avg v(outn) from=$&after to=$stop
-meas tran trim_end avg v(xdut.vtrim) from=$&after to=$stop
+meas tran outp_before avg v(outp) from=$before to=$&overload_start
+meas tran outn_before avg v(outn) from=$before to=$&overload_start
+meas tran trim_before avg v(xdut.vtrim) from=$before to=$&overload_start
+meas tran outp_end avg v(outp) from=$after to=$stop
+meas tran outn_end avg v(outn) from=$after to=$stop
+meas tran trim_end avg v(xdut.vtrim) from=$after to=$stop
 let vcm_before = (outp_before + outn_before) / 2
 let vcm_end = (outp_end + outn_end) / 2
 let ok_before = (vcm_before ge 0.7) & (vcm_before le 0.9) & (trim_before gt 0.1) & (trim_before lt vsupply - 0.1)
