@@ -1,5 +1,6 @@
 import numpy as np
 import pytest
+from scipy.optimize import brentq
 
 from model import loop, network
 from model.network import ModelError
@@ -100,3 +101,95 @@ def test_loop_block_areas_are_read_from_its_schematic():
     assert areas["pair"] == pytest.approx(200.0)
     with pytest.raises(ModelError):
         blocks.ocl_areas(Path(__file__).resolve().parent / "cases" / "model_coils.spice")
+
+
+# second revision: slow state near 0.45 MHz with a dc loop gain of 1200, around 1600 ohm
+Z_FLAT = 1600.0
+K_SLOW = 20e-6 * 2 * Z_FLAT / 4.5e3
+
+
+def slow_state(**changes):
+    return dict({"gm": 20e-6, "c": 5e-12, "leak": K_SLOW / 1200, "n": 2, "r": 4.5e3}, **changes)
+
+
+def flat(frequency=FREQUENCY):
+    return np.full(frequency.size, Z_FLAT + 0j)
+
+
+def test_flat_corner_known_answer_and_the_numeric_corner():
+    g = K_SLOW / 1200
+    expected = np.sqrt((g + K_SLOW) ** 2 - 2 * g ** 2) / (2 * np.pi * 5e-12)
+    assert expected == pytest.approx(452.7e3, rel=1e-3)
+    assert loop.flat_corner(slow_state(), Z_FLAT) == pytest.approx(expected, rel=1e-9)
+    assert loop.state_high_pass_corner(FREQUENCY, slow_state(), flat()) == pytest.approx(expected, rel=0.005)
+
+
+@pytest.mark.parametrize("changes, ratio", [({"n": 4}, 2.0), ({"r": 9e3}, 0.5), ({"c": 10e-12}, 0.5),
+                                            ({"gm": 40e-6}, 2.0)])
+def test_flat_corner_scales_with_each_parameter(changes, ratio):
+    base = loop.state_high_pass_corner(FREQUENCY, slow_state(), flat())
+    # the leak is held, so the scaling is exact to the leak's 1/1200 share
+    assert loop.state_high_pass_corner(FREQUENCY, slow_state(**changes), flat()) / base == \
+        pytest.approx(ratio, rel=0.005)
+
+
+def test_a_leak_as_large_as_the_loop_gain():
+    state = slow_state(leak=K_SLOW)
+    expected = np.sqrt(2) * K_SLOW / (2 * np.pi * 5e-12)
+    assert loop.flat_corner(state, Z_FLAT) == pytest.approx(expected, rel=1e-9)
+    assert loop.state_high_pass_corner(FREQUENCY, state, flat()) == pytest.approx(expected, rel=0.005)
+    with pytest.raises(ModelError):
+        loop.flat_corner(slow_state(leak=3 * K_SLOW), Z_FLAT)
+
+
+def test_state_residual_known_answer():
+    found = loop.state_residual(slow_state(), Z_FLAT, 10e-6, 3.5e-6, 0.5e-3)
+    assert found["loop_dc_gain"] == pytest.approx(1200, rel=1e-9)
+    assert found["leftover_ua"] == pytest.approx(13.5 / 1201, rel=1e-9)
+    assert found["offset_sigma_ua"] == pytest.approx(0.3125, rel=1e-9)
+    swapped = loop.state_residual(slow_state(), Z_FLAT, 3.5e-6, 10e-6, 0.5e-3)
+    assert swapped["leftover_ua"] == pytest.approx(found["leftover_ua"], rel=1e-12)
+    doubled = loop.state_residual(slow_state(n=4), Z_FLAT, 10e-6, 3.5e-6, 0.5e-3)
+    assert doubled["leftover_ua"] == pytest.approx(13.5 / 2401, rel=1e-9)
+
+
+def test_fast_state_crossover_and_margin():
+    # gm for K / (2 pi C) = 20 MHz; a sense pole at 100 MHz takes atan(w_c / wp) of the margin
+    gm = 20e6 * 2 * np.pi * 5e-12 * 4.5e3 / (2 * Z_FLAT)
+    frequency = np.logspace(4, 10, 1201)
+    found, margin = loop.crossover(frequency, slow_state(gm=gm), flat(frequency))
+    assert found == pytest.approx(20e6, rel=0.005)
+    assert margin == pytest.approx(90, abs=0.5)
+    pole = 2 * np.pi * 100e6
+    found, margin = loop.crossover(frequency, slow_state(gm=gm, wp=pole), flat(frequency))
+    # |T| = 1 where w sqrt(1 + (w / wp)^2) = K / C
+    w = brentq(lambda w: w * np.sqrt(1 + (w / pole) ** 2) - 2 * np.pi * 20e6, 1e6, 1e9)
+    assert found == pytest.approx(w / (2 * np.pi), rel=0.005)
+    assert margin == pytest.approx(90 - np.degrees(np.arctan(w / pole)), abs=0.5)
+
+
+def test_state_refuses_a_sign_slip_or_a_missing_value():
+    with pytest.raises(ModelError):
+        loop.crossover(FREQUENCY, slow_state(), -flat())
+    for changes in ({"gm": -20e-6}, {"leak": 0.0}, {"r": float("nan")}, {"wp": 0.0}):
+        with pytest.raises(ModelError):
+            loop.flat_corner(slow_state(**changes), Z_FLAT)
+    state = slow_state()
+    del state["n"]
+    with pytest.raises(ModelError):
+        loop.state_high_pass_corner(FREQUENCY, state, flat())
+
+
+def test_state_fitted_from_the_block_transfer():
+    s = 2j * np.pi * FREQUENCY
+    wp = 2 * np.pi * 3e6
+    transfer = 20e-6 / (1 + s / wp) / (s * 5e-12 + K_SLOW / 1200)
+    found = loop.fit_state(FREQUENCY, transfer, 5e-12, 2, 4.5e3)
+    assert found["gm"] == pytest.approx(20e-6, rel=0.01)
+    assert found["leak"] == pytest.approx(K_SLOW / 1200, rel=0.01)
+    assert found["wp"] == pytest.approx(wp, rel=0.01)
+    # a capacitance 10 % off leaves the corner where it was
+    skewed = loop.fit_state(FREQUENCY, transfer, 5.5e-12, 2, 4.5e3)
+    assert loop.flat_corner(skewed, Z_FLAT) == pytest.approx(loop.flat_corner(found, Z_FLAT), rel=1e-6)
+    with pytest.raises(ModelError):
+        loop.fit_state(FREQUENCY, -transfer, 5e-12, 2, 4.5e3)

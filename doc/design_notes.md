@@ -524,6 +524,21 @@ The first fit took 100 Hz to 3 MHz and failed at ss_cold, where a second pole ab
 sense pole brings the phase past -180 degrees by 3 MHz (worst log error 0.62 against the
 0.3 allowed). The band now ends where the lag passes 150 degrees.
 
+For the second revision the model holds one state at a time. The state's transconductance
+gm_T(s) = gm_T / (1 + s/wp) charges the integrator capacitor C, which leaks through G, and
+the mirror returns N / R of the integrator's voltage to the TIA input, so
+
+    T(s) = gm_T(s) / (s C + G) x N / R x Z(s).
+
+Around a flat transimpedance Z0, with K = gm_T N Z0 / R, the high-pass corner is
+sqrt((G + K)^2 - 2 G^2) / (2 pi C), close to K / (2 pi C), and T(0) = K / G. The mean and the
+input offset leave (mean + offset) / (1 + T(0)) at the input, beside the loop block's own
+offset over Z0, which the loop does not see. A block run gives only gm_T / C and G / C, so the
+capacitor's nominal value from the schematic serves, and its tolerance cancels in T. The
+functions and their known-answer tests use a slow state chosen for them (gm_T 20 uS, C 5 pF,
+N = 2, R 4.5 kohm, Z0 1600 ohm, T(0) = 1200), for which f_low is 0.453 MHz. The model
+testbench still fits the first block, since the second has not been committed.
+
 ## Design failures
 
 ### TIA open-loop gain stuck near 5
