@@ -1,21 +1,9 @@
 """The offset loop around the receiver: its high-pass corner, droop and residual offset.
 
-The loop block turns the sensed output difference into a difference of sink gate
-voltages. In tracking it is an integrator with a finite gain and the sense pole,
-
-    H(s) = A0 / ((1 + s/w0) (1 + s/wp)),
-
-and the sinks turn the gate difference into a current difference gs times it, which the
-receiver's transimpedance Z(s) brings back to the output. The loop gain is
-
-    T(s) = gs Z(s) H(s),
-
-and the closed-loop transimpedance Z(s) / (1 + T(s)) has the high-pass corner f_low.
-The fast paths of the loop block are silent at zero error and so are not in H.
-
-The second revision corrects in the current domain, with its rate set by a held state. Its
+The loop corrects in the current domain, at a rate set by a held state. The state's
 transconductor gm_T(s) charges the integrator capacitor C, which leaks through G, and the
-V-to-I pushes V/R into each mirror diode, which its sink copies N times onto the TIA input:
+V-to-I pushes V/R into each mirror diode, which its sink copies N times onto the TIA input,
+where the receiver's transimpedance Z(s) brings it back to the output:
 
     T(s) = gm_T(s) / (s C + G) x N / R x Z(s),    gm_T(s) = gm_T / (1 + s/wp).
 
@@ -24,7 +12,8 @@ Z0 (s C + G) / (s C + G + K), so
 
     f_low = sqrt((G + K)^2 - 2 G^2) / (2 pi C),    T(0) = K / G,
 
-and the mean and the input offset leave (mean + offset) / (1 + T(0)) at the input.
+and the mean and the input offset leave (mean + offset) / (1 + T(0)) at the input. The block
+run gives the integrator as A0 / ((1 + s/w0)(1 + s/wp)), that is gm_T = A0 w0 C and G = w0 C.
 """
 
 import numpy as np
@@ -73,53 +62,10 @@ def fit_integrator(frequency, transfer, low=100.0, high=3e6):
     return {"a0": float(a0), "w0": float(w0), "wp": float(wp)}
 
 
-def loop_gain(frequency, params, transimpedance):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return params["gs"] * transimpedance * integrator(s, params["a0"], params["w0"], params["wp"])
-
-
-def closed(frequency, params, transimpedance):
-    return transimpedance / (1 + loop_gain(frequency, params, transimpedance))
-
-
-def high_pass_corner(frequency, params, transimpedance):
-    magnitude = 20 * np.log10(np.abs(closed(frequency, params, transimpedance)))
-    return network.low_corner(frequency, magnitude)
-
-
 def droop(f_low, duration):
     """Share of the half swing lost over a run of one level, first-order tracking."""
     return 1 - np.exp(-2 * np.pi * f_low * duration)
 
-
-def residual(params, z_dc, mean_current, sense_offset_sigma):
-    """Input-referred residual offset: the loop block's offset over Z, and the mean's leftover."""
-    loop_dc = params["gs"] * z_dc * params["a0"]
-    return {"offset_sigma_ua": sense_offset_sigma / z_dc * 1e6,
-            "leftover_ua": mean_current / (1 + loop_dc) * 1e6, "loop_dc_gain": loop_dc}
-
-
-def sense_offset(params, areas, coefficients):
-    """Offset sigma at the sense inputs from the threshold mismatch of the loop block's pairs.
-
-    The tracking pair's own step counts whole. A load or mirror step moves its branch current by
-    gm times the step, which the pair must undo, so it counts by gm over the pair's gm; the mirror
-    and the pull drive the integrator node, which the pair reaches through the mirror's ratio.
-    """
-    ratio = params["mirror_ids"] / params["load_ids"]
-    pair = params["pair_gm"]
-    terms = {
-        "pair": coefficients["nmos_vt"] / np.sqrt(areas["pair"]),
-        "load": coefficients["pmos_vt"] / np.sqrt(areas["load"]) * params["load_gm"] / pair,
-        "mirror": coefficients["pmos_vt"] / np.sqrt(areas["mirror"]) * params["mirror_gm"] / (ratio * pair),
-        "pull": coefficients["nmos_vt"] / np.sqrt(areas["pull"]) * params["pull_gm"] / (ratio * pair),
-    }
-    # each term is one device's step; a side against the other doubles the power
-    sigma = float(np.sqrt(2 * sum(value ** 2 for value in terms.values())))
-    return sigma, {name: float(np.sqrt(2) * value) for name, value in terms.items()}
-
-
-# the second revision: current-domain correction, one held state at a time
 
 STATE_KEYS = ("gm", "c", "leak", "n", "r")
 
@@ -180,28 +126,6 @@ def state_residual(state, z_dc, mean_current, input_offset, block_offset_sigma):
             "offset_sigma_ua": block_offset_sigma / z_dc * 1e6}
 
 
-def crossover(frequency, state, transimpedance):
-    """Frequency where |T| falls through 1, and the phase margin there in degrees."""
-    frequency = np.asarray(frequency, dtype=float)
-    gain = state_loop_gain(frequency, state, transimpedance)
-    magnitude = np.abs(gain)
-    if not np.all(np.isfinite(gain)) or magnitude[0] <= 1:
-        raise network.ModelError("the loop gain is not above 1 at the sweep's start")
-    # a loop of the right sign lags by 0 to 180 degrees below its crossover
-    phase = np.unwrap(np.angle(gain))
-    if not -np.pi < phase[0] < 0:
-        raise network.ModelError("the loop gain is not of negative-feedback sign at the sweep's start")
-    below = np.nonzero(magnitude < 1)[0]
-    if below.size == 0:
-        raise network.ModelError("the loop gain does not fall through 1 within the sweep")
-    index = below[0]
-    x0, x1 = np.log(frequency[index - 1]), np.log(frequency[index])
-    y0, y1 = np.log(magnitude[index - 1]), np.log(magnitude[index])
-    x = x0 + (0 - y0) * (x1 - x0) / (y1 - y0)
-    lag = np.interp(x, [x0, x1], phase[index - 1:index + 1])
-    return float(np.exp(x)), float(180 + np.degrees(lag))
-
-
 def fit_state(frequency, transfer, capacitance, n, r, low=100.0, high=3e6):
     """A held state from the block run's transfer, sensed voltage to integrator voltage.
 
@@ -211,3 +135,21 @@ def fit_state(frequency, transfer, capacitance, n, r, low=100.0, high=3e6):
     found = fit_integrator(frequency, transfer, low, high)
     return checked_state({"gm": found["a0"] * found["w0"] * capacitance, "leak": found["w0"] * capacitance,
                           "wp": found["wp"], "c": capacitance, "n": n, "r": r})
+
+
+def block_offset(pair_sigma, currents, gm):
+    """Offset sigma at the sense inputs from the loop block's threshold mismatch.
+
+    pair_sigma is the threshold step of one pair device, which counts whole. Each entry of
+    currents is the current step (gm times threshold step) that one device puts on its side's
+    integrator node. The common-mode hold takes half of a one-sided current, so a node current
+    i is an error of i / gm_T at the sense, gm_T being the differential transconductance.
+    Every step is drawn on both sides.
+    """
+    if not gm > 0:
+        raise network.ModelError(f"the state's transconductance is {gm!r}")
+    terms = {"pair": np.sqrt(2) * pair_sigma}
+    for name, current in currents.items():
+        terms[name] = np.sqrt(2) * abs(current) / gm
+    sigma = float(np.sqrt(sum(value ** 2 for value in terms.values())))
+    return sigma, {name: float(value) for name, value in terms.items()}

@@ -207,17 +207,17 @@ netlists, and prints both bandwidths, `bw_err_pct` and `eye_pct`. In the signoff
 peaking than the transistors, and its supply and offset terms are estimates
 (`doc/design_notes.md`).
 
-The model also holds the offset loop (`model/loop.py`). A block run drives the loop block in
-place at its sense inputs with the loop closed at dc, once with no light and once with the
-10 uA mean, and fits the transfer to the sink gates as an integrator with a finite gain and
-the sense pole, A0 / ((1 + s/w0)(1 + s/wp)). With the sinks' transconductance gs from the
-same run's operating point and the model's own transimpedance Z(s), the loop gain is
-T(s) = gs Z(s) H(s), and the closed-loop transimpedance Z/(1 + T) gives the high-pass corner.
-The residual offset is the mean's leftover, 10 uA/(1 + T(0)), beside the sigma of the loop
-block's offset from the mismatch of its tracking pair, loads, mirrors and pulls over the
-transimpedance. In the pre-CI runs of the model testbench at the five corners its corner
-agrees with the transistors' within 6 % (0.070 against 0.067 MHz at ss_cold, 3.34 against
-3.31 MHz at ff_hot), and at tt it gives a leftover of 0.31 uA and a sigma of 0.46 uA.
+The model also holds the offset loop (`model/loop.py`). A block run holds the loop block's slow
+state by sources on its timer capacitors and drives it in place at its sense inputs with the
+loop closed at dc, once with no light and once with the 10 uA mean. The transfer to the
+integrators' outputs is fitted as gm_T(s) / (s C + G), and the chain from there to the sink
+gates, with the sinks' transconductance from the same run, gives N / R. With the model's own
+transimpedance Z(s) the loop gain is T(s) = gm_T(s) / (s C + G) x N / R x Z(s), and Z/(1 + T)
+gives the high-pass corner. The residual is (mean + offset)/(1 + T(0)) beside the sigma of the
+loop block's own offset over the transimpedance. In a scratch run of the model testbench at tt
+its corner is 0.357 MHz against 0.353 MHz from the transistors, T(0) is 6400 and the block's
+offset sigma is 6.5 uA at the input, most of it from the mismatch of the common-mode pulls
+(`doc/design_notes.md`).
 `tests/test_model.py` checks the bandwidth extension of 1.85 for shunt peaking at
 m = sqrt 2, equation (5) and the model's network against a nodal solution at the paper's
 and the project's values, and the measurement code.

@@ -524,20 +524,50 @@ The first fit took 100 Hz to 3 MHz and failed at ss_cold, where a second pole ab
 sense pole brings the phase past -180 degrees by 3 MHz (worst log error 0.62 against the
 0.3 allowed). The band now ends where the lag passes 150 degrees.
 
-For the second revision the model holds one state at a time. The state's transconductance
-gm_T(s) = gm_T / (1 + s/wp) charges the integrator capacitor C, which leaks through G, and
-the mirror returns N / R of the integrator's voltage to the TIA input, so
+The runs and the table above are of the first loop block. For the second revision the model
+testbench holds the slow state by sources on the block's two timer capacitors (`tfast` and
+`tmid` at the supply), drives the sense inputs as before and reads the integrators' outputs
+(`intp`, `intn`) and the sink gates. The state's transconductance gm_T(s) = gm_T / (1 + s/wp)
+charges the integrator capacitor C, which leaks through G, and the chain returns N / R of the
+integrator's voltage to the TIA input, so
 
     T(s) = gm_T(s) / (s C + G) x N / R x Z(s).
 
 Around a flat transimpedance Z0, with K = gm_T N Z0 / R, the high-pass corner is
-sqrt((G + K)^2 - 2 G^2) / (2 pi C), close to K / (2 pi C), and T(0) = K / G. The mean and the
-input offset leave (mean + offset) / (1 + T(0)) at the input, beside the loop block's own
-offset over Z0, which the loop does not see. A block run gives only gm_T / C and G / C, so the
-capacitor's nominal value from the schematic serves, and its tolerance cancels in T. The
-functions and their known-answer tests use a slow state chosen for them (gm_T 20 uS, C 5 pF,
-N = 2, R 4.5 kohm, Z0 1600 ohm, T(0) = 1200), for which f_low is 0.453 MHz. The model
-testbench still fits the first block, since the second has not been committed.
+sqrt((G + K)^2 - 2 G^2) / (2 pi C), close to K / (2 pi C), and T(0) = K / G. The mean and 4
+sigma of the model's input offset leave (mean + offset) / (1 + T(0)) at the input, beside the
+loop block's own offset over Z0, which the loop cannot see. A block run gives only gm_T / C and
+G / C, so the capacitor's nominal value from the schematic serves and its tolerance cancels in
+T. N is the drawn sinks' width over the diodes', and N / R is the sinks' transconductance times
+the chain's gain from the integrators to the sink gates below 100 kHz. The known-answer tests
+use a slow state chosen for them (gm_T 20 uS, C 5 pF, N = 2, R 4.5 kohm, Z0 1600 ohm,
+T(0) = 1200), for which f_low is 0.453 MHz.
+
+The block's offset is the pair's threshold step and the current that each device on an
+integrator's virtual node adds for its threshold step, gm times the step. The common-mode hold
+takes half of a current on one node, so a current i is an error of i / gm_T at the sense. In a
+scratch run of the residual testbench at tt on the drawn core, 34 nA forced into `vgp` moved the
+output by 7.85 mV, against 7.7 mV from i / gm_T with the model's gm_T of 4.4 uS.
+
+| Figure (scratch run of the model testbench at tt on the drawn core) | Model | Transistors |
+|---|---|---|
+| f_low | 0.357 MHz | 0.353 MHz |
+| gm_T, slow state with the 10 uA mean | 4.40 uS | |
+| G | 0.50 nS | |
+| N / R | 0.405 mA/V (N = 2) | |
+| T(0) with the 10 uA mean | 6400 | |
+| leftover of 10 uA and 4 x 3.8 uA | 0.004 uA | |
+| loop block's offset at the sense, sigma | 11.8 mV | 11.4 mV rms of the output offset over 23 samples |
+| the same, input-referred | 6.5 uA | |
+
+Of the 11.8 mV, the common-mode pulls `xcp1` and `xcp2` give 11.1 mV and its pushes `xcu1` and
+`xcu2` 4.0 mV: in the slow state each carries about 0.38 uA at 8.8 uS from 1 or 2 um2 of gate,
+against 80 nA in the slow transconductor's copies. The pair gives 0.45 mV and every other group
+less than 0.7 mV. The transistor figure is from a 30-sample scratch run of the residual testbench
+at tt: the testbench gave a figure for 3 samples (1.37 to 1.71 uA), refused 20 whose operating
+point disagreed with the transient, and 7 stopped with "timestep too small" at `xdut.xopen.dn`,
+so the 11.4 mV is the transient's output difference of the 23 that ran to the end, not a row's
+figure.
 
 ## Design failures
 
