@@ -18,7 +18,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save v(outp) v(outn) v(xdut.vtrim) i(vsupply) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.vzr) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid) v(xdut.xopen.xocl.vip) v(xdut.xopen.xocl.vin)
+save v(outp) v(outn) v(xdut.vtrim) i(vsupply) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.vzr) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid) v(xdut.xopen.xocl.rtp) v(xdut.xopen.xocl.rtn)
 
 * dc levels from power-on with the 10 uA mean
 tran 2n 2u
@@ -94,12 +94,12 @@ foreach mean 10 0 100
     end
   end
 
-  * ripple to the output and the v-to-i inputs, then the transimpedance on the same grid
+  * ripple to the output and across the v-to-i resistors, whose voltage sets the correction current, then the transimpedance on the same grid
   if $ok_all
     ac dec 20 1meg 1.2g
     let ripple = mag(v(outp) - v(outn))
-    let vi_ripple = mag(v(xdut.xopen.xocl.vip))
-    let vin_ripple = mag(v(xdut.xopen.xocl.vin))
+    let vi_ripple = mag(v(xdut.xopen.xocl.rtp))
+    let vin_ripple = mag(v(xdut.xopen.xocl.rtn))
     meas ac vip_worst max vi_ripple from=1meg to=1g
     meas ac vin_worst max vin_ripple from=1meg to=1g
     let vi_mv = vip_worst * 1e3
