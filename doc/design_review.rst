@@ -7,7 +7,8 @@ reported the faults DR1 to DR10. A second reading of the plan and the specificat
 cases R1 and R2, again without simulation. A review of the first receiver on the schematic,
 with ``.ci/run`` and some testbenches at five extra corners, gave DR11 to DR16. A review of
 the drawn receiver gave DR17 to DR21, a review of the offset-cancellation loop's plan,
-before its design, gave DR22 to DR26, and a review of the first loop block gave DR27 to DR33.
+before its design, gave DR22 to DR26, a review of the first loop block gave DR27 to DR33, a review
+of the second revision's plan gave DR34 to DR37, and a run outside the testbenches gave DR38.
 Each row
 names the testbench or run that covers it and what that run has shown so far. "Signoff run"
 is the whole ``signoff run`` of ``signoff/durmast_tia.toml`` and ``signoff/core.toml`` in
@@ -314,6 +315,39 @@ project, made once and not kept.
      - ``make bursts`` (``doc/bursts.md``) with gaps of 0.5, 1, 1.5, 2 and 3 ns at five corners:
        12 to 69 ns, within 100 ns; the longest of all gaps and pulses is 90 ns after a 1 us gap at
        ss_hot, now the ``burst`` default.
+   * - DR27
+     - The fast path is a dead-zone relay: a 72-bit run re-triggers it, it hands over 7 to 8 mV from
+       centre at ss_hot, and it leaks at 1.32 V.
+     - blocks eye_at_zero, long_runs, high_pass_corner
+     - Linear rates chosen by held states, no relay in the loop (second revision).
+     - Open in the product, whose rows stay in ``signoff/pending``. The second revision
+       (``doc/design_notes.md``) holds its states by timers; scratch runs of its offset-loop
+       testbench give 55 to 83 deg in every state at 10 uA, and its runs testbench no wrong bit at tt.
+   * - DR28
+     - The sinks' transconductance follows the mean, fourfold from 10 to 100 uA, and the loop
+       limit-cycles at ff_cold with 100 uA.
+     - blocks burst_pair
+     - Correction in the current domain through 1:2 mirrors (second revision).
+     - Open in the product. The second revision's scratch runs: slow state 58 to 59 deg at ff_cold
+       with 0, 10 and 100 uA of mean.
+   * - DR29
+     - Residual over 30 samples 1.40 to 1.90 uA; integrator dc gain 13 to 31.
+     - blocks residual_offset_mismatch
+     - True integrators, output-side devices in strong inversion.
+     - Open. The second revision reaches a dc gain of 34680 at tt, but 1.71 uA at worst over 30
+       samples at tt (scratch run of the residual testbench).
+   * - DR30
+     - The reset pulls only the sink gates, so short gaps leave part of the capacitors' charge.
+     - the wake row's margin
+     - Every state capacitor reset on itself within a 0.5 ns gap.
+     - Open in the product. The second revision shorts each integrating capacitor and empties every
+       timer; its gap runs were not made.
+   * - DR31
+     - The loop's rows were judged with no photocurrent.
+     - the rows hide the failing states
+     - Testbenches with 0, 10 and 100 uA of mean.
+     - Written for the second revision (its history, ``doc/design_notes.md``); the product's
+       testbenches are unchanged until that block replaces the first.
    * - DR32
      - The loop took the locked rows' margins: bandwidth at ss_hot 3.07 GHz, against 3.30 GHz
        before the sinks and 3.21 GHz with the sinks alone.
@@ -323,5 +357,47 @@ project, made once and not kept.
      - Scratch runs of ``ac`` at ss_hot on the drawn core, one change each
        (``doc/design_notes.md``): the first block's four 50 kohm rppd sense resistors, 4.7 fF
        each at the output end, cost 119 MHz and its 2 fF sense wires 26 MHz; the sinks and the
-       loop's gate side less than 4 MHz. With the mirror diodes the core gives 3.207 GHz with no
-       loop.
+       loop's gate side less than 4 MHz. With the second revision's mirror diodes drawn (a scratch
+       drawing, not the product) the core gives 3.207 GHz with no loop.
+
+   * - DR33
+     - The datasheet named the CI machine's folder, and ``make setup`` installed into the
+       distribution's Python, which refuses it.
+     - a newcomer's first command fails
+     - The datasheet names its run by commit and verdict; ``make setup`` makes ``build/venv``.
+     - ``tests/test_datasheet.py`` refuses a machine path in the output; ``.ci/run`` installs
+       python3-venv and runs ``make test`` through the project's environment.
+   * - DR34
+     - A start detect referred to 0 V never fires on silicon, and a swing detect misses a soft
+       burst after a loud one with ``en`` held.
+     - blocks late light and the no-gap pair
+     - Fire when the output stays past +x and not past -x for longer than T.
+     - Open in the product. The second revision's detect trips near 8 mV after about 25 ns; its
+       rx scratch run at tt still has 20 wrong bits with the light at ``en`` + 300 ns.
+   * - DR35
+     - With 100 uA of mean the residual is (mean + offset) / A, and a fast reset switch leaks in
+       proportion to C.
+     - blocks the residual at 100 uA
+     - A dc gain of at least 1200, leakage of at most 1 nA on the integrator node.
+     - Open in the product. The second revision's virtual nodes see only the Miller amplifiers'
+       offset across their reset switches; 0.002 uA at 100 uA at tt (scratch run).
+   * - DR36
+     - A resistor into the mirror diode still follows the mean, and an emptied capacitor waits
+       below conduction.
+     - blocks stability at 100 uA and the wake row
+     - A local amplifier forces V across R; a pedestal in each diode.
+     - Open in the product; built in the second revision (``doc/design_notes.md``).
+   * - DR37
+     - The correction chain's noise and supply reach the input times N/R.
+     - risks noise and supply rejection
+     - An RC at the V-to-I input, at most 0.2 mV for 10 mV of ripple.
+     - Open. The second revision shows 7.6 mV across its V-to-I resistors near 100 MHz and misses
+       the locked supply rejection over 30 samples (0.644 uA at tt), the main reason it is not the
+       product yet.
+   * - DR38
+     - An overload far beyond the loudest burst charges the integrator to a rail; recovery takes
+       about 400 ns.
+     - risks any burst after an overload
+     - The integrator's swing bounded to the correction range.
+     - Open in the product. The second revision stops its outputs near a PMOS threshold above the
+       zero level; its overload testbench was not brought to a figure.

@@ -12,7 +12,9 @@ An offset-cancellation loop sinks the photocurrent's mean and the offset at the 
 inputs, so the output is centred on 0 V, where the next stage decides. It integrates fast
 while the error is large and slowly once it is small, and it is reset while `en` is low.
 A burst's light may start when `en` rises or later, and its bits are valid from 100 ns after
-the later of the two.
+the later of the two. A second revision of the loop, which corrects in the current domain and
+chooses its rates by held states, is built but does not yet hold every row; `doc/design_notes.md`
+("Offset loop, second revision") gives its state.
 
 The circuit is hand-written SPICE for ngspice with sg13_lv MOS devices, rppd, rsil and
 cap_cmim. The coils are lumped models with a Q of 8 at 4 GHz and are placed outside the core.
@@ -57,7 +59,7 @@ testbench or digital flow.
 | Block | File | Contents |
 |---|---|---|
 | durmast_tia | `cells/durmast_tia.spice` | top level: `durmast_tia_open` (core, bias, startup, the four coils) with its loops closed |
-| core | `cells/core.spice`, `layout/core.py` | main and replica TIA, dummy network, post-amplifier, the two correction sinks and their mirror diodes; the drawn block |
+| core | `cells/core.spice`, `layout/core.py` | main and replica TIA, dummy network, post-amplifier, the two correction sinks; the drawn block |
 | tia | `cells/tia.spice` | shunt-feedback common-source TIA with a PMOS source and a power-down header |
 | pd_dummy | `cells/pd_dummy.spice` | 150 fF cap_cmim in series with 20 ohm rsil |
 | postamp | `cells/postamp.spice` | NMOS pair, rppd loads, bridge capacitors, resistor tail with trim NMOS, common-mode sense |
@@ -69,22 +71,19 @@ testbench or digital flow.
 ## Layout
 
 The core is drawn by `layout/core.py` (`make layout`) with the PDK's PCells and plain wires,
-106.7 by 78.2 um (8347 um2). The input devices of the main and replica TIAs stand in four
+102.4 by 78.2 um (8006 um2). The input devices of the main and replica TIAs stand in four
 columns ordered A B B A, each under two rows of PMOS source halves, with dummies at the end
 of every row. The two correction sinks stand mirrored in the middle of the input row, each
-drain under its own input track. Each sink's mirror diode stands on its outer side and is
-joined to the sink's gate on Metal1 at the gate line, so no wire of the diodes crosses the
-input tracks. The TIA sources' ground and the PMOS sources' supply are
+drain under its own input track. The TIA sources' ground and the PMOS sources' supply are
 strapped on Metal1 to Metal4 and fed from both ends, so the hand-calculated drop differs by
-0.26 and 0.50 mV between the A and B columns (calculated for the drawing before the mirror
-diodes). RD and Rf are interleaved A B B A with shorted
+0.26 and 0.50 mV between the A and B columns. RD and Rf are interleaved A B B A with shorted
 dummies, and both feedback returns leave the core 1.2 um from their inputs. The
 post-amplifier pair is a cross-quad directly above the TIA outputs, each load sits under its
 own bridge capacitor, and the dummy photodiode network is placed at the end of the replica's
 input track. The coils, bias, start-up circuit and offset loop block stay schematic and
 outside the core. `vdd` and `vss` have a pin at each end of the core, and both must be
 connected. `signoff run signoff/core.toml` checks it with the PDK's KLayout DRC deck and with
-LVS through Magic and netgen, and extracts it (C only, 358 fF of wiring). Every testbench of
+LVS through Magic and netgen, and extracts it (C only, 354 fF of wiring). Every testbench of
 `signoff/durmast_tia.toml` simulates that extraction.
 
 ![Drawn core](doc/layout.png)
@@ -207,17 +206,17 @@ netlists, and prints both bandwidths, `bw_err_pct` and `eye_pct`. In the signoff
 peaking than the transistors, and its supply and offset terms are estimates
 (`doc/design_notes.md`).
 
-The model also holds the offset loop (`model/loop.py`). A block run holds the loop block's slow
-state by sources on its timer capacitors and drives it in place at its sense inputs with the
-loop closed at dc, once with no light and once with the 10 uA mean. The transfer to the
-integrators' outputs is fitted as gm_T(s) / (s C + G), and the chain from there to the sink
-gates, with the sinks' transconductance from the same run, gives N / R. With the model's own
-transimpedance Z(s) the loop gain is T(s) = gm_T(s) / (s C + G) x N / R x Z(s), and Z/(1 + T)
-gives the high-pass corner. The residual is (mean + offset)/(1 + T(0)) beside the sigma of the
-loop block's own offset over the transimpedance. In a scratch run of the model testbench at tt
-its corner is 0.357 MHz against 0.353 MHz from the transistors, T(0) is 6400 and the block's
-offset sigma is 6.5 uA at the input, most of it from the mismatch of the common-mode pulls
-(`doc/design_notes.md`).
+The model also holds the offset loop (`model/loop.py`). A block run drives the loop block in
+place at its sense inputs with the loop closed at dc, once with no light and once with the
+10 uA mean, and fits the transfer to the sink gates as an integrator with a finite gain and
+the sense pole, A0 / ((1 + s/w0)(1 + s/wp)). With the sinks' transconductance gs from the
+same run's operating point and the model's own transimpedance Z(s), the loop gain is
+T(s) = gs Z(s) H(s), and the closed-loop transimpedance Z/(1 + T) gives the high-pass corner.
+The residual offset is the mean's leftover, 10 uA/(1 + T(0)), beside the sigma of the loop
+block's offset from the mismatch of its tracking pair, loads, mirrors and pulls over the
+transimpedance. In the pre-CI runs of the model testbench at the five corners its corner
+agrees with the transistors' within 6 % (0.070 against 0.067 MHz at ss_cold, 3.34 against
+3.31 MHz at ff_hot), and at tt it gives a leftover of 0.31 uA and a sigma of 0.46 uA.
 `tests/test_model.py` checks the bandwidth extension of 1.85 for shunt peaking at
 m = sqrt 2, equation (5) and the model's network against a nodal solution at the paper's
 and the project's values, and the measurement code.

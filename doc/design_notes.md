@@ -301,33 +301,11 @@ substrate), so `cwire_fb` and `cwire_rfb` are 0.09 fF. Inside the core each retu
 ## Sinks in the drawing
 
 The two correction sinks stand in the middle of the TIA input row, mirrored about the axis
-between the power-down pulls, with their mirror diodes outside them (in_a1 in_b1 pull_b diodem
-sinkm sinkr dioder pull_a in_b2 in_a2). Each drain of a sink rises to its own input track, and
-the gates have their own Metal2 tracks to the `ocp` and `ocn` pins. Each diode's drain strip is
-tied up into its gate strap, which runs on Metal1 into its sink's gate strap, so the diodes add
-no riser across the tracks. The tracks run ocp, iin, rin, ocn, en_b, vbp from the gate line up,
-so each input has one sink gate and the other input beside it, and the supply-coupled `en_b`
-and `vbp` are two tracks from `rin`. The core is 106.7 by 78.2 um (8347 um2) with 358 fF of
-wiring.
-
-The diodes have no dummy finger between them and the pulls. Such a dummy widened the row by
-2.2 um a side and cost 9 MHz at ss_hot (3.197 against 3.207 GHz, scratch runs of the ac
-testbench on the drawn core with the loop block removed, the sink gates at vss and the sense
-wires left out). The diode's ratio to its sink sets only the loop gain and a pedestal current
-that the loop removes like any other input offset.
-
-The `ocp` track runs beside `iin` for about 11 um more than `ocn` beside `rin`, because `iin`
-starts at the outer A column. It is therefore placed 0.35 um above the gate line, 1.05 um below
-`iin`, where the other tracks keep the 0.8 um pitch. The extracted coupling of each sink gate
-to its own input is then 2.22 fF (`ocp` to `iin`) and 1.88 fF (`ocn` to `rin`), and to the
-other input 0.29 and 0.55 fF. At the regular pitch it was 3.06 and 1.88 fF with the diodes, and
-2.83 and 1.66 fF before them. Note that `ocn` also has 5.0 fF to `en_b` above it, where `ocp`
-has 0.05 fF.
-
-The diodes cost 4 MHz at ss_hot, from the wider row: 3.207 against 3.211 GHz with the loop
-block removed as above, and 3.064 against 3.068 GHz with the first loop block, which was not
-designed for the diodes and no longer sets the high-pass corner with them (scratch runs of the
-ac testbench on the drawn core).
+between the power-down pulls (in_a1 in_b1 pull_b sinkm sinkr pull_a in_b2 in_a2). Each drain
+rises to its own input track, and the gates have their own Metal2 tracks to the `ocp` and `ocn`
+pins. The tracks run ocp, iin, rin, ocn, en_b, vbp from the gate line up, so each input has
+one sink gate and the other input beside it, and the supply-coupled `en_b` and `vbp` are two
+tracks from `rin`. The core is 102.4 by 78.2 um (8006 um2) with 354 fF of wiring.
 
 ### Supply ripple up with the first placement of the sinks
 
@@ -413,7 +391,7 @@ by the wake testbench at ss_hot and ff_cold; the table gives the ones that set t
 
 The first loop block took the bandwidth at ss_hot from 3.21 to 3.07 GHz. The loss is the
 capacitance that the loop's sense puts on `outp` and `outn`. The table below is from scratch
-runs of the ac testbench at ss_hot on the drawn core as it was before the mirror diodes, each
+runs of the ac testbench at ss_hot on the drawn core of the first loop, each
 with one change to the top level or the loop block.
 
 | Change | Bandwidth at ss_hot |
@@ -436,10 +414,77 @@ and 3 GHz, its far end on 1 fF), so about 9.5 fF a side. The 2 fF sense wires ta
 change the bandwidth by less than 4 MHz. Every fF on each output costs about 13 MHz at
 ss_hot, and the rppd sense costs about 0.09 fF per kohm at its output end.
 
-With the mirror diodes the core gives 3.207 GHz at ss_hot with no loop and no sense wires, so
+With the second revision's two mirror diodes drawn beside the sinks (below), the core gives 3.207 GHz at ss_hot with no loop and no sense wires, so
 the second revision's budget of 3.2 GHz leaves about 0.5 fF a side for everything that senses
 `outp` and `outn`, wires included. A resistor at the output end of the sense is the costliest
 choice.
+
+## Offset loop, second revision
+
+The second revision corrects in the current domain and chooses its rates by held states. It was
+built and run at the corners, but it does not yet hold every row that the first loop holds, so
+the product keeps the first loop. Its netlists, layout and testbenches are in the history at
+commit 498830f, and the figures below come from that commit's scratch runs unless they say
+otherwise.
+
+### The block as built
+
+| Part | Design |
+|---|---|
+| correction | a 1:2 mirror into each sink: a diode of one sink finger (2 by 0.5 um) drawn beside each sink in the core, fed with a 2.5 uA pedestal plus V/R |
+| V-to-I | an NMOS follower forces the filtered integrator output, less one PMOS Vsg, across 4.5 kohm rppd to vss (0.44 mA/V with the mirror); an NMOS pair lifted by matched PMOS followers drives it |
+| integrators | two Miller integrators of 1 pF, their virtual nodes and outputs at a zero level, a replica of the V-to-I's level shift (about 0.6 V), where both transconductor outputs stay saturated |
+| common mode | a parallel PMOS pair reads both outputs through NMOS followers and holds the lower one about 12 mV above the zero level; its tail follows the state, 20 nA when slow |
+| rates | a degenerated pair (16 kohm a side, 40 uA) in the fast state, 25 kohm more switched in for the middle state, and a 150 um2 pair with 1:8 copies in the slow state |
+| states | two timers (about 30 and 25 ns) from the end of reset or a detect; slow until `en` or `good` falls |
+| start detect | two comparators tripping near 0.625 uA x 14 kohm past the other side, each charging a 63 fF timer (about 25 ns) that the other side empties |
+| reset | each integrating capacitor shorted and held at the zero level, every timer emptied; reset is stretched about 16 ns past `en` so the references are up first |
+
+### Figures reached
+
+| Figure | Value | Run |
+|---|---|---|
+| wake-up, the wake testbench's mean and tone | 42.5 to 68 ns over the five corners | wake testbench, extracted core with the diodes |
+| fast state, 10 uA mean | 55 to 73 deg at 4.8 to 19 MHz | offset-loop testbench with the timers held, schematic core |
+| middle state, 10 uA mean | 76 to 78 deg at 2.4 to 7.7 MHz | the same |
+| slow state, 0, 10 and 100 uA | 58 to 83 deg at 0.17 to 1.15 MHz | the same |
+| slow-state dc gain, 10 uA mean | 34680 at tt | residual testbench, extracted core |
+| residual, 10 and 100 uA mean | 0.052 and 0.002 uA at tt | the same |
+| powered-down current, worst window | 19.1 uA at ff_hot in the pre-charge hold | supply testbench, extracted core |
+| 72 identical bits, start detect in the dark | no wrong bit, no firing at tt | runs and wake testbenches |
+
+### What keeps it from the product
+
+| Row | Figure | Cause |
+|---|---|---|
+| supply rejection over 30 samples (locked) | 0.644 uA at tt against 0.5 | the Miller integrators pass supply ripple near their 100 MHz bandwidth: 7.6 mV across the V-to-I resistors for 10 mV on `vdd`, common to both sides, and the two sides' unequal operating points turn part of it into a difference; the 160 fF input filter of the last commit was not measured |
+| bandwidth at ss_hot (locked) | 2.996 GHz with no mean | two 15 kohm rppd sense resistors on each output, about 13 MHz per fF at ss_hot |
+| range at ss_hot | the 100 uA mean reaches the correction's limit, 19 to 43 mV left at the output | the V-to-I's headroom at 1.08 V |
+| residual over 30 samples | 1.71 uA at tt, 8 of 30 over 1 uA | the slow-state common-mode copies and the 1:8 copies |
+| light at `en` + 300 ns | 20 wrong bits at tt | not yet traced |
+| the rates over the corners | 3 to 6 times | N/R and the degeneration are both rppd, the transimpedance, C and the V-to-I's own gain (0.85 to 1.0) all move together |
+
+The Miller integrator also passes the transconductor's current to its output through 1/gm of
+the second stage. That term keeps the fast state's loop gain near -7 dB at 100 MHz at tt, so the
+100 MHz gain is 1 to 2 dB low while the fast state lasts, and the wake-up row is met only
+because the fast state is over by about 60 ns after `en`.
+
+### Design failures met
+
+| Seen | Cause | Fix |
+|---|---|---|
+| a Gm-C integrator near vss could not pull | its NMOS pulls run in triode at 0 to 30 mV | Miller integrators with the virtual node at a mid level |
+| the first V-to-I held 30 uA at zero correction | its five-transistor amplifier's output stops at its tail node, above the PMOS pass device's off level | an NMOS follower with a lifted NMOS-input amplifier |
+| slow-state dc gain 25 | the Miller second stage in deep triode near vss | outputs at a zero level one PMOS Vsg up |
+| both sinks at about 120 uA | nothing set the integrators' common mode | the common-mode loop; read first at the resistors, where it clipped at 0 V and lost its error, then through followers |
+| both integrators rang at 70 MHz | the second stage's pole (150 uS into 220 fF) below the unity gain | 30 uA second stage, 400 fF Miller and a 3 kohm nulling resistor |
+| the loop's bias took about 80 ns to wake | 5 uA into 0.7 pF of long PMOS gates | PMOS sources on the 20 uA copy diode at 0.3 um |
+| 300 to 500 uA powered down | floating gates left the second stages, V-to-I pairs and comparator inverters on | bias, zero level, outputs and amplifier nodes parked, second stages headed |
+| the integrators left reset at 0 V | the zero level charged through the reset switches too slowly, and the Miller first stage was kicked above vdd | an 80 uA boost on the zero level in reset, the first stage's output held there, a 16 ns stretch |
+| acquisition slewed for 80 ns | a weak-inversion fast pair at 2.8 uA | a degenerated pair at 40 uA |
+| the fast state crossed 0 dB again near 90 MHz | tail and switch capacitance bypassed one degeneration resistor | a resistor in each source, the capacitance on the common node |
+| the detect fired at ss_hot 3.7 mV below its threshold | the comparators' second stages idled at mid-supply | a sink twice the balanced current |
+| 11.8 mV sigma of offset in the model | the common-mode copies carried 0.38 uA on 1 to 2 um2 in the slow state | 20 nA and 8 um2 copies, a residual of 1.71 uA at worst over 30 samples still |
 
 ## Behavioural model
 
@@ -523,51 +568,6 @@ estimate.
 The first fit took 100 Hz to 3 MHz and failed at ss_cold, where a second pole above the
 sense pole brings the phase past -180 degrees by 3 MHz (worst log error 0.62 against the
 0.3 allowed). The band now ends where the lag passes 150 degrees.
-
-The runs and the table above are of the first loop block. For the second revision the model
-testbench holds the slow state by sources on the block's two timer capacitors (`tfast` and
-`tmid` at the supply), drives the sense inputs as before and reads the integrators' outputs
-(`intp`, `intn`) and the sink gates. The state's transconductance gm_T(s) = gm_T / (1 + s/wp)
-charges the integrator capacitor C, which leaks through G, and the chain returns N / R of the
-integrator's voltage to the TIA input, so
-
-    T(s) = gm_T(s) / (s C + G) x N / R x Z(s).
-
-Around a flat transimpedance Z0, with K = gm_T N Z0 / R, the high-pass corner is
-sqrt((G + K)^2 - 2 G^2) / (2 pi C), close to K / (2 pi C), and T(0) = K / G. The mean and 4
-sigma of the model's input offset leave (mean + offset) / (1 + T(0)) at the input, beside the
-loop block's own offset over Z0, which the loop cannot see. A block run gives only gm_T / C and
-G / C, so the capacitor's nominal value from the schematic serves and its tolerance cancels in
-T. N is the drawn sinks' width over the diodes', and N / R is the sinks' transconductance times
-the chain's gain from the integrators to the sink gates below 100 kHz. The known-answer tests
-use a slow state chosen for them (gm_T 20 uS, C 5 pF, N = 2, R 4.5 kohm, Z0 1600 ohm,
-T(0) = 1200), for which f_low is 0.453 MHz.
-
-The block's offset is the pair's threshold step and the current that each device on an
-integrator's virtual node adds for its threshold step, gm times the step. The common-mode hold
-takes half of a current on one node, so a current i is an error of i / gm_T at the sense. In a
-scratch run of the residual testbench at tt on the drawn core, 34 nA forced into `vgp` moved the
-output by 7.85 mV, against 7.7 mV from i / gm_T with the model's gm_T of 4.4 uS.
-
-| Figure (scratch run of the model testbench at tt on the drawn core) | Model | Transistors |
-|---|---|---|
-| f_low | 0.357 MHz | 0.353 MHz |
-| gm_T, slow state with the 10 uA mean | 4.40 uS | |
-| G | 0.50 nS | |
-| N / R | 0.405 mA/V (N = 2) | |
-| T(0) with the 10 uA mean | 6400 | |
-| leftover of 10 uA and 4 x 3.8 uA | 0.004 uA | |
-| loop block's offset at the sense, sigma | 11.8 mV | 11.4 mV rms of the output offset over 23 samples |
-| the same, input-referred | 6.5 uA | |
-
-Of the 11.8 mV, the common-mode pulls `xcp1` and `xcp2` give 11.1 mV and its pushes `xcu1` and
-`xcu2` 4.0 mV: in the slow state each carries about 0.38 uA at 8.8 uS from 1 or 2 um2 of gate,
-against 80 nA in the slow transconductor's copies. The pair gives 0.45 mV and every other group
-less than 0.7 mV. The transistor figure is from a 30-sample scratch run of the residual testbench
-at tt: the testbench gave a figure for 3 samples (1.37 to 1.71 uA), refused 20 whose operating
-point disagreed with the transient, and 7 stopped with "timestep too small" at `xdut.xopen.dn`,
-so the 11.4 mV is the transient's output difference of the 23 that ran to the end, not a row's
-figure.
 
 ## Design failures
 
