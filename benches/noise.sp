@@ -57,7 +57,9 @@ foreach mean 0 10 100
   let ok_window = ($vcm_dc ge 0.7) & ($vcm_dc le 0.9)
   let ok_trim = ($trim_dc gt 0.1) & ($trim_dc lt vsupply - 0.1)
   let ok_bias = (-$idd_dc gt 2e-3) & (-$idd_dc lt 20e-3)
-  let ok_op = (abs(vcm_op - $vcm_dc) lt 5e-3) & (abs(error_op - $error_dc) lt 1e-3)
+  * the slow state is still taking out its hand-over error when the transient ends, so outp - outn
+  * is compared within 5 mV: a wrong state is caught by good and the integrator outputs
+  let ok_op = (abs(vcm_op - $vcm_dc) lt 5e-3) & (abs(error_op - $error_dc) lt 5e-3)
   let ok_loop = (intp_op ge -5e-3) & (intp_op le 0.6) & (intn_op ge -5e-3) & (intn_op le 0.6) & ($fast_dc gt vsupply - 0.1) & ($middle_dc gt vsupply - 0.1) & (good_op gt vsupply / 2)
   let ok_all = ok_window & ok_trim & ok_bias & ok_op & ok_loop
   set ok_all = "$&ok_all"

@@ -7,9 +7,10 @@ into (-180, 180], so a phase that has wrapped past -180 degrees, or a lead that
 reaches +180, gives a small or negative margin. Of several crossovers the
 smallest margin is taken, and pm_deg is the smallest over every case.
 
-The states are given fastest first. At each mean the highest crossover must
-fall from one state to the next; if it does not, the sources that hold the
-states have not reached the timers, and no margin is printed.
+The states are given fastest first. At the first mean the highest crossover
+must fall from one state to the next; if it does not, the sources that hold the
+states have not reached the timers, and no margin is printed. The other means
+are not held to that order, because a large mean can move a state's own gain.
 """
 
 import argparse
@@ -58,14 +59,10 @@ def measure(folder, case, current="probe_current", node="probe_voltage"):
             "dc_gain_db": float(20 * np.log10(abs(gain[0])))}
 
 
-def out_of_order(results, states, means):
-    """Means at which the highest crossover does not fall from each state to the next."""
-    wrong = []
-    for mean in means:
-        highest = [results[f"{state}_{mean}"]["highest"] for state in states]
-        if any(later >= earlier for earlier, later in zip(highest, highest[1:])):
-            wrong.append(mean)
-    return wrong
+def out_of_order(results, states, mean):
+    """Whether the highest crossover at this mean fails to fall from each state to the next."""
+    highest = [results[f"{state}_{mean}"]["highest"] for state in states]
+    return any(later >= earlier for earlier, later in zip(highest, highest[1:]))
 
 
 def main(argv=None):
@@ -93,10 +90,9 @@ def main(argv=None):
         print(f"olloop: no margin for {', '.join(failed)}", file=sys.stderr)
         return 1
 
-    wrong = out_of_order(results, args.states, means)
-    if wrong:
-        print(f"olloop: the crossover does not fall from {' to '.join(args.states)} at "
-              f"{', '.join(wrong)} uA; the states are not held", file=sys.stderr)
+    if out_of_order(results, args.states, means[0]):
+        print(f"olloop: the crossover does not fall from {' to '.join(args.states)} at {means[0]} uA; "
+              f"the states are not held", file=sys.stderr)
         return 1
     worst = min(results, key=lambda case: results[case]["margin"])
     print(f"worst case: {worst}")

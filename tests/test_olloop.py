@@ -123,11 +123,22 @@ def test_command_prints_every_case_and_the_worst_wherever_it_is(tmp_path, monkey
 
 def test_states_not_held_print_no_margin(tmp_path, monkeypatch, capsys):
     write_all(tmp_path)
-    # middle and slow alike at 10 uA: the held level did not reach the timer
-    write_case(tmp_path, "slow_10", two_pole(20))
+    # middle and slow alike with no mean: the held level did not reach the timer
+    write_case(tmp_path, "slow_0", two_pole(20))
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert olloop.main(STATES) == 1
     assert "pm_deg" not in printed(capsys.readouterr().out)
+
+
+def test_a_state_out_of_order_at_a_large_mean_still_gives_the_margin(tmp_path, monkeypatch, capsys):
+    write_all(tmp_path)
+    # the middle state at 100 uA crosses below the slow one, as its own gain may fall with the mean
+    write_case(tmp_path, "middle_100", two_pole(3))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert olloop.main(STATES) == 0
+    figures = printed(capsys.readouterr().out)
+    assert float(figures["ugf_mhz_middle_100"]) < float(figures["ugf_mhz_slow_100"])
+    assert float(figures["pm_deg"]) == pytest.approx(52.5, abs=0.5)
 
 
 def test_states_in_reverse_order_fail(tmp_path, monkeypatch, capsys):
