@@ -95,9 +95,10 @@ foreach mean 0 10 100
     meas ac top max zt from=100meg to=30g
     meas ac top_low max zt from=1k to=100meg
     meas ac zt_low find zt at=1k
-    let peak = top - tz
+    * the 100 mhz point itself bounds the rise from below, which the grid's rounding can miss
+    let peak = abs((top - tz) * (top gt tz))
     let bw_ghz = bw / 1e9
-    let peak_low = top_low - tz
+    let peak_low = abs((top_low - tz) * (top_low gt tz))
     echo "tz_dbohm_$mean = $&tz"
     echo "bw_ghz_$mean = $&bw_ghz"
     echo "peak_db_$mean = $&peak"
