@@ -424,8 +424,10 @@ choice.
 The second revision corrects in the current domain and chooses its rates by held states. It was
 built and run at the corners, but it does not yet hold every row that the first loop holds, so
 the product keeps the first loop. Its netlists, layout and testbenches are in the history at
-commit 498830f, and the figures below come from that commit's scratch runs unless they say
-otherwise.
+commit 498830f. The figures below are from scratch runs (`signoff sim` of one testbench, or of a
+copy of a testbench that saves more nodes) on the block as it stood at commit 7313486 and the
+edits made on it before 498830f. They were not repeated on 498830f itself, whose 160 fF filter
+at the V-to-I input was added last.
 
 ### The block as built
 
@@ -485,6 +487,12 @@ because the fast state is over by about 60 ns after `en`.
 | the fast state crossed 0 dB again near 90 MHz | tail and switch capacitance bypassed one degeneration resistor | a resistor in each source, the capacitance on the common node |
 | the detect fired at ss_hot 3.7 mV below its threshold | the comparators' second stages idled at mid-supply | a sink twice the balanced current |
 | 11.8 mV sigma of offset in the model | the common-mode copies carried 0.38 uA on 1 to 2 um2 in the slow state | 20 nA and 8 um2 copies, a residual of 1.71 uA at worst over 30 samples still |
+| the fast state crossed at 64 MHz with -77 deg at 100 uA | its gm was three times the plan's, from a 12.5 uA weak-inversion tail and the common-mode loop pinning the idle side | a lower tail, then the degenerated pair |
+| the slow state had about 30 deg at 0.64 MHz | the slow pair's long 1:8 copies at 0.125 uA put poles near 1 MHz | shorter copies, a faster slow sense and a 0.4 uA tail, 58 deg or more |
+| the ss corners stopped converging | 2 um PMOS loads in the V-to-I amplifier left no headroom at 1.08 V | 1 um loads |
+| a 30 uA fast common-mode tail, tried against the slow lift of both integrators after reset | it made the common-mode loop unstable at ff_cold (2.8 dB of gain drift) | taken back, the reset-level fixes above used instead |
+| 100 fF from the Miller first stage's output to vdd, tried against supply ripple | no change in the ripple across the V-to-I resistors | taken back; the 160 fF V-to-I filter of 498830f is the next attempt |
+| the psrr testbench read 8.8 mV on `vip` | `vip` sits on the zero level, so its ripple to vss is not the correction's | the testbench reads the V-to-I resistors (`rtp`, `rtn`), 7.6 mV at tt |
 
 ## Behavioural model
 
