@@ -117,9 +117,11 @@ sensitivity: setup layout
 	$(PYTHON) -m docgen.sensitivity build/model/spec/model --command "$(SENSITIVITY_RUN)" > build/model/sensitivity.md
 	mv build/model/sensitivity.md doc/sensitivity.md
 
+# the testbenches' bit patterns and their seeded noise current
 prbs: setup
-	$(PYTHON) -m meas.prbs > benches/prbs7.inc
+	$(PYTHON) -m meas.prbs --bits 2400 > benches/prbs7.inc
 	$(PYTHON) -m meas.prbs --pattern runs --bits 820 > benches/runs.inc
+	$(PYTHON) -m meas.noise_pwl > benches/noise_current.inc
 
 clean:
 	rm -rf build

@@ -1,71 +1,161 @@
-durmast-tia psrr: 10 mV supply ripple referred to the input
+durmast-tia psrr: 10 mV supply ripple referred to the input, and at the offset loop's V-to-I inputs, with 0, 10 and 100 uA of mean
 .include benches/fixture.inc
 
 vsupply vdd_dc 0 dc {vdd} pwl(0 0 100n {vdd})
 vripple vdd vdd_dc dc 0 ac 10m
 ven en_drive 0 dc {vdd}
-ipd 0 pdsrc dc 0 ac 0
+ipd 0 pdsrc dc 10u ac 0
+
+* the operating point does not converge at 100 uA with the state timers free, so they are tied to vdd
+* once the power-on transient has shown them there
+rhold_fast xdut.xopen.xocl.tfast vdd 1e12
+rhold_middle xdut.xopen.xocl.tmid vdd 1e12
 
 .csparam vsupply={vdd}
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 option method=gear reltol=1e-4
-save v(outp) v(outn) v(xdut.vtrim) i(vsupply)
+save v(outp) v(outn) v(xdut.vtrim) i(vsupply) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.vzr) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid) v(xdut.xopen.xocl.rtp) v(xdut.xopen.xocl.rtn)
 
-* dc levels from power-on
+* dc levels from power-on with the 10 uA mean
 tran 2n 2u
+meas tran fast_dc avg v(xdut.xopen.xocl.tfast) from=1.8u to=2u
+meas tran middle_dc avg v(xdut.xopen.xocl.tmid) from=1.8u to=2u
 meas tran outp_dc avg v(outp) from=1.8u to=2u
 meas tran outn_dc avg v(outn) from=1.8u to=2u
 meas tran trim_dc avg v(xdut.vtrim) from=1.8u to=2u
 meas tran idd_dc avg i(vsupply) from=1.8u to=2u
 let vcm_dc = (outp_dc + outn_dc) / 2
-let offset = (outp_dc - outn_dc) * 1e3
+let error_dc = outp_dc - outn_dc
 set vcm_dc = "$&vcm_dc"
+set error_dc = "$&error_dc"
 set trim_dc = "$&trim_dc"
 set idd_dc = "$&idd_dc"
-set offset = "$&offset"
-
-op
-let vcm_op = (v(outp) + v(outn)) / 2
 let ok_window = ($vcm_dc ge 0.7) & ($vcm_dc le 0.9)
 let ok_trim = ($trim_dc gt 0.1) & ($trim_dc lt vsupply - 0.1)
 let ok_bias = (-$idd_dc gt 2e-3) & (-$idd_dc lt 20e-3)
-let ok_op = abs(vcm_op - $vcm_dc) lt 5e-3
-if ok_window & ok_trim & ok_bias & ok_op
-  echo "operating point good: output common mode $vcm_dc V, vtrim $trim_dc V"
+let ok_powered = ok_window & ok_trim & ok_bias
+let ok_slow = (fast_dc gt vsupply - 0.1) & (middle_dc gt vsupply - 0.1)
+set ok_powered = "$&ok_powered"
+let slow_missing = ok_slow eq 0
+set slow_missing = "$&slow_missing"
+echo "power-on with 10 uA: output common mode $vcm_dc V, outp - outn $error_dc V, vtrim $trim_dc V, supply current $idd_dc A, tfast $&fast_dc V, tmid $&middle_dc V"
+if $ok_powered
+  echo "vcm_v = $vcm_dc"
 else
-  echo "operating point wrong, no figures: output common mode $vcm_dc V (op $&vcm_op), vtrim $trim_dc V, supply current $idd_dc A"
+  echo "powered-on state wrong, no figures"
+  quit
+end
+if $slow_missing
+  echo "the loop is not in its slow state after power-on, no ripple figures"
   quit
 end
 
-* ripple to the output, then the transimpedance on the same grid
-ac dec 20 1meg 1.2g
-let ripple = mag(v(outp) - v(outn))
-set ripple_plot = "$curplot"
-alter @vripple[acmag]=0
-alter @ipd[acmag]=1
-ac dec 20 1meg 1.2g
-let zt = mag(v(outp) - v(outn))
-let referred = {$ripple_plot}.ripple / zt
-meas ac zt_100m find zt at=100meg
-meas ac worst max referred from=1meg to=1g
-meas ac at_1m find referred at=1meg
-meas ac at_1g find referred at=1g
-let in_ua = worst * 1e6
-let in_1m_ua = at_1m * 1e6
-let in_1g_ua = at_1g * 1e6
-let offset_ua = $offset * 1e-3 / zt_100m * 1e6
-echo "in_ua_pk = $&in_ua"
-echo "in_1mhz_ua = $&in_1m_ua"
-echo "in_1ghz_ua = $&in_1g_ua"
-echo "offset_mv = $offset"
-echo "offset_ua = $&offset_ua"
-echo "vcm_v = $vcm_dc"
+alter @rhold_fast[resistance]=1
+alter @rhold_middle[resistance]=1
+set complete = 1
+set in_worst = -1
+set vi_worst = -1
 
-let referred_ua = referred * 1e6
-set wr_singlescale
-set wr_vecnames
-wrdata psrr.txt referred_ua
+* 10 uA first, where the operating point must match the transient
+foreach mean 10 0 100
+  let current = $mean * 1e-6
+  alter @ipd[dc]=$&current
+  alter @ipd[acmag]=0
+  alter @vripple[acmag]=10m
+
+  * a failed operating point becomes a transient one, so the loop's state is checked
+  op
+  let vcm_op = (v(outp) + v(outn)) / 2
+  let error_op = v(outp) - v(outn)
+  * the integrator outputs are read from the zero level, where the correction is nothing
+  let intp_op = v(xdut.xopen.xocl.intp) - v(xdut.xopen.xocl.vzr)
+  let intn_op = v(xdut.xopen.xocl.intn) - v(xdut.xopen.xocl.vzr)
+  let good_op = v(xdut.xopen.good)
+  let trim_op = v(xdut.vtrim)
+  let supply_op = -i(vsupply)
+  let ok_enabled = (vcm_op ge 0.7) & (vcm_op le 0.9) & (trim_op gt 0.1) & (trim_op lt vsupply - 0.1) & (supply_op gt 2e-3) & (supply_op lt 20e-3) & (good_op gt vsupply / 2)
+  let ok_loop = (abs(error_op) lt 10e-3) & (intp_op ge -5e-3) & (intp_op le 0.6) & (intn_op ge -5e-3) & (intn_op le 0.6)
+  let ok_all = ok_enabled & ok_loop
+  if $mean eq 10
+    let ok_all = ok_all & (abs(vcm_op - $vcm_dc) lt 5e-3) & (abs(error_op - $error_dc) lt 1e-3)
+  end
+  set ok_all = "$&ok_all"
+  echo "$mean uA: output common mode $&vcm_op V, outp - outn $&error_op V, intp above the zero level $&intp_op V, intn $&intn_op V, good $&good_op V, vtrim $&trim_op V, supply $&supply_op A"
+  if $ok_all
+    echo "operating point good"
+  else
+    echo "operating point wrong, no figures"
+    if $mean le 10
+      set complete = 0
+    end
+  end
+
+  * ripple to the output and across the v-to-i resistors, whose voltage sets the correction current, then the transimpedance on the same grid
+  if $ok_all
+    ac dec 20 1meg 1.2g
+    let ripple = mag(v(outp) - v(outn))
+    let vi_ripple = mag(v(xdut.xopen.xocl.rtp))
+    let vin_ripple = mag(v(xdut.xopen.xocl.rtn))
+    meas ac vip_worst max vi_ripple from=1meg to=1g
+    meas ac vin_worst max vin_ripple from=1meg to=1g
+    let vi_mv = vip_worst * 1e3
+    let higher = vin_worst gt vip_worst
+    if higher
+      let vi_mv = vin_worst * 1e3
+    end
+    set ripple_plot = "$curplot"
+    alter @vripple[acmag]=0
+    alter @ipd[acmag]=1
+    ac dec 20 1meg 1.2g
+    let zt = mag(v(outp) - v(outn))
+    let referred = {$ripple_plot}.ripple / zt
+    meas ac zt_100m find zt at=100meg
+    meas ac worst max referred from=1meg to=1g
+    meas ac at_1m find referred at=1meg
+    meas ac at_1g find referred at=1g
+    let in_ua = worst * 1e6
+    let in_1m_ua = at_1m * 1e6
+    let in_1g_ua = at_1g * 1e6
+    let vi_mv = {$ripple_plot}.vi_mv
+    echo "in_ua_pk_$mean = $&in_ua"
+    echo "in_1mhz_ua_$mean = $&in_1m_ua"
+    echo "in_1ghz_ua_$mean = $&in_1g_ua"
+    echo "vi_ripple_mv_$mean = $&vi_mv"
+
+    * the output offset, untrimmed before the loop, is now its residual at this mean
+    if $mean eq 10
+      let offset_mv = $error_dc * 1e3
+      let offset_ua = $error_dc / zt_100m * 1e6
+      echo "offset_mv = $&offset_mv"
+      echo "offset_ua = $&offset_ua"
+      let referred_ua = referred * 1e6
+      wrdata psrr.txt referred_ua
+    end
+
+    * the rows take the worse of no mean and the 10 uA mean
+    if $mean le 10
+      let higher = in_ua gt $in_worst
+      if higher
+        set in_worst = "$&in_ua"
+      end
+      let higher = vi_mv gt $vi_worst
+      if higher
+        set vi_worst = "$&vi_mv"
+      end
+    end
+  end
+  destroy all
+end
+
+if $complete
+  echo "in_ua_pk = $in_worst"
+  echo "vi_ripple_mv = $vi_worst"
+else
+  echo "a case gave no figures, so no worst is printed"
+end
 .endc
 .end

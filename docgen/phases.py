@@ -1,8 +1,9 @@
 """Table of the rx runs over the PRBS start, written as doc/phases.md.
 
 Each run of `signoff sim ... rx --at prbs_phase=...` prints the eye about 0 V
-and the bits wrong at 0 V twice, for the light at en + 1 ns and at en + 60 ns.
-A phase's cell holds the smaller eye and the larger count of the two. The
+and the bits wrong at 0 V once for each of the testbench's light timings and
+dark currents. A phase's cell holds the smallest eye and the largest count of
+them. The
 worst phase has the smallest eye over the corners; of equal eyes, the one
 with more wrong bits, then the lower phase.
 """
@@ -28,9 +29,11 @@ def cases(root):
         if phase != int(phase):
             raise wrdata.MeasureError(f"{run['folder']}: not a whole bit: {run[PARAMETER]}")
         phase = int(phase)
-        found.append({"corner": run["corner"], "phase": phase,
-                      "eye": min(runlog.every(run, "eye_0v_pct", 2)),
-                      "errors": int(max(runlog.every(run, "errors_0v", 2)))})
+        eyes = runlog.every(run, "eye_0v_pct")
+        errors = runlog.every(run, "errors_0v", len(eyes))
+        if len(eyes) < 2:
+            raise wrdata.MeasureError(f"{run['folder']}: one record only, the late light is missing")
+        found.append({"corner": run["corner"], "phase": phase, "eye": min(eyes), "errors": int(max(errors))})
     return found
 
 
@@ -70,9 +73,10 @@ testbench. Do not edit it. The figures are from {netlists}, made by:
 
 {listing}
 The PRBS start is the bit of the PRBS7 that arrives with the light, so the pattern that the loop
-acquires on differs from run to run while the light's timing stays the same. Each run has the
-light at en + 1 ns and at en + 60 ns, and each cell gives the worse of the two. Bits are judged
-from 100 ns after the later of `en` and the light, for a slicer at 0 V.
+acquires on differs from run to run while the light's timing stays the same. Each run holds the
+testbench's cases: the light at en + 1 ns, and at en + 60 ns and + 300 ns with 1 uA of dark current
+of either sign and a seeded noise current at `iin`. Each cell gives the worst of them. Bits are
+judged from 100 ns after the later of `en` and the light, for a slicer at 0 V.
 
 ## Eye about 0 V (%)
 

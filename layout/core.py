@@ -13,6 +13,7 @@ TIA_SOURCE = (2.0, 0.30, 16)    # half of xsrca or xsrcb, one in each source row
 TIA_HEAD = (4.0, 0.30, 6)
 TIA_PULL = (0.5, 0.13, 1)
 SINK = (2.0, 0.50, 2)           # xsinkm or xsinkr
+DIODE = (2.0, 0.50, 1)          # xdiodem or xdioder
 TIA_RD = (1.5, 13.5)            # half of xrd, two in parallel
 TIA_RF = (1.0, 4.8)             # half of xrf, two in parallel
 DIODE_CAP = 9.95
@@ -128,15 +129,17 @@ def place(name, params, x, y, transform=db.DTrans.R0):
 class Mos:
     """a MOS PCell with its gate strap, drain strap and source strap or rail stubs"""
 
-    def __init__(self, kind, x, y, size, source="rail", flip=False, rail=1.0):
+    def __init__(self, kind, x, y, size, source="rail", flip=False, rail=1.0, mirror=False):
         finger, length, fingers = size
         self.pitch = length + 0.38
         self.width = fingers * self.pitch + 0.3
         self.height = finger
-        self.x, self.y, self.flip = snap(x), snap(y), flip
+        self.x, self.y, self.flip, self.mirror = snap(x), snap(y), flip, mirror
         self.fingers, self.length = fingers, length
+        transform = {(False, False): db.DTrans.R0, (True, False): db.DTrans.M0,
+                     (False, True): db.DTrans.M90, (True, True): db.DTrans.R180}[flip, mirror]
         place(kind, {"w": um(finger * fingers), "l": um(length), "ng": str(fingers)},
-              x, y, db.DTrans.M0 if flip else db.DTrans.R0)
+              x + (self.width if mirror else 0), y, transform)
 
         h = finger
         first = 0.34 + length / 2
@@ -167,7 +170,7 @@ class Mos:
         return self.y - y if self.flip else self.y + y
 
     def gx(self, x):
-        return self.x + x
+        return self.x + (self.width - x if self.mirror else x)
 
     def box(self, layer, x0, y0, x1, y1):
         rect(layer, self.gx(x0), self.gy(y0), self.gx(x1), self.gy(y1))
@@ -263,9 +266,11 @@ def span(size):
     return size[2] * (size[1] + 0.38) + 0.3
 
 
-# the sinks and pulls share the middle of the input row, mirrored about the axis
+# the sinks, their mirror diodes and the pulls share the middle of the input row, mirrored
+# about the axis, each diode outside its own sink
 SINK_X = (GAP + span(SINK)) / 2
-PULL_X = SINK_X + (span(SINK) + span(TIA_PULL)) / 2 + GAP
+DIODE_X = SINK_X + (span(SINK) + span(DIODE)) / 2 + GAP
+PULL_X = DIODE_X + (span(DIODE) + span(TIA_PULL)) / 2 + GAP
 B_COLUMN = PULL_X + (span(TIA_PULL) + span(TIA_INPUT)) / 2 + GAP
 A_COLUMN = B_COLUMN + span(TIA_INPUT) + GAP
 columns = (-A_COLUMN, -B_COLUMN, B_COLUMN, A_COLUMN)
@@ -273,11 +278,29 @@ Y_IN = 6.0
 in_a1, in_b1, pull_b, sink_m, sink_r, pull_a, in_b2, in_a2 = line("nmos", Y_IN, [
     (-A_COLUMN, TIA_INPUT), (-B_COLUMN, TIA_INPUT), (-PULL_X, TIA_PULL), (-SINK_X, SINK),
     (SINK_X, SINK), (PULL_X, TIA_PULL), (B_COLUMN, TIA_INPUT), (A_COLUMN, TIA_INPUT)])
+diode_m = Mos("nmos", -DIODE_X - span(DIODE) / 2, Y_IN, DIODE)
+diode_r = Mos("nmos", DIODE_X - span(DIODE) / 2, Y_IN, DIODE, mirror=True)
+
+
+def tie_diode(diode, sink):
+    # drain strip up into the diode's gate strap, and that strap across to the sink's
+    drain = diode.strips[1]
+    top_y = diode.height + 0.48
+    diode.box("m1", drain - 0.08, diode.height / 2, drain + 0.08, top_y)
+    diode.box("m1", diode.gate[0], diode.height + 0.22, drain + 0.08, top_y)
+    rect("m1", diode.gx(diode.gate[0]), diode.gy(diode.height + 0.22), sink.at(0.5), diode.gy(top_y))
+
+
+tie_diode(diode_m, sink_m)
+tie_diode(diode_r, sink_r)
 
 # gate tracks: each input between a sink gate and the other input, en_b and vbp kept
 # away from both because they carry supply ripple
 gate_line = Y_IN + TIA_INPUT[0] + 0.48
-y_ocp, y_iin, y_rin, y_ocn, y_enb, y_vbp = (gate_line + 0.6 + 0.8 * k for k in range(6))
+y_iin, y_rin, y_ocn, y_enb, y_vbp = (gate_line + 1.4 + 0.8 * k for k in range(5))
+# ocp runs about 11 um further beside iin than ocn beside rin, so it sits lower, further
+# from iin, which evens out the two sink gates' coupling to their inputs
+y_ocp = gate_line + 0.35
 Y_SRC = y_vbp + 0.6 + 0.48 + TIA_HEAD[0]
 x_head_a = A_COLUMN + (span(TIA_SOURCE) + span(TIA_HEAD)) / 2 + GAP
 head_b, head_a, src_a1, src_b1, src_b2, src_a2 = line("pmos", Y_SRC, [
@@ -368,9 +391,9 @@ def resistor_group(center, y, size, nets):
 
 y_pair_tap = y_vt + 0.8
 Y_RES = y_pair_tap + 2.2
-tap("ptap1", -x_head_a - 4.5, 31.0, y_pair_tap)
+tap("ptap1", -x_head_a - 4.5, A_COLUMN + 5.1, y_pair_tap)
 rd = resistor_group(-A_COLUMN - 0.98, Y_RES, TIA_RD, ["a", "b", "b", "a"])
-rf = resistor_group(22.5, Y_RES, TIA_RF, ["a", "b", "b", "a"])
+rf = resistor_group(A_COLUMN - 3.4, Y_RES, TIA_RF, ["a", "b", "b", "a"])
 y_top_a, y_top_b = Y_RES + TIA_RD[1] + 1.2, Y_RES + TIA_RD[1] + 2.0
 y_fb_a, y_fb_b = Y_RES + TIA_RF[1] + 1.2, Y_RES + TIA_RF[1] + 2.0
 

@@ -2,16 +2,20 @@
 
 Each record X.txt (time, v(outp), v(outn)) comes with X.timing, written by the
 deck, which gives the start of bit 0 of the pattern (first_bit), the rising
-edge of en (enable), the light's arrival (light) and the number of bits to
-judge (judged_bits). Bits are judged from a settling time after the later of
-enable and light. The sampling delay is searched over one bit and a latency of
-up to a few bits, separately for each threshold.
+edge of en (enable), the light's arrival (light), the dark current at iin
+(dark) and the number of bits to judge (judged_bits). Bits are judged from a
+settling time after the later of enable and light. The sampling delay is
+searched over one bit and a latency of up to a few bits, separately for each
+threshold.
 
 At mid-eye the threshold is the output's mean over the judged bits and the
 opening is the lowest one less the highest zero. For a slicer at 0 V the
 opening is twice the smaller of the lowest one and minus the highest zero.
 Both are given over the swing (mean of ones less mean of zeros). The mid-eye
-figures are printed for the first record only.
+figures are printed for the first record only, the figures at 0 V for each
+record in order, and with more than one record the worst of them: the most
+bits wrong at 0 V, then the smallest eye about 0 V, with its light delay after
+enable and its dark current. A suffix, where given, is added to every name.
 """
 
 import argparse
@@ -26,7 +30,7 @@ import numpy as np
 from meas import wrdata
 from meas.prbs import PATTERNS, RUN_LENGTH, runs
 
-TIMING = ("first_bit", "enable", "light", "judged_bits")
+TIMING = ("first_bit", "enable", "light", "dark", "judged_bits")
 LINE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -128,12 +132,17 @@ FIRST = ("eye_pct", "errors", "delay_ps", "swing_mv", "bits")
 EVERY = ("eye_0v_pct", "errors_0v", "centre_mv")
 
 
+def worst(results):
+    return max(results, key=lambda result: (result["errors_0v"], -result["eye_0v_pct"]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("records", nargs="+", help="X.txt, each with its X.timing")
     parser.add_argument("--pattern", choices=sorted(PATTERNS), default="prbs7")
     parser.add_argument("--period", type=float, default=200e-12)
     parser.add_argument("--settle", type=float, default=100e-9, help="from the later of enable and light (s)")
+    parser.add_argument("--suffix", default="", help="added to every printed name")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -147,17 +156,28 @@ def main(argv=None):
                              timing["judged_bits"], args.settle)
             bits = PATTERNS[args.pattern](int(indices[-1]) + 1)
             signal = columns["v(outp)"] - columns["v(outn)"]
-            results.append(evaluate(columns["time"], signal, bits, timing["first_bit"], args.period,
-                                    indices=indices, long_runs=args.pattern == "runs"))
+            result = evaluate(columns["time"], signal, bits, timing["first_bit"], args.period,
+                              indices=indices, long_runs=args.pattern == "runs")
+            result.update(light_ns=(timing["light"] - timing["enable"]) * 1e9, dark_ua=timing["dark"] * 1e6)
+            results.append(result)
     except (wrdata.MeasureError, ValueError) as error:
         print(f"eye: {error}", file=sys.stderr)
         return 1
 
+    def show(name, value):
+        print(f"{name}{args.suffix} = {value:.6g}")
+
     for name in FIRST:
-        print(f"{name} = {results[0][name]:.6g}")
+        show(name, results[0][name])
     for result in results:
         for name in EVERY + (("droop_pct",) if "droop_pct" in result else ()):
-            print(f"{name} = {result[name]:.6g}")
+            show(name, result[name])
+    if len(results) > 1:
+        bad = worst(results)
+        show("errors_0v_worst", bad["errors_0v"])
+        show("eye_0v_worst_pct", bad["eye_0v_pct"])
+        show("worst_light_ns", bad["light_ns"])
+        show("worst_dark_ua", bad["dark_ua"])
     return 0
 
 

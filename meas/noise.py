@@ -3,7 +3,8 @@
 Reads the `print all` listing of ngspice's noise summary plot, where each device
 has its integrated output noise (V rms) as onoise_total_<device> and each of its
 sources as onoise_total_<device>_<source>. A share is the block's noise power over
-the total; the device powers must add up to the total.
+the total; the device powers must add up to the total. With several listings,
+one a photocurrent mean, each figure name ends in that listing's label.
 """
 
 import argparse
@@ -23,6 +24,7 @@ GROUPS = [
     ("postamp", CORE + "xpost."),
     ("bias", "xdut.xopen.xbias."),
     ("startup", "xdut.xopen.xstartup."),
+    ("offset_loop", "xdut.xopen.xocl."),
     ("coils", "xdut.xopen.xl"),
     ("photodiode", "xpd."),
     ("load", "xload."),
@@ -143,20 +145,31 @@ def shares(total, entries, tolerance=0.05, core=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("listing")
+    parser.add_argument("listings", nargs="+")
+    parser.add_argument("--labels", help="one label a listing, comma-separated, appended to its figure names")
     parser.add_argument("--netlist", help="cells netlist of the run, for a flat extracted core")
     args = parser.parse_args(argv)
+    labels = args.labels.split(",") if args.labels else [None]
+    if len(labels) != len(args.listings):
+        print(f"noise: {len(args.listings)} listings and {len(labels) if args.labels else 'no'} labels",
+              file=sys.stderr)
+        return 1
+
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    found = []
     try:
         core = core_groups(folder / args.netlist) if args.netlist else None
-        result, largest, largest_pct = shares(*read(folder / args.listing), core=core)
+        for listing, label in zip(args.listings, labels):
+            found.append((label, *shares(*read(folder / listing), core=core)))
     except MeasureError as error:
         print(f"noise: {error}", file=sys.stderr)
         return 1
-    for group, pct in result.items():
-        print(f"share_{group}_pct = {pct:.4g}")
-    print(f"largest device: {largest}")
-    print(f"share_largest_device_pct = {largest_pct:.4g}")
+    for label, result, largest, largest_pct in found:
+        suffix = f"_{label}" if label else ""
+        for group, pct in result.items():
+            print(f"share_{group}_pct{suffix} = {pct:.4g}")
+        print(f"largest device{f' ({label})' if label else ''}: {largest}")
+        print(f"share_largest_device_pct{suffix} = {largest_pct:.4g}")
     return 0
 
 

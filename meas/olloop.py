@@ -1,10 +1,15 @@
-"""Phase margin of the offset loop in each of its states, by Tian's method.
+"""Phase margin of the offset loop in each held state and photocurrent mean, by Tian's method.
 
-Each state has a voltage-run and a current-run record, as for meas.loop. The
-margin at a crossover is 180 degrees plus the loop's phase there, brought into
-(-180, 180], so a phase that has wrapped past -180 degrees, or a lead that
+Each case (a state at a mean) has a voltage-run and a current-run record,
+olloop_<state>_<mean>_v.txt and olloop_<state>_<mean>_i.txt, as for meas.loop.
+The margin at a crossover is 180 degrees plus the loop's phase there, brought
+into (-180, 180], so a phase that has wrapped past -180 degrees, or a lead that
 reaches +180, gives a small or negative margin. Of several crossovers the
-smallest margin is taken.
+smallest margin is taken, and pm_deg is the smallest over every case.
+
+The states are given fastest first. At each mean the highest crossover must
+fall from one state to the next; if it does not, the sources that hold the
+states have not reached the timers, and no margin is printed.
 """
 
 import argparse
@@ -39,36 +44,63 @@ def margins(frequency, gain):
     return found
 
 
+def measure(folder, case, current="probe_current", node="probe_voltage"):
+    """Worst margin, its crossover, the highest crossover and the gain in dB at the lowest frequency."""
+    run_1 = wrdata.read(folder / f"olloop_{case}_v.txt", ["frequency", current, node])
+    run_2 = wrdata.read(folder / f"olloop_{case}_i.txt", ["frequency", current, node])
+    if len(run_1["frequency"]) != len(run_2["frequency"]) or \
+            not np.allclose(run_1["frequency"], run_2["frequency"]):
+        raise wrdata.MeasureError(f"{case}: the two runs have different frequencies")
+    gain = loop.tian(run_1[current], run_1[node], run_2[current], run_2[node])
+    found = margins(np.real(run_1["frequency"]), gain)
+    margin, crossover = min(found)
+    return {"margin": margin, "crossover": crossover, "highest": max(frequency for _, frequency in found),
+            "dc_gain_db": float(20 * np.log10(abs(gain[0])))}
+
+
+def out_of_order(results, states, means):
+    """Means at which the highest crossover does not fall from each state to the next."""
+    wrong = []
+    for mean in means:
+        highest = [results[f"{state}_{mean}"]["highest"] for state in states]
+        if any(later >= earlier for earlier, later in zip(highest, highest[1:])):
+            wrong.append(mean)
+    return wrong
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("pairs", nargs="+", help="voltage-run and current-run records, in pairs, one pair a state")
-    parser.add_argument("--current", default="probe_current")
-    parser.add_argument("--node", default="probe_voltage", help="v(y), the forward side")
+    parser.add_argument("states", nargs="+", help="held states, fastest first")
+    parser.add_argument("--means", default="0,10,100", help="photocurrent means in uA, as in the record names")
     args = parser.parse_args(argv)
-    if len(args.pairs) % 2:
-        print("olloop: records must come in pairs", file=sys.stderr)
+    means = [mean for mean in args.means.split(",") if mean]
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    results, failed = {}, []
+    for state in args.states:
+        for mean in means:
+            case = f"{state}_{mean}"
+            try:
+                results[case] = measure(folder, case)
+            except wrdata.MeasureError as error:
+                failed.append(case)
+                print(f"olloop: {error}", file=sys.stderr)
+    for case, result in results.items():
+        print(f"pm_deg_{case} = {result['margin']:.6g}")
+        print(f"ugf_mhz_{case} = {result['crossover'] / 1e6:.6g}")
+        print(f"dc_gain_db_{case} = {result['dc_gain_db']:.6g}")
+    if failed:
+        print(f"olloop: no margin for {', '.join(failed)}", file=sys.stderr)
         return 1
 
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    results = []
-    try:
-        for first, second in zip(args.pairs[::2], args.pairs[1::2]):
-            run_1 = wrdata.read(folder / first, ["frequency", args.current, args.node])
-            run_2 = wrdata.read(folder / second, ["frequency", args.current, args.node])
-            if len(run_1["frequency"]) != len(run_2["frequency"]) or \
-                    not np.allclose(run_1["frequency"], run_2["frequency"]):
-                raise wrdata.MeasureError(f"{first}, {second}: the two runs have different frequencies")
-            gain = loop.tian(run_1[args.current], run_1[args.node], run_2[args.current], run_2[args.node])
-            frequency = np.real(run_1["frequency"])
-            margin, crossover = min(margins(frequency, gain))
-            results.append((margin, crossover, 20 * np.log10(abs(gain[0]))))
-    except wrdata.MeasureError as error:
-        print(f"olloop: {error}", file=sys.stderr)
+    wrong = out_of_order(results, args.states, means)
+    if wrong:
+        print(f"olloop: the crossover does not fall from {' to '.join(args.states)} at "
+              f"{', '.join(wrong)} uA; the states are not held", file=sys.stderr)
         return 1
-    for margin, crossover, dc_gain in results:
-        print(f"pm_deg = {margin:.6g}")
-        print(f"ugf_mhz = {crossover / 1e6:.6g}")
-        print(f"dc_gain_db = {dc_gain:.6g}")
+    worst = min(results, key=lambda case: results[case]["margin"])
+    print(f"worst case: {worst}")
+    print(f"pm_deg = {results[worst]['margin']:.6g}")
     return 0
 
 

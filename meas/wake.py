@@ -5,7 +5,8 @@ slides along the record, the output's mean is the offset and the tone's
 fitted amplitude is the gain. The final values are the averages over the
 last stretch of the run, which must agree with the stretch before it, so a run
 that is still settling gives no figure. The wake-up time ends with the last
-window that misses 0.5 dB of final gain or 10 mV of final offset.
+window that misses 0.5 dB of final gain or 10 mV of final offset. Against a
+budget, the margin (budget less wake-up time) is printed as well.
 """
 
 import argparse
@@ -89,6 +90,7 @@ def main(argv=None):
     parser.add_argument("--tone", type=float, default=100e6)
     parser.add_argument("--final", type=float, default=200e-9, help="span of the final values (s)")
     parser.add_argument("--last", action="store_true", help="time from the last rising edge of enable")
+    parser.add_argument("--budget", type=float, help="wake-up budget (s), for budget_margin_ns")
     args = parser.parse_args(argv)
 
     path = Path(os.environ.get("SIGNOFF_DIR", ".")) / args.data
@@ -101,6 +103,8 @@ def main(argv=None):
         return 1
     for name in ("t_ns", "offset_mv", "gain_mv"):
         print(f"{name} = {result[name]:.6g}")
+    if args.budget is not None:
+        print(f"budget_margin_ns = {args.budget * 1e9 - result['t_ns']:.6g}")
     return 0
 
 

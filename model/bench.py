@@ -56,13 +56,14 @@ def fit(header, cells, folder, root):
     blocks.fit_supply(folder, params)
     blocks.fit_noise(folder, params, devices)
 
-    # tracking at no light for the high-pass corner, and with the PRBS mean for the residual
-    blocks.simulate(blocks.loop_deck(header, cells, root, devices), "loop_block.sp", folder)
-    params["loop"] = blocks.fit_loop(folder, devices)
-    blocks.simulate(blocks.loop_deck(header, cells, root, devices, PRBS_HIGH / 2, "loop_mean"),
+    # the slow state at no light for the high-pass corner, and with the PRBS mean for the residual
+    ocl = blocks.ocl_devices(root / "cells" / "ocl.spice")
+    blocks.simulate(blocks.loop_deck(header, cells, root, devices, ocl), "loop_block.sp", folder)
+    params["loop"] = blocks.fit_loop(folder, devices, ocl)
+    blocks.simulate(blocks.loop_deck(header, cells, root, devices, ocl, PRBS_HIGH / 2, "loop_mean"),
                     "loop_mean_block.sp", folder)
-    params["loop_mean"] = blocks.fit_loop(folder, devices, "loop_mean")
-    params["ocl_areas"] = blocks.ocl_areas(root / "cells" / "ocl.spice")
+    params["loop_mean"] = blocks.fit_loop(folder, devices, ocl, "loop_mean")
+    params["loop_sense_offset"], _ = blocks.loop_offset(params["loop_mean"], ocl)
 
     op = blocks.read_op(folder, devices)
     params["i_m1"] = op[("m1", "main", "ids")]
@@ -87,13 +88,14 @@ def transistors(header, cells, folder, root):
         "f_low_mhz": network.low_corner(frequency, magnitude) / 1e6}
 
 
-def offset_loop(params, mean=10e-6, run_bits=72):
+def offset_loop(params, input_offset, mean=10e-6, run_bits=72):
+    """Slow state: f_low at no light, the residual with the mean and 4 sigma of input offset."""
     frequency = np.logspace(2, 8.5, 600)
     transimpedance = receiver.response(frequency, params)
-    f_low = loop.high_pass_corner(frequency, params["loop"], transimpedance)
+    f_low = loop.state_high_pass_corner(frequency, params["loop"], transimpedance)
     z_dc = abs(transimpedance[0])
-    sigma, _ = loop.sense_offset(params["loop_mean"], params["ocl_areas"], blocks.MISMATCH)
-    leftover = loop.residual(params["loop_mean"], z_dc, mean, sigma)
+    sigma = params["loop_sense_offset"]
+    leftover = loop.state_residual(params["loop_mean"], z_dc, mean, 4 * input_offset, sigma)
     return {"f_low_mhz": f_low / 1e6, "droop_pct": 100 * loop.droop(f_low, run_bits * BIT_PERIOD),
             "leftover_ua": leftover["leftover_ua"], "loop_dc_gain": leftover["loop_dc_gain"],
             "residual_sigma_ua": leftover["offset_sigma_ua"], "sense_offset_mv": sigma * 1e3}
@@ -117,7 +119,7 @@ def main():
         ripple = receiver.ripple(params)
         offset = receiver.offset(params, blocks.mismatch(devices))
         eye = model_eye(params)
-        tracking = offset_loop(params)
+        tracking = offset_loop(params, offset["in_ua"] * 1e-6)
     except (network.ModelError, wrdata.MeasureError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -153,7 +155,11 @@ def main():
         "sense_offset_mv": tracking["sense_offset_mv"],
         "loop_dc_gain": tracking["loop_dc_gain"],
         "loop_sense_pole_mhz": params["loop"]["wp"] / (2 * np.pi) / 1e6,
-        "sink_gm_us": params["loop"]["gs"] * 1e6,
+        "loop_gm_us": params["loop"]["gm"] * 1e6,
+        "loop_leak_ns": params["loop"]["leak"] * 1e9,
+        "loop_n_over_r_ma_per_v": params["loop"]["n"] / params["loop"]["r"] * 1e3,
+        "mirror_ratio": params["loop"]["n"],
+        "sink_gm_us": params["loop"]["sink_gm"] * 1e6,
         "gm_ms": params["gm"] * 1e3,
         "go_ms": params["go"] * 1e3,
         "loop_gain": params["gm"] / params["go"],

@@ -132,12 +132,31 @@ def block_deck(header, cells, root, devices):
 
 LOOP_CORE = "xdut.xcore."
 LOOP_BLOCK = "xdut.xocl."
-# the devices of the loop block whose mismatch sets the residual offset, a pair of each
-OCL_ROLES = {"pair": ("xtp", "xtn"), "load": ("xtlp", "xtln"), "mirror": ("xtop", "xton"), "pull": ("xpullp", "xpulln")}
+# a state is held by the levels of the loop block's two timer capacitors (tfast, tmid)
+STATES = {"fast": ("0", "0"), "middle": ("{vdd}", "0"), "slow": ("{vdd}", "{vdd}")}
+# the integrator capacitors, virtual node to output, a pair
+INTEGRATOR = ("xcip", "xcin")
+# the slow transconductor's pair, and the devices that put current on the integrators' virtual
+# nodes in the slow state: the devices whose threshold step counts, and those whose gm turns
+# that step into node current, a pair of each
+OCL_PAIR = ("xsa", "xsb")
+OCL_CURRENTS = {
+    "load": (("xsla", "xslb"), ("xs1p", "xs3p")),
+    "push": (("xs1p", "xs3p"), ("xs1p", "xs3p")),
+    "pull_copy": (("xs2p", "xs4p"), ("xs2p", "xs4p")),
+    "pull_diode": (("xs2n", "xs4n"), ("xs1n", "xs3n")),
+    "pull": (("xs1n", "xs3n"), ("xs1n", "xs3n")),
+    "mode_pull": (("xcp1", "xcp2"), ("xcp1", "xcp2")),
+    "mode_push": (("xcu1", "xcu2"), ("xcu1", "xcu2")),
+}
+# the correction chain's gain is read where it is flat, well below the fast state's crossover
+CHAIN_BAND = (100.0, 100e3)
 LOOP_FIXTURE = """\
 xdut iin iin rin rin vtrim vtrim ocp ocp ocn ocn sp sn outp outn en ibias vdd 0 durmast_tia_open
 vsense_p sp outp dc 0 ac 0.5
 vsense_n sn outn dc 0 ac 0.5 180
+vstate_fast {block}tfast 0 dc {fast}
+vstate_mid {block}tmid 0 dc {middle}
 xload outp outn vdd_la 0 la_load
 xpd pdsrc iin 0 photodiode
 ipd 0 pdsrc dc {mean}
@@ -150,72 +169,152 @@ rbias_shunt bias_supply ibias 10meg
 """
 
 
-def ocl_name(role, instance):
-    model = "sg13_lv_pmos" if role in ("load", "mirror") else "sg13_lv_nmos"
-    return f"@n.{LOOP_BLOCK}{instance}.n{model}"
+def ocl_devices(path):
+    """Model and gate area (um2) of each MOS of the loop block, and each capacitor's value."""
+    cells = netlist.subcircuits([path])
+    if "ocl" not in cells:
+        raise ModelError(f"{path}: no subcircuit ocl")
+    found = {}
+    for words in cells["ocl"]["lines"]:
+        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
+        plain = [word.lower() for word in words if "=" not in word]
+        if "w" not in parameters or "l" not in parameters:
+            continue
+        area = netlist.value(parameters["w"]) * netlist.value(parameters["l"]) * 1e12
+        if "cap_cmim" in plain:
+            # the kit's area capacitance, nominal; the model needs only its ratio to gm_T
+            found[plain[0]] = {"model": "cap_cmim", "capacitance": area * 1.5e-15}
+        elif any(model in plain for model in ("sg13_lv_nmos", "sg13_lv_pmos")):
+            model = "sg13_lv_nmos" if "sg13_lv_nmos" in plain else "sg13_lv_pmos"
+            found[plain[0]] = {"model": model, "area": area}
+    wanted = set(INTEGRATOR) | set(OCL_PAIR)
+    for thresholds, gms in OCL_CURRENTS.values():
+        wanted |= set(thresholds) | set(gms)
+    missing = sorted(name for name in wanted if name not in found)
+    if missing:
+        raise ModelError(f"{path}: no {' '.join(missing)} in ocl")
+    return found
 
 
-def loop_deck(header, cells, root, devices, mean=0.0, name="loop"):
-    """The loop block in place, driven at its sense inputs with the loop closed at dc.
+def ocl_name(instance, ocl):
+    return f"@n.{LOOP_BLOCK}{instance}.n{ocl[instance]['model']}"
 
-    The photocurrent's mean sets the sinks' operating point, and so their transconductance.
+
+def ocl_instances():
+    names = list(OCL_PAIR)
+    for thresholds, gms in OCL_CURRENTS.values():
+        names += [name for name in thresholds + gms if name not in names]
+    return names
+
+
+def loop_deck(header, cells, root, devices, ocl, mean=0.0, name="loop", state="slow"):
+    """The loop block in place with a state held, driven at its sense inputs with the loop closed at dc.
+
+    The block's gain is read from the sense inputs to the integrators' outputs, and the
+    correction chain's from there to the sink gates.
     """
+    fast, middle = STATES[state]
     control = [".control", "set num_threads=1", "option method=gear reltol=1e-4",
                "set wr_singlescale", "set wr_vecnames", POWER_ON]
     for device in devices:
         if device["role"] == "sink":
             control.append(f"print {mos_name(device, LOOP_CORE)}[gm] {mos_name(device, LOOP_CORE)}[ids] >> {name}_op.txt")
-    for role, instances in OCL_ROLES.items():
-        for instance in instances:
-            device = ocl_name(role, instance)
-            control.append(f"print {device}[gm] {device}[ids] >> {name}_op.txt")
+    for instance in ocl_instances():
+        control.append(f"print {ocl_name(instance, ocl)}[gm] {ocl_name(instance, ocl)}[ids] >> {name}_op.txt")
     control += ["ac dec 20 100 100meg",
                 "let sense = v(sp) - v(sn)",
+                f"let integ = v({LOOP_BLOCK}intp) - v({LOOP_BLOCK}intn)",
                 "let gates = v(ocp) - v(ocn)",
-                f"wrdata {name}_block.txt sense gates",
+                f"wrdata {name}_block.txt sense integ gates",
                 ".endc", ".end"]
+    fixture = LOOP_FIXTURE.format(block=LOOP_BLOCK, fast=fast, middle=middle, vdd="{vdd}", mean=f"{mean:g}")
     lines = ["durmast-tia model: offset loop block", includes(header, cells, root),
-             f".include {root / 'benches' / 'pd.spice'}", LOOP_FIXTURE.format(vdd="{vdd}", mean=f"{mean:g}")]
+             f".include {root / 'benches' / 'pd.spice'}", fixture]
     return "\n".join(lines + control) + "\n"
 
 
-def fit_loop(folder, devices, name="loop"):
-    from model import loop
-    data = wrdata.read(Path(folder) / f"{name}_block.txt", ["frequency", "sense", "gates"])
-    frequency = data["frequency"].real
-    params = loop.fit_integrator(frequency, data["gates"] / data["sense"])
+def read_printed(path):
     values = {}
-    for line in (Path(folder) / f"{name}_op.txt").read_text().splitlines():
+    for line in Path(path).read_text().splitlines():
         if "=" in line:
             label, _, number = line.partition("=")
             try:
                 values[label.strip().lower()] = float(number)
             except ValueError:
-                raise ModelError(f"{name}_op.txt: unreadable line {line!r}") from None
+                raise ModelError(f"{Path(path).name}: unreadable line {line!r}") from None
+    return values
+
+
+def fit_loop(folder, devices, ocl, name="loop"):
+    """The held state's loop parameters and the operating point of the devices that set its offset."""
+    from model import loop
+    data = wrdata.read(Path(folder) / f"{name}_block.txt", ["frequency", "sense", "integ", "gates"])
+    frequency = data["frequency"].real
+    values = read_printed(Path(folder) / f"{name}_op.txt")
+
+    def printed(key):
+        key = key.lower()
+        if key not in values:
+            raise ModelError(f"{name}_op.txt: no {key}")
+        return abs(values[key])
+
     sums = {"main": [0.0, 0.0], "replica": [0.0, 0.0]}
     for device in devices:
-        if device["role"] != "sink":
-            continue
-        for index, quantity in enumerate(("gm", "ids")):
-            key = f"{mos_name(device, LOOP_CORE)}[{quantity}]".lower()
-            if key not in values:
-                raise ModelError(f"{name}_op.txt: no {key}")
-            sums[device["side"]][index] += abs(values[key])
-    for role, instances in OCL_ROLES.items():
-        for quantity in ("gm", "ids"):
-            found = []
-            for instance in instances:
-                key = f"{ocl_name(role, instance)}[{quantity}]".lower()
-                if key not in values:
-                    raise ModelError(f"{name}_op.txt: no {key}")
-                found.append(abs(values[key]))
-            params[f"{role}_{quantity}"] = float(np.mean(found))
+        if device["role"] == "sink":
+            for index, quantity in enumerate(("gm", "ids")):
+                sums[device["side"]][index] += printed(f"{mos_name(device, LOOP_CORE)}[{quantity}]")
     # a gate difference v moves each sink by half of it
-    params["gs"] = (sums["main"][0] + sums["replica"][0]) / 2
-    params["i_sink_main"], params["i_sink_replica"] = sums["main"][1], sums["replica"][1]
-    if params["gs"] <= 0:
+    sink_gm = (sums["main"][0] + sums["replica"][0]) / 2
+    if sink_gm <= 0:
         raise ModelError("the sinks have no transconductance")
-    return params
+
+    chain = data["gates"] / data["integ"]
+    chosen = (frequency >= CHAIN_BAND[0]) & (frequency <= CHAIN_BAND[1])
+    if chosen.sum() < 3:
+        raise ModelError(f"fewer than three points of the correction chain from {CHAIN_BAND[0]:g} to {CHAIN_BAND[1]:g} Hz")
+    if not np.all(np.abs(np.angle(chain[chosen])) < np.radians(20)):
+        raise ModelError("the correction chain is not a positive gain below 100 kHz")
+    n_over_r = sink_gm * float(np.median(np.abs(chain[chosen])))
+
+    n = mirror_ratio(devices)
+    capacitance = float(np.mean([ocl[instance]["capacitance"] for instance in INTEGRATOR]))
+    state = loop.fit_state(frequency, data["integ"] / data["sense"], capacitance, n, n / n_over_r)
+    state["sink_gm"] = sink_gm
+    state["i_sink_main"], state["i_sink_replica"] = sums["main"][1], sums["replica"][1]
+    for instance in ocl_instances():
+        state[f"{instance}_gm"] = printed(f"{ocl_name(instance, ocl)}[gm]")
+    return state
+
+
+def mirror_ratio(devices):
+    """Sink to diode width at equal length, the same on both sides."""
+    ratios = []
+    for side in ("main", "replica"):
+        widths = {}
+        for role in ("sink", "diode"):
+            chosen = [device for device in devices if device["role"] == role and device["side"] == side]
+            lengths = {round(netlist.value(device["parameters"]["l"]) * 1e9) for device in chosen}
+            if len(lengths) != 1:
+                raise ModelError(f"the {side} {role} devices have lengths {sorted(lengths)} nm")
+            widths[role] = (sum(netlist.value(device["parameters"]["w"]) for device in chosen), lengths.pop())
+        if widths["sink"][1] != widths["diode"][1]:
+            raise ModelError(f"the {side} sink and diode differ in length")
+        ratios.append(widths["sink"][0] / widths["diode"][0])
+    if abs(ratios[0] - ratios[1]) > 0.01 * ratios[0]:
+        raise ModelError(f"the mirror ratios differ between the sides: {ratios[0]:.3g} and {ratios[1]:.3g}")
+    return float(np.mean(ratios))
+
+
+def loop_offset(state, ocl):
+    """Offset sigma at the sense inputs of a held state, from the loop block's drawn areas."""
+    from model import loop
+    pair_sigma = MISMATCH["nmos_vt"] / np.sqrt(np.mean([ocl[instance]["area"] for instance in OCL_PAIR]))
+    currents = {}
+    for group, (thresholds, gms) in OCL_CURRENTS.items():
+        sigma = np.mean([MISMATCH[("nmos_vt" if ocl[instance]["model"] == "sg13_lv_nmos" else "pmos_vt")]
+                         / np.sqrt(ocl[instance]["area"]) for instance in thresholds])
+        currents[group] = sigma * np.mean([state[f"{instance}_gm"] for instance in gms])
+    return loop.block_offset(pair_sigma, currents, state["gm"])
 
 
 def coil_deck(header, inductances):
@@ -404,25 +503,6 @@ def read_op(folder, devices):
             index = (device["role"], device["side"], quantity)
             sums[index] = sums.get(index, 0.0) + abs(values[key])
     return sums
-
-
-def ocl_areas(path):
-    """Gate area of one device of each of the loop block's roles, from its schematic, in um2."""
-    cells = netlist.subcircuits([path])
-    if "ocl" not in cells:
-        raise ModelError(f"{path}: no subcircuit ocl")
-    sizes = {}
-    for words in cells["ocl"]["lines"]:
-        parameters = dict(word.lower().split("=", 1) for word in words[1:] if "=" in word)
-        if "w" in parameters and "l" in parameters:
-            sizes[words[0].lower()] = netlist.value(parameters["w"]) * netlist.value(parameters["l"]) * 1e12
-    areas = {}
-    for role, instances in OCL_ROLES.items():
-        missing = [instance for instance in instances if instance not in sizes]
-        if missing:
-            raise ModelError(f"{path}: no {' '.join(missing)} in ocl")
-        areas[role] = float(np.mean([sizes[instance] for instance in instances]))
-    return areas
 
 
 def area(devices, role, side):

@@ -1,17 +1,19 @@
 """The offset loop around the receiver: its high-pass corner, droop and residual offset.
 
-The loop block turns the sensed output difference into a difference of sink gate
-voltages. In tracking it is an integrator with a finite gain and the sense pole,
+The loop corrects in the current domain, at a rate set by a held state. The state's
+transconductor gm_T(s) charges the integrator capacitor C, which leaks through G, and the
+V-to-I pushes V/R into each mirror diode, which its sink copies N times onto the TIA input,
+where the receiver's transimpedance Z(s) brings it back to the output:
 
-    H(s) = A0 / ((1 + s/w0) (1 + s/wp)),
+    T(s) = gm_T(s) / (s C + G) x N / R x Z(s),    gm_T(s) = gm_T / (1 + s/wp).
 
-and the sinks turn the gate difference into a current difference gs times it, which the
-receiver's transimpedance Z(s) brings back to the output. The loop gain is
+Around a flat transimpedance Z0, with K = gm_T N Z0 / R, the closed-loop transimpedance is
+Z0 (s C + G) / (s C + G + K), so
 
-    T(s) = gs Z(s) H(s),
+    f_low = sqrt((G + K)^2 - 2 G^2) / (2 pi C),    T(0) = K / G,
 
-and the closed-loop transimpedance Z(s) / (1 + T(s)) has the high-pass corner f_low.
-The fast paths of the loop block are silent at zero error and so are not in H.
+and the mean and the input offset leave (mean + offset) / (1 + T(0)) at the input. The block
+run gives the integrator as A0 / ((1 + s/w0)(1 + s/wp)), that is gm_T = A0 w0 C and G = w0 C.
 """
 
 import numpy as np
@@ -60,47 +62,94 @@ def fit_integrator(frequency, transfer, low=100.0, high=3e6):
     return {"a0": float(a0), "w0": float(w0), "wp": float(wp)}
 
 
-def loop_gain(frequency, params, transimpedance):
-    s = 2j * np.pi * np.asarray(frequency, dtype=float)
-    return params["gs"] * transimpedance * integrator(s, params["a0"], params["w0"], params["wp"])
-
-
-def closed(frequency, params, transimpedance):
-    return transimpedance / (1 + loop_gain(frequency, params, transimpedance))
-
-
-def high_pass_corner(frequency, params, transimpedance):
-    magnitude = 20 * np.log10(np.abs(closed(frequency, params, transimpedance)))
-    return network.low_corner(frequency, magnitude)
-
-
 def droop(f_low, duration):
     """Share of the half swing lost over a run of one level, first-order tracking."""
     return 1 - np.exp(-2 * np.pi * f_low * duration)
 
 
-def residual(params, z_dc, mean_current, sense_offset_sigma):
-    """Input-referred residual offset: the loop block's offset over Z, and the mean's leftover."""
-    loop_dc = params["gs"] * z_dc * params["a0"]
-    return {"offset_sigma_ua": sense_offset_sigma / z_dc * 1e6,
-            "leftover_ua": mean_current / (1 + loop_dc) * 1e6, "loop_dc_gain": loop_dc}
+STATE_KEYS = ("gm", "c", "leak", "n", "r")
 
 
-def sense_offset(params, areas, coefficients):
-    """Offset sigma at the sense inputs from the threshold mismatch of the loop block's pairs.
+def checked_state(state):
+    missing = [key for key in STATE_KEYS if key not in state]
+    if missing:
+        raise network.ModelError(f"the loop state has no {', '.join(missing)}")
+    for key in ("gm", "c", "n", "r", "leak"):
+        if not np.isfinite(state[key]) or state[key] <= 0:
+            raise network.ModelError(f"the loop state's {key} is {state[key]!r}, not a positive number")
+    if "wp" in state and not state["wp"] > 0:
+        raise network.ModelError(f"the loop state's sense pole is {state['wp']!r}")
+    return state
 
-    The tracking pair's own step counts whole. A load or mirror step moves its branch current by
-    gm times the step, which the pair must undo, so it counts by gm over the pair's gm; the mirror
-    and the pull drive the integrator node, which the pair reaches through the mirror's ratio.
+
+def state_gain(s, state):
+    """Integrator and V-to-I of one held state, from the sensed voltage to the input current."""
+    checked_state(state)
+    gm = state["gm"] / (1 + s / state["wp"]) if "wp" in state else state["gm"]
+    return gm / (s * state["c"] + state["leak"]) * state["n"] / state["r"]
+
+
+def state_loop_gain(frequency, state, transimpedance):
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return state_gain(s, state) * transimpedance
+
+
+def state_closed(frequency, state, transimpedance):
+    return transimpedance / (1 + state_loop_gain(frequency, state, transimpedance))
+
+
+def state_high_pass_corner(frequency, state, transimpedance):
+    magnitude = 20 * np.log10(np.abs(state_closed(frequency, state, transimpedance)))
+    return network.low_corner(frequency, magnitude)
+
+
+def flat_corner(state, z_dc):
+    """f_low of a state around a flat transimpedance z_dc."""
+    checked_state(state)
+    k = state["gm"] * state["n"] * z_dc / state["r"]
+    g = state["leak"]
+    squared = (g + k) ** 2 - 2 * g ** 2
+    if squared <= 0:
+        raise network.ModelError("the loop's dc gain is below 1.41, so the response never falls 3 dB")
+    return float(np.sqrt(squared) / (2 * np.pi * state["c"]))
+
+
+def dc_loop_gain(state, z_dc):
+    checked_state(state)
+    return state["gm"] * state["n"] * z_dc / (state["r"] * state["leak"])
+
+
+def state_residual(state, z_dc, mean_current, input_offset, block_offset_sigma):
+    """Input-referred leftover of the mean and offset, and the loop block's own offset over Z."""
+    loop_dc = dc_loop_gain(state, z_dc)
+    return {"loop_dc_gain": loop_dc, "leftover_ua": (mean_current + input_offset) / (1 + loop_dc) * 1e6,
+            "offset_sigma_ua": block_offset_sigma / z_dc * 1e6}
+
+
+def fit_state(frequency, transfer, capacitance, n, r, low=100.0, high=3e6):
+    """A held state from the block run's transfer, sensed voltage to integrator voltage.
+
+    Only gm_T / C and G / C are seen, so a capacitance off by its corner tolerance scales gm_T
+    and G alike and leaves the loop gain as it is.
     """
-    ratio = params["mirror_ids"] / params["load_ids"]
-    pair = params["pair_gm"]
-    terms = {
-        "pair": coefficients["nmos_vt"] / np.sqrt(areas["pair"]),
-        "load": coefficients["pmos_vt"] / np.sqrt(areas["load"]) * params["load_gm"] / pair,
-        "mirror": coefficients["pmos_vt"] / np.sqrt(areas["mirror"]) * params["mirror_gm"] / (ratio * pair),
-        "pull": coefficients["nmos_vt"] / np.sqrt(areas["pull"]) * params["pull_gm"] / (ratio * pair),
-    }
-    # each term is one device's step; a side against the other doubles the power
-    sigma = float(np.sqrt(2 * sum(value ** 2 for value in terms.values())))
-    return sigma, {name: float(np.sqrt(2) * value) for name, value in terms.items()}
+    found = fit_integrator(frequency, transfer, low, high)
+    return checked_state({"gm": found["a0"] * found["w0"] * capacitance, "leak": found["w0"] * capacitance,
+                          "wp": found["wp"], "c": capacitance, "n": n, "r": r})
+
+
+def block_offset(pair_sigma, currents, gm):
+    """Offset sigma at the sense inputs from the loop block's threshold mismatch.
+
+    pair_sigma is the threshold step of one pair device, which counts whole. Each entry of
+    currents is the current step (gm times threshold step) that one device puts on its side's
+    integrator node. The common-mode hold takes half of a one-sided current, so a node current
+    i is an error of i / gm_T at the sense, gm_T being the differential transconductance.
+    Every step is drawn on both sides.
+    """
+    if not gm > 0:
+        raise network.ModelError(f"the state's transconductance is {gm!r}")
+    terms = {"pair": np.sqrt(2) * pair_sigma}
+    for name, current in currents.items():
+        terms[name] = np.sqrt(2) * abs(current) / gm
+    sigma = float(np.sqrt(sum(value ** 2 for value in terms.values())))
+    return sigma, {name: float(value) for name, value in terms.items()}

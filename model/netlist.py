@@ -118,8 +118,10 @@ def flatten(cells, name, path=(), mapping=None, depth=0):
 
 
 SIDES = {
-    "main": {"out": "vt", "in": "iin", "fb": "iin_fb", "top": "xmain_top", "drain": "dp", "bridge": "lp"},
-    "replica": {"out": "vr", "in": "rin", "fb": "rin_fb", "top": "xreplica_top", "drain": "dn", "bridge": "ln"},
+    "main": {"out": "vt", "in": "iin", "fb": "iin_fb", "top": "xmain_top", "drain": "dp", "bridge": "lp",
+             "gate": "ocp"},
+    "replica": {"out": "vr", "in": "rin", "fb": "rin_fb", "top": "xreplica_top", "drain": "dn", "bridge": "ln",
+                "gate": "ocn"},
 }
 
 
@@ -142,6 +144,8 @@ def classify(device):
                 return "pair", side
             if model == "sg13_lv_nmos" and gate in ("ocp", "ocn") and names["in"] in ends:
                 return "sink", side
+            if model == "sg13_lv_nmos" and gate == names["gate"] and gate in ends:
+                return "diode", side
         elif model == "rppd":
             ends = set(nets[:2])
             if ends == {out, names["top"]}:
@@ -160,7 +164,7 @@ def core_devices(path):
     devices = flatten(cells, "core")
     for device in devices:
         device["role"], device["side"] = classify(device)
-    for role in ("m1", "pmos_source", "rd", "rf", "pair", "rl", "sink"):
+    for role in ("m1", "pmos_source", "rd", "rf", "pair", "rl", "sink", "diode"):
         for side in SIDES:
             if not any(device["role"] == role and device["side"] == side for device in devices):
                 raise ModelError(f"{path}: no {role} device on the {side} side")

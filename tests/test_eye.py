@@ -80,13 +80,14 @@ def test_short_record_fails():
         eye.evaluate(time[keep], signal[keep], bits, START, PERIOD)
 
 
-def write_record(folder, name, time, signal, first_bit=START, judged_bits=240):
+def write_record(folder, name, time, signal, first_bit=START, judged_bits=240, light_delay=1e-9, dark=0.0):
     rows = "\n".join(f" {t:.6e} {0.8 + s / 2:.6e} {0.8 - s / 2:.6e}" for t, s in zip(time, signal))
     (folder / f"{name}.txt").write_text(" time v(outp) v(outn)\n" + rows + "\n")
     # judging starts 100 ns after the light, at bit 8
     light = first_bit + 8 * PERIOD - 100e-9
     (folder / f"{name}.timing").write_text(
-        f"first_bit = {first_bit}\nenable = {light - 1e-9}\nlight = {light}\njudged_bits = {judged_bits}\n")
+        f"first_bit = {first_bit}\nenable = {light - light_delay}\nlight = {light}\ndark = {dark}\n"
+        f"judged_bits = {judged_bits}\n")
 
 
 @pytest.mark.parametrize("offset,expected", [(-15e-3, 100), (-10e-3, 200 / 3), (-20e-3, 200 / 3), (20e-3, -400 / 3)])
@@ -167,6 +168,8 @@ def test_command_fails_on_missing_and_garbled_input(tmp_path, monkeypatch):
     assert eye.main(["rx.txt"]) == 1
     (tmp_path / "rx.timing").write_text(timing.replace("judged_bits = 240", "judged_bits = 2x40"))
     assert eye.main(["rx.txt"]) == 1
+    (tmp_path / "rx.timing").write_text(timing.replace("dark = 0.0\n", ""))
+    assert eye.main(["rx.txt"]) == 1
     (tmp_path / "rx.timing").unlink()
     assert eye.main(["rx.txt"]) == 1
     write_record(tmp_path, "rx", time, signal)
@@ -184,10 +187,73 @@ def test_command_prints_mid_eye_once_and_zero_figures_per_record(tmp_path, monke
     assert eye.main(["rx.txt", "rx_late.txt"]) == 0
     lines = [line.split(" = ") for line in capsys.readouterr().out.splitlines()]
     names = [name for name, _ in lines]
-    assert names == ["eye_pct", "errors", "delay_ps", "swing_mv", "bits"] + ["eye_0v_pct", "errors_0v", "centre_mv"] * 2
+    assert names == (["eye_pct", "errors", "delay_ps", "swing_mv", "bits"] + ["eye_0v_pct", "errors_0v", "centre_mv"] * 2
+                     + ["errors_0v_worst", "eye_0v_worst_pct", "worst_light_ns", "worst_dark_ua"])
     values = [float(value) for _, value in lines]
     assert values[0] == pytest.approx(80, abs=1)
     assert values[1] == 0
     # early: zeros up to -12 mV, ones down to 12 mV; late: zeros at -10 mV
     assert values[5] == pytest.approx(80, abs=1)
     assert values[8] == pytest.approx(200 / 3, abs=1)
+
+
+def test_one_record_prints_no_worst(tmp_path, monkeypatch, capsys):
+    bits = np.array(prbs7(254))
+    time, signal = stepwise(bits, isi=0.2)
+    write_record(tmp_path, "pair", time, signal)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert eye.main(["pair.txt"]) == 0
+    assert "worst" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("bad_first", [False, True])
+def test_worst_record_in_either_order(tmp_path, monkeypatch, capsys, bad_first):
+    bits = np.array(prbs7(254))
+    time, good = stepwise(bits, isi=0.0, offset=-15e-3)
+    # zeros at +2 mV are wrong at 0 V; a smaller eye without errors ranks below them
+    _, wrong = stepwise(bits, isi=0.0, offset=2e-3)
+    _, narrow = stepwise(bits, isi=0.0, offset=-10e-3)
+    records = [("rx", good, 1e-9, 0.0), ("rx_late", narrow, 60e-9, 1e-6), ("rx_dark", wrong, 300e-9, -1e-6)]
+    if bad_first:
+        records = [records[0], records[2], records[1]]
+    for name, signal, delay, dark in records:
+        write_record(tmp_path, name, time, signal, light_delay=delay, dark=dark)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert eye.main([f"{name}.txt" for name, *_ in records]) == 0
+    printed = {}
+    for line in capsys.readouterr().out.splitlines():
+        name, value = line.split(" = ")
+        printed.setdefault(name, []).append(float(value))
+    assert printed["errors_0v_worst"] == [int(np.sum(bits[8:] == 0))]
+    assert printed["eye_0v_worst_pct"][0] < 0
+    assert printed["worst_light_ns"] == [pytest.approx(300)]
+    assert printed["worst_dark_ua"] == [pytest.approx(-1)]
+    assert len(printed["eye_0v_pct"]) == 3
+
+
+@pytest.mark.parametrize("wider_first", [False, True])
+def test_worst_of_equal_errors_is_the_smaller_eye(tmp_path, monkeypatch, capsys, wider_first):
+    bits = np.array(prbs7(254))
+    time, wide = stepwise(bits, isi=0.0, offset=-15e-3)
+    _, narrow = stepwise(bits, isi=0.0, offset=-10e-3)
+    records = [("a", wide, 60e-9), ("b", narrow, 300e-9)]
+    if not wider_first:
+        records.reverse()
+    for name, signal, delay in records:
+        write_record(tmp_path, name, time, signal, light_delay=delay)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert eye.main(["a.txt", "b.txt"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["eye_0v_worst_pct"]) == pytest.approx(200 / 3, abs=1)
+    assert float(printed["worst_light_ns"]) == pytest.approx(300)
+
+
+def test_suffix_goes_on_every_name(tmp_path, monkeypatch, capsys):
+    bits = np.array(prbs7(254))
+    time, signal = stepwise(bits, isi=0.2)
+    write_record(tmp_path, "pair_held", time, signal)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert eye.main(["pair_held.txt", "--suffix", "_held"]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert names == ["eye_pct_held", "errors_held", "delay_ps_held", "swing_mv_held", "bits_held",
+                     "eye_0v_pct_held", "errors_0v_held", "centre_mv_held"]

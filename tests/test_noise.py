@@ -36,6 +36,18 @@ def test_known_answer_three_four_five(tmp_path):
     assert largest_pct == pytest.approx(64)
 
 
+def test_offset_loop_has_its_own_share(tmp_path):
+    loop = "n.xdut.xopen.xocl.xvtoip.nsg13_lv_nmos"
+    path = listing(tmp_path, [
+        "onoise_total = 5.0e-03",
+        f"onoise_total_{loop} = 3.0e-03",
+        f"onoise_total_{POST} = 4.0e-03",
+    ])
+    result, _, _ = noise.shares(*noise.read(path))
+    assert result["offset_loop"] == pytest.approx(36)
+    assert result["other"] == 0
+
+
 def test_largest_in_either_order(tmp_path):
     path = listing(tmp_path, [
         "onoise_total = 5.0e-03",
@@ -117,3 +129,45 @@ def test_flat_core_netlist_missing_or_garbled_fails(tmp_path):
     other.write_text(".subckt bias a b\nX0 a b rppd\n.ends\n")
     with pytest.raises(MeasureError):
         noise.core_groups(other)
+
+
+def labelled(text):
+    return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_listings_of_each_mean_print_under_their_labels(tmp_path, monkeypatch, capsys, order):
+    listing(tmp_path, ["onoise_total = 5.0e-03", f"onoise_total_{MAIN} = 3.0e-03",
+                       f"onoise_total_{POST} = 4.0e-03"], "shares_0.txt")
+    listing(tmp_path, ["onoise_total = 5.0e-03", f"onoise_total_{MAIN} = 4.0e-03",
+                       f"onoise_total_{POST} = 3.0e-03"], "shares_10.txt")
+    names, labels = ["shares_0.txt", "shares_10.txt"], ["0", "10"]
+    if order:
+        names, labels = names[::-1], labels[::-1]
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main(names + ["--labels", ",".join(labels)]) == 0
+    out = capsys.readouterr().out
+    figures = labelled(out)
+    assert float(figures["share_tia_main_pct_0"]) == pytest.approx(36, rel=1e-3)
+    assert float(figures["share_postamp_pct_0"]) == pytest.approx(64, rel=1e-3)
+    assert float(figures["share_tia_main_pct_10"]) == pytest.approx(64, rel=1e-3)
+    assert float(figures["share_postamp_pct_10"]) == pytest.approx(36, rel=1e-3)
+    assert "share_tia_main_pct" not in figures
+    assert f"largest device (0): {POST}" in out and f"largest device (10): {MAIN}" in out
+
+
+def test_one_listing_keeps_plain_names(tmp_path, monkeypatch, capsys):
+    listing(tmp_path, ["onoise_total = 5.0e-03", f"onoise_total_{MAIN} = 3.0e-03",
+                       f"onoise_total_{POST} = 4.0e-03"])
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main(["noise.txt"]) == 0
+    assert float(labelled(capsys.readouterr().out)["share_postamp_pct"]) == pytest.approx(64, rel=1e-3)
+
+
+def test_labels_that_do_not_match_or_a_missing_listing_fail(tmp_path, monkeypatch, capsys):
+    listing(tmp_path, ["onoise_total = 5.0e-03", f"onoise_total_{MAIN} = 5.0e-03"], "shares_0.txt")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert noise.main(["shares_0.txt", "--labels", "0,10"]) == 1
+    assert noise.main(["shares_0.txt", "shares_10.txt", "--labels", "0,10"]) == 1
+    assert noise.main(["shares_0.txt", "shares_10.txt"]) == 1
+    assert capsys.readouterr().out == ""

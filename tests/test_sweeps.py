@@ -87,6 +87,25 @@ def test_phases_fail_on_a_missing_or_single_record(tmp_path):
     assert phases.main([str(tmp_path / "none"), "--config", str(config(tmp_path))]) == 1
 
 
+@pytest.mark.parametrize("worst_at", [1, 4])
+def test_phases_take_the_worst_of_five_records(tmp_path, capsys, worst_at):
+    eyes, errors = [80, 78, 77, 79, 76], [0, 0, 0, 0, 0]
+    eyes[worst_at], errors[worst_at] = 41, 2
+    post = "eye_pct = 90\nerrors = 0\n" + "".join(
+        f"eye_0v_pct = {eye}\nerrors_0v = {count}\ncentre_mv = 0.1\n" for eye, count in zip(eyes, errors))
+    folder(tmp_path, "rx", "tt_prbs_phase_3.0", post=post)
+    assert phases.main([str(tmp_path), "--config", str(config(tmp_path))]) == 0
+    text = capsys.readouterr().out
+    assert "| 3 | 41, missed |" in text
+    assert "| 3 | 2, missed |" in text
+
+
+def test_phases_fail_when_the_counts_disagree(tmp_path):
+    folder(tmp_path, "rx", "tt_prbs_phase_0.0",
+           post="eye_0v_pct = 70\nerrors_0v = 0\neye_0v_pct = 60\neye_0v_pct = 65\nerrors_0v = 0\n")
+    assert phases.main([str(tmp_path), "--config", str(config(tmp_path))]) == 1
+
+
 def startup_run(root, corner, sample, fast, slow, after):
     name = f"{corner}_light_mean_10u" + ("" if sample is None else f"_sample_{sample}")
     folder(root, "startup", name, post=f"t_ns = {fast}\nstartup_fast_ns = {fast}\nstartup_fast_after_ramp_ns = 60\n"

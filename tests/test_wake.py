@@ -99,3 +99,17 @@ def test_command_takes_the_last_edge(tmp_path, monkeypatch, capsys):
     assert wake.main(["burst.txt", "--last"]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert 20 * np.log(5) <= float(printed["t_ns"]) <= 20 * np.log(5) + 11
+
+
+def test_budget_margin_is_budget_less_wake_up(tmp_path, monkeypatch, capsys):
+    time, signal, enable = record(offset_tau=10e-9)
+    rows = np.column_stack([time, signal, np.zeros_like(time), enable])
+    (tmp_path / "wake.txt").write_text(
+        " time v(outp) v(outn) v(en)\n" + "\n".join(" ".join(f"{v:.9e}" for v in row) for row in rows) + "\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert wake.main(["wake.txt", "--budget", "80e-9"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["budget_margin_ns"]) == pytest.approx(80 - float(printed["t_ns"]))
+    assert 53 <= float(printed["budget_margin_ns"]) <= 64
+    assert wake.main(["wake.txt"]) == 0
+    assert "budget_margin_ns" not in capsys.readouterr().out
