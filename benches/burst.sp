@@ -13,7 +13,7 @@ ipd 0 pdsrc dc 10u sin(10u 2u 100meg)
 .csparam en_low={en_low}
 .csparam fall={20n+en_high}
 .csparam rise={20n+en_high+en_low}
-.csparam stop={20n+en_high+en_low+700n}
+.csparam stop={20n+en_high+en_low+1000n}
 
 .control
 set num_threads=1

@@ -10,6 +10,9 @@ ipd 0 pdsrc dc 0 pwl(0 0 11n 0 11.04n 10u) ac 0
 * once the transient has shown them there
 rhold_fast xdut.xopen.xocl.tfast vdd 1e12
 rhold_middle xdut.xopen.xocl.tmid vdd 1e12
+* at ss_cold with mismatch the operating point also finds the macro's powered-down solution, with the
+* supply-good output low, so that output is tied to vdd as well once the transient has shown it high
+rhold_good xdut.xopen.good vdd 1e12
 
 .csparam vsupply={vdd}
 * the sweep below reaches these at its 10th and 11th points
@@ -48,6 +51,7 @@ set trim_end = "$&trim_end"
 alter @ven[dc]=$&vsupply
 alter @rhold_fast[resistance]=1
 alter @rhold_middle[resistance]=1
+alter @rhold_good[resistance]=1
 dc ipd 10u 110u 10u
 let vcm_op = (v(outp)[0] + v(outn)[0]) / 2
 let diff_op = v(outp)[0] - v(outn)[0]
