@@ -44,6 +44,10 @@ set vcm_dc = "$&vcm_dc"
 set trim_dc = "$&trim_dc"
 set idd_dc = "$&idd_dc"
 
+* a failed operating point falls back to ngspice's transient one, which would start the supply's
+* ramp from 0 V and end powered down, so the supply is held at its level for the operating point
+set supply_level = "$&vsupply"
+alter @vdd[pwl] = [ 0 $supply_level 1u $supply_level ]
 op
 let vcm_op = (v(outp) + v(outn)) / 2
 let ok_window = ($vcm_dc ge 0.7) & ($vcm_dc le 0.9)

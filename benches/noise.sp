@@ -24,11 +24,15 @@ set in_worst = -1
 foreach mean 0 10 100
   let current = $mean * 1e-6
   alter @ipd[dc]=$&current
-  save v(outp) v(outn) v(xdut.vtrim) i(vdd) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.vzr) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid)
+  save v(outp) v(outn) v(xdut.vtrim) i(vdd) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.vzr) v(xdut.xopen.xocl.rtp) v(xdut.xopen.xocl.rtn) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid)
 
   * dc levels from power-on with the mean
   alter @rhold_fast[resistance]=1e12
   alter @rhold_middle[resistance]=1e12
+  * the power-on ramp, which the previous mean's operating point replaced with a steady supply
+  if $?supply_level
+    alter @vdd[pwl] = [ 0 0 100n $supply_level ]
+  end
   tran 2n 2u
   meas tran fast_dc avg v(xdut.xopen.xocl.tfast) from=1.8u to=2u
   meas tran middle_dc avg v(xdut.xopen.xocl.tmid) from=1.8u to=2u
@@ -47,21 +51,32 @@ foreach mean 0 10 100
 
   alter @rhold_fast[resistance]=1
   alter @rhold_middle[resistance]=1
+  * a shunt of 1 tohm on every node (about 1 pa each) lets source stepping reach the operating point where
+  * gmin stepping fails, as in some mismatch samples at ss_cold
+  option rshunt=1e12
+  * a failed operating point falls back to ngspice's transient one, which would start the supply's
+  * ramp from 0 V and end powered down, so the supply is held at its level for the operating point
+  set supply_level = "$&vsupply"
+  alter @vdd[pwl] = [ 0 $supply_level 1u $supply_level ]
   op
   let vcm_op = (v(outp) + v(outn)) / 2
   let error_op = v(outp) - v(outn)
   * the integrator outputs are read from the zero level, where the correction is nothing
   let intp_op = v(xdut.xopen.xocl.intp) - v(xdut.xopen.xocl.vzr)
   let intn_op = v(xdut.xopen.xocl.intn) - v(xdut.xopen.xocl.vzr)
+  * the correction is read across the v-to-i resistors: each between 5 mV, since the common-mode loop holds
+  * the lower near 30 mV, and 0.4 V, beyond the loudest mean
+  let rtp_op = v(xdut.xopen.xocl.rtp)
+  let rtn_op = v(xdut.xopen.xocl.rtn)
   let good_op = v(xdut.xopen.good)
   let ok_window = ($vcm_dc ge 0.7) & ($vcm_dc le 0.9)
   let ok_trim = ($trim_dc gt 0.1) & ($trim_dc lt vsupply - 0.1)
   let ok_bias = (-$idd_dc gt 2e-3) & (-$idd_dc lt 20e-3)
   let ok_op = (abs(vcm_op - $vcm_dc) lt 5e-3) & (abs(error_op - $error_dc) lt 1e-3)
-  let ok_loop = (intp_op ge -5e-3) & (intp_op le 0.6) & (intn_op ge -5e-3) & (intn_op le 0.6) & ($fast_dc gt vsupply - 0.1) & ($middle_dc gt vsupply - 0.1) & (good_op gt vsupply / 2)
+  let ok_loop = (rtp_op ge 5e-3) & (rtp_op le 0.4) & (rtn_op ge 5e-3) & (rtn_op le 0.4) & ($fast_dc gt vsupply - 0.1) & ($middle_dc gt vsupply - 0.1) & (good_op gt vsupply / 2)
   let ok_all = ok_window & ok_trim & ok_bias & ok_op & ok_loop
   set ok_all = "$&ok_all"
-  echo "$mean uA: output common mode $vcm_dc V (op $&vcm_op), outp - outn $error_dc V (op $&error_op), vtrim $trim_dc V, supply current $idd_dc A, intp above the zero level $&intp_op V, intn $&intn_op V, tfast $fast_dc V, tmid $middle_dc V, good $&good_op V"
+  echo "$mean uA: output common mode $vcm_dc V (op $&vcm_op), outp - outn $error_dc V (op $&error_op), vtrim $trim_dc V, supply current $idd_dc A, intp above the zero level $&intp_op V, intn $&intn_op V, rtp $&rtp_op V, rtn $&rtn_op V, tfast $fast_dc V, tmid $middle_dc V, good $&good_op V"
   if $ok_all
     echo "operating point good"
   else

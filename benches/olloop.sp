@@ -36,7 +36,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option method=gear reltol=1e-4
-save v(outp) v(outn) v(vtrim) i(vdd) v(y_p) v(y_n) i(vprobe_p) i(vprobe_n) v(xopen.good) v(xopen.xocl.intp) v(xopen.xocl.intn) v(xopen.xocl.vzr) v(xopen.xocl.tfast) v(xopen.xocl.tmid)
+save v(outp) v(outn) v(vtrim) i(vdd) v(y_p) v(y_n) i(vprobe_p) i(vprobe_n) v(xopen.good) v(xopen.xocl.intp) v(xopen.xocl.intn) v(xopen.xocl.vzr) v(xopen.xocl.rtp) v(xopen.xocl.rtn) v(xopen.xocl.tfast) v(xopen.xocl.tmid)
 
 set states = ( fast middle slow )
 foreach code 0 1 2
@@ -61,6 +61,10 @@ foreach code 0 1 2
     * the integrator outputs are read from the zero level, where the correction is nothing
     let intp_op = v(xopen.xocl.intp) - v(xopen.xocl.vzr)
     let intn_op = v(xopen.xocl.intn) - v(xopen.xocl.vzr)
+    * the correction is read across the v-to-i resistors: each between 5 mV, since the common-mode loop holds
+    * the lower near 30 mV, and 0.4 V, beyond the loudest mean
+    let rtp_op = v(xopen.xocl.rtp)
+    let rtn_op = v(xopen.xocl.rtn)
     let fast_op = v(xopen.xocl.tfast)
     let middle_op = v(xopen.xocl.tmid)
     let good_op = v(xopen.good)
@@ -68,12 +72,12 @@ foreach code 0 1 2
     let supply_op = -i(vdd)
     let ok_cm = (vcm_op ge 0.7) & (vcm_op le 0.9)
     let ok_error = abs(error_op) lt 3e-3
-    let ok_integrator = (intp_op ge -5e-3) & (intp_op le 0.6) & (intn_op ge -5e-3) & (intn_op le 0.6)
+    let ok_integrator = (rtp_op ge 5e-3) & (rtp_op le 0.4) & (rtn_op ge 5e-3) & (rtn_op le 0.4)
     let ok_timers = (abs(fast_op - $fast_level) lt 10e-3) & (abs(middle_op - $middle_level) lt 10e-3)
     let ok_enabled = (good_op gt vsupply / 2) & (trim_op gt 0.1) & (trim_op lt vsupply - 0.1) & (supply_op gt 2e-3) & (supply_op lt 20e-3)
     let ok_state = ok_cm & ok_error & ok_integrator & ok_timers & ok_enabled
     set ok_state = "$&ok_state"
-    echo "$state state, $mean uA: output common mode $&vcm_op V, outp - outn $&error_op V, intp above the zero level $&intp_op V, intn $&intn_op V, tfast $&fast_op V, tmid $&middle_op V, good $&good_op V, vtrim $&trim_op V, supply $&supply_op A"
+    echo "$state state, $mean uA: output common mode $&vcm_op V, outp - outn $&error_op V, intp above the zero level $&intp_op V, intn $&intn_op V, rtp $&rtp_op V, rtn $&rtn_op V, tfast $&fast_op V, tmid $&middle_op V, good $&good_op V, vtrim $&trim_op V, supply $&supply_op A"
     if $ok_state
       echo "operating point good"
     else

@@ -60,6 +60,10 @@ end
 alter @rhold_fast[resistance]=1
 alter @rhold_middle[resistance]=1
 alter @rhold_good[resistance]=1
+* a shunt of 1 tohm on every node (about 1 pa each) lets source stepping reach the operating point; gmin
+* stepping failed on this circuit in every sample at ss_cold, and took 7 of the operating point's 11 s there,
+* so it is tried only at the second attempt below
+option rshunt=1e12 gminsteps=0
 set complete = 1
 set in_worst = -1
 set vi_worst = -1
@@ -71,28 +75,36 @@ foreach mean 10 0 100
   alter @ipd[acmag]=0
   alter @vripple[acmag]=10m
 
-  * a failed operating point becomes a transient one, so the loop's state is checked; in some mismatch
-  * samples at ss_cold the solver's source stepping stops with every node near 0 V, so a wrong point is
-  * tried once more with the solver's tolerance at ngspice's default, and the check is the same
+  * a failed operating point becomes a transient one, so the loop's state is checked; a wrong point is
+  * tried once more with gmin stepping as well and the solver's tolerance at ngspice's default, and the
+  * check is the same
   set ok_all = 0
   set attempt = 0
   repeat 2
    if $ok_all eq 0
     if $attempt eq 1
-      echo "operating point wrong at the first attempt, tried again with reltol 1e-3"
-      option reltol=1e-3
+      echo "operating point wrong at the first attempt, tried again with gmin stepping and reltol 1e-3"
+      option reltol=1e-3 gminsteps=10
     end
+    * a failed operating point falls back to ngspice's transient one, which would start the supply's
+    * ramp from 0 V and end powered down, so the supply is held at its level for the operating point
+    set supply_level = "$&vsupply"
+    alter @vsupply[pwl] = [ 0 $supply_level 1u $supply_level ]
     op
     let vcm_op = (v(outp) + v(outn)) / 2
     let error_op = v(outp) - v(outn)
     * the integrator outputs are read from the zero level, where the correction is nothing
     let intp_op = v(xdut.xopen.xocl.intp) - v(xdut.xopen.xocl.vzr)
     let intn_op = v(xdut.xopen.xocl.intn) - v(xdut.xopen.xocl.vzr)
+    * the correction is read across the v-to-i resistors: each between 5 mV, since the common-mode loop holds
+    * the lower near 30 mV, and 0.4 V, beyond the loudest mean
+    let rtp_op = v(xdut.xopen.xocl.rtp)
+    let rtn_op = v(xdut.xopen.xocl.rtn)
     let good_op = v(xdut.xopen.good)
     let trim_op = v(xdut.vtrim)
     let supply_op = -i(vsupply)
     let ok_enabled = (vcm_op ge 0.7) & (vcm_op le 0.9) & (trim_op gt 0.1) & (trim_op lt vsupply - 0.1) & (supply_op gt 2e-3) & (supply_op lt 20e-3) & (good_op gt vsupply / 2)
-    let ok_loop = (abs(error_op) lt 10e-3) & (intp_op ge -5e-3) & (intp_op le 0.6) & (intn_op ge -5e-3) & (intn_op le 0.6)
+    let ok_loop = (abs(error_op) lt 10e-3) & (rtp_op ge 5e-3) & (rtp_op le 0.4) & (rtn_op ge 5e-3) & (rtn_op le 0.4)
     let ok_all = ok_enabled & ok_loop
     if $mean eq 10
       * within 5 mV: at ss_hot the slow state settles with a time constant near 1 us, so the transient's
@@ -104,7 +116,7 @@ foreach mean 10 0 100
    end
   end
   option reltol=1e-4
-  echo "$mean uA: output common mode $&vcm_op V, outp - outn $&error_op V, intp above the zero level $&intp_op V, intn $&intn_op V, good $&good_op V, vtrim $&trim_op V, supply $&supply_op A"
+  echo "$mean uA: output common mode $&vcm_op V, outp - outn $&error_op V, intp above the zero level $&intp_op V, intn $&intn_op V, rtp $&rtp_op V, rtn $&rtn_op V, good $&good_op V, vtrim $&trim_op V, supply $&supply_op A"
   if $ok_all
     echo "operating point good"
   else

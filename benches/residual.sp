@@ -22,7 +22,7 @@ rhold_good xdut.xopen.good vdd 1e12
 .control
 set num_threads=1
 option method=gear reltol=1e-4
-save v(outp) v(outn) v(xdut.vtrim) v(xload.outp) v(xload.outn) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.vzr) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid)
+save v(outp) v(outn) v(xdut.vtrim) v(xload.outp) v(xload.outn) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.vzr) v(xdut.xopen.xocl.rtp) v(xdut.xopen.xocl.rtn) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid)
 
 * two windows at the end must agree, so the loop has settled
 * the slow state needs about 2 us at ss_hot and ff_cold
@@ -52,6 +52,12 @@ alter @ven[dc]=$&vsupply
 alter @rhold_fast[resistance]=1
 alter @rhold_middle[resistance]=1
 alter @rhold_good[resistance]=1
+* a failed operating point falls back to ngspice's transient one, which would start from the enable's step at
+* 0 V and end powered down, so the enable is held at its level; a shunt of 1 tohm on every node (about 1 pa
+* each) lets source stepping reach the operating point in the mismatch samples where gmin stepping fails
+set supply_level = "$&vsupply"
+alter @ven[pwl] = [ 0 $supply_level 1u $supply_level ]
+option rshunt=1e12
 dc ipd 10u 110u 10u
 let vcm_op = (v(outp)[0] + v(outn)[0]) / 2
 let diff_op = v(outp)[0] - v(outn)[0]
@@ -70,11 +76,15 @@ foreach index 9 10
   * the integrator outputs are read from the zero level, where the correction is nothing
   let intp_loud = v(xdut.xopen.xocl.intp)[$index] - v(xdut.xopen.xocl.vzr)[$index]
   let intn_loud = v(xdut.xopen.xocl.intn)[$index] - v(xdut.xopen.xocl.vzr)[$index]
+  * the correction is read across the v-to-i resistors: each between 5 mV, since the common-mode loop holds
+  * the lower near 30 mV, and 0.4 V, beyond the loudest mean
+  let rtp_loud = v(xdut.xopen.xocl.rtp)[$index]
+  let rtn_loud = v(xdut.xopen.xocl.rtn)[$index]
   let good_loud = v(xdut.xopen.good)[$index]
   let trim_loud = v(xdut.vtrim)[$index]
-  let ok_loud = (vcm_loud ge 0.7) & (vcm_loud le 0.9) & (trim_loud gt 0.1) & (trim_loud lt vsupply - 0.1) & (abs(diff_loud) lt 3e-3) & (intp_loud ge -5e-3) & (intp_loud le 0.6) & (intn_loud ge -5e-3) & (intn_loud le 0.6) & $slow_end & (good_loud gt vsupply / 2)
+  let ok_loud = (vcm_loud ge 0.7) & (vcm_loud le 0.9) & (trim_loud gt 0.1) & (trim_loud lt vsupply - 0.1) & (abs(diff_loud) lt 3e-3) & (rtp_loud ge 5e-3) & (rtp_loud le 0.4) & (rtn_loud ge 5e-3) & (rtn_loud le 0.4) & $slow_end & (good_loud gt vsupply / 2)
   set ok_loud = "$&ok_loud"
-  echo "$&current A: output common mode $&vcm_loud V, outp - outn $&diff_loud V, intp above the zero level $&intp_loud V, intn $&intn_loud V, good $&good_loud V, vtrim $&trim_loud V"
+  echo "$&current A: output common mode $&vcm_loud V, outp - outn $&diff_loud V, intp above the zero level $&intp_loud V, intn $&intn_loud V, rtp $&rtp_loud V, rtn $&rtn_loud V, good $&good_loud V, vtrim $&trim_loud V"
   if $ok_loud
     set diff_{$index} = "$&diff_loud"
   else

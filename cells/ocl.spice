@@ -120,23 +120,21 @@ xfib2p fob2 fdone vgn vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ matches xfia2p
 xfzb2 fob2 fdone vzr vss sg13_lv_nmos w=2u l=0.13u ng=1 $ matches xfza2
 xfzb2p fob2 fdone_b vzr vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ matches xfza2p
 
-* common mode: the lower integrator output held about 12 mv above the zero level, so the idle side carries little more than its pedestal
-* the outputs are read through nmos followers, which do not clip where the v-to-i stops
+* common mode: the lower of the two v-to-i resistor voltages held at that of a matched reference resistor carrying
+* 10 ua, so the idle side's follower carries about 10 ua whatever the v-to-i amplifiers' offsets: held at the
+* integrator outputs instead, the idle side stood 11 to 34 mv up its resistor over the samples at ss_cold, and where
+* it ran a few ua its follower's loop gain, unlike the busy side's, let 0.57 ua of supply ripple through
 * the tail follows the state like the fast transconductor, so its injection mismatch is small when slow
-xcfp vdd intp cmp vss sg13_lv_nmos w=2u l=0.3u ng=1 $ follower
-xcfn vdd intn cmn vss sg13_lv_nmos w=2u l=0.3u ng=1 $ matches xcfp
-xcfr vdd vzr cmr vss sg13_lv_nmos w=2u l=0.3u ng=1 $ matches xcfp, on the zero level
-xcbp cmp nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ 2.5 ua
-xcbn cmn nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ 2.5 ua
-xcbr cmr nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ 2.5 ua
+xcrb rtr pbias vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ 10 ua, as xlbp2
+xcrr rtr vss vss rppd w=1u l=11.5u $ 3 kohm, matches xrtp: about 30 mv
 xcts ct pbias vdd vdd sg13_lv_pmos w=0.15u l=11u ng=1 $ about 20 na, always: in the slow state its mirrors' mismatch must stay well under the slow pair's 60 na
 xctm ctm pbias vdd vdd sg13_lv_pmos w=0.5u l=0.3u ng=1 $ 2.5 ua, fast and middle
 xcsm ct mdone ctm vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ switch
 xctf ctf pbias vdd vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ 5 ua, fast: while the lower output is driven toward zero the loop lifts both
 xcsf ct fdone ctf vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ switch
-xcma cd1 cmp ct vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ parallel pair, the lower output wins
-xcmb cd1 cmn ct vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ matches xcma
-xcmr cd2 cmr ct vdd sg13_lv_pmos w=2.8u l=0.5u ng=1 $ 0.7 of xcma, so one side alone balances n ut ln(1/0.7) above the zero level
+xcma cd1 rtp ct vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ parallel pair on the resistors, the lower side wins; near 0 v of gate the source sits a vsg up, well inside the supply
+xcmb cd1 rtn ct vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ matches xcma
+xcmr cd2 rtr ct vdd sg13_lv_pmos w=4u l=0.5u ng=1 $ matches xcma: one side alone balances at the reference, both sides, with no mean, n ut ln 2 above it
 xcd1 cd1 cd1 vss vss sg13_lv_nmos w=2u l=4u ng=1 $ diode, 8 um2 for matching
 xcp1 vgp cd1 vss vss sg13_lv_nmos w=2u l=4u ng=1 $ pulls both virtual nodes, raising both outputs
 xcp2 vgn cd1 vss vss sg13_lv_nmos w=2u l=4u ng=1 $ matches xcp1
@@ -154,8 +152,8 @@ xczn czn intn vss rppd w=1u l=19u $ matches xczp
 xm1p m1p vgp mtp vss sg13_lv_nmos w=16u l=1u ng=4 $ virtual node on the diode side
 xm2p m2p vzr mtp vss sg13_lv_nmos w=16u l=1u ng=4 $ matches xm1p
 xmtp mtp nbias vss vss sg13_lv_nmos w=4u l=2u ng=4 $ 20 ua, sets the chain's noise with the v-to-i amplifier
-xm3p m1p m1p vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ mirror load
-xm4p m2p m1p vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ mirror load
+xm3p m1p m1p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ mirror load, 4 um wide so that its vsg at 10 ua matches the second stage's and the pair's drain on this side sits near the other's: at 2 um it took 0.72 v at ss_hot and left the pair in triode (77 mv), with 12 mv of offset and supply ripple into the integrator near 1 mhz
+xm4p m2p m1p vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ mirror load, matches xm3p
 xm5p intp m2p m5p vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ second stage
 xm5hp m5p en_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ header, off in power-down; its gate is never parked, so it starts near its level
 xm6p intp nbias vss vss sg13_lv_nmos w=6u l=2u ng=6 $ 30 ua, puts the second pole near 300 mhz
@@ -164,8 +162,8 @@ xmzp intp mzp vss rppd w=1u l=23u $ 6 kohm, nulls the second stage's right-half-
 xm1n m1n vgn mtn vss sg13_lv_nmos w=16u l=1u ng=4 $ matches xm1p
 xm2n m2n vzr mtn vss sg13_lv_nmos w=16u l=1u ng=4 $ matches xm2p
 xmtn mtn nbias vss vss sg13_lv_nmos w=4u l=2u ng=4 $ matches xmtp
-xm3n m1n m1n vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ matches xm3p
-xm4n m2n m1n vdd vdd sg13_lv_pmos w=2u l=1u ng=1 $ matches xm4p
+xm3n m1n m1n vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ matches xm3p
+xm4n m2n m1n vdd vdd sg13_lv_pmos w=4u l=1u ng=1 $ matches xm4p
 xm5n intn m2n m5n vdd sg13_lv_pmos w=8u l=0.5u ng=2 $ matches xm5p
 xm5hn m5n en_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ matches xm5hp
 xm6n intn nbias vss vss sg13_lv_nmos w=6u l=2u ng=6 $ matches xm6p
@@ -186,9 +184,9 @@ xron intn reset vzr vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xrop
 
 * v-to-i input filter, near five times the fast crossing at the fast corners
 xrfp intp vip vss rppd w=0.5u l=38.5u $ 20 kohm
-xcfp vip vss cap_cmim w=10.3u l=10.3u $ 160 ff, 50 mhz: supply ripple that the integrators pass near 100 mhz must not reach the resistor
+xkfp vip vss cap_cmim w=10.3u l=10.3u $ 160 ff, 50 mhz: supply ripple that the integrators pass near 100 mhz must not reach the resistor
 xrfn intn vin vss rppd w=0.5u l=38.5u $ matches xrfp
-xcfn vin vss cap_cmim w=10.3u l=10.3u $ matches xcfp
+xkfn vin vss cap_cmim w=10.3u l=10.3u $ matches xkfp
 xrcp vip reset vzr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ empties xcfp in the gap
 xrcn vin reset vzr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches xrcp
 
@@ -205,7 +203,7 @@ xvacp vaop vss cap_cmim w=4.5u l=4.5u $ 30 ff, the dominant pole near 400 mhz
 xmfp mdp vaop rtp vss sg13_lv_nmos w=16u l=0.3u ng=4 $ follower, up to 70 ua
 xmrp mdp mdp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6 $ diode, follows vdd; wide and short so that 55 ua leaves the follower saturated at 1.08 v
 xmop ocp mdp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6 $ matches xmrp, into the core's mirror diode
-xrvp rtp vss vss rppd w=1u l=11.5u $ 3 kohm: 0.67 ma/v with the 1:2 mirror; 100 ua of mean takes 0.17 v, which leaves the v-to-i amplifier's inputs in range at ss_hot
+xrtp rtp vss vss rppd w=1u l=11.5u $ 3 kohm: 0.67 ma/v with the 1:2 mirror; 100 ua of mean takes 0.17 v, which leaves the v-to-i amplifier's inputs in range at ss_hot
 xibp rtp nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ 2.5 ua pedestal, keeps the mirrors and this loop alive at zero correction
 
 xlsn2 rtnu rtn vss vdd sg13_lv_pmos w=4u l=0.3u ng=1 $ matches xlsp2
@@ -219,7 +217,7 @@ xvacn vaon vss cap_cmim w=4.5u l=4.5u $ matches xvacp
 xmfn mdn vaon rtn vss sg13_lv_nmos w=16u l=0.3u ng=4 $ matches xmfp
 xmrn mdn mdn vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6 $ matches xmrp
 xmon ocn mdn vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6 $ matches xmop
-xrvn rtn vss vss rppd w=1u l=11.5u $ matches xrvp
+xrtn rtn vss vss rppd w=1u l=11.5u $ matches xrtp
 xibn rtn nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ matches xibp
 xpvp vaop en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ followers off in power-down
 xpvn vaon en_b vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches xpvp
