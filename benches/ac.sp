@@ -39,7 +39,10 @@ foreach mean 0 10 100
   if $?supply_level
     alter @vdd[pwl] = [ 0 0 100n $supply_level ]
   end
-  tran 2n 2u
+  * from every node at 0 V as the supply's ramp starts: without uic the transient started from an operating
+  * point at the full supply, which the ramp's 0 V then collapsed, and ngspice stopped at 143 ns in one
+  * mismatch sample at ff_hot of the psrr testbench
+  tran 2n 2u uic
   meas tran fast_dc avg v(xdut.xopen.xocl.tfast) from=1.8u to=2u
   meas tran middle_dc avg v(xdut.xopen.xocl.tmid) from=1.8u to=2u
   meas tran outp_dc avg v(outp) from=1.8u to=2u

@@ -23,8 +23,10 @@ set wr_vecnames
 option method=gear reltol=1e-4
 save v(outp) v(outn) v(xdut.vtrim) i(vsupply) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.vzr) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid) v(xdut.xopen.xocl.rtp) v(xdut.xopen.xocl.rtn)
 
-* dc levels from power-on with the 10 uA mean
-tran 2n 2u
+* dc levels from power-on with the 10 uA mean, from every node at 0 V as the supply's ramp starts: without uic
+* the transient started from an operating point at the full supply, which the ramp's 0 V then collapsed, and
+* ngspice stopped at 143 ns in one mismatch sample at ff_hot
+tran 2n 2u uic
 meas tran fast_dc avg v(xdut.xopen.xocl.tfast) from=1.8u to=2u
 meas tran middle_dc avg v(xdut.xopen.xocl.tmid) from=1.8u to=2u
 meas tran outp_dc avg v(outp) from=1.8u to=2u
@@ -60,10 +62,10 @@ end
 alter @rhold_fast[resistance]=1
 alter @rhold_middle[resistance]=1
 alter @rhold_good[resistance]=1
-* a shunt of 1 tohm on every node (about 1 pa each) lets source stepping reach the operating point; gmin
+* a shunt of 0.1 tohm on every node (about 10 pa each) lets source stepping reach the operating point; gmin
 * stepping failed on this circuit in every sample at ss_cold, and took 7 of the operating point's 11 s there,
-* so it is tried only at the second attempt below
-option rshunt=1e12 gminsteps=0
+* so it is tried only at the second attempt below; with 1 tohm one sample at ss_cold still failed
+option rshunt=1e11 gminsteps=0
 set complete = 1
 set in_worst = -1
 set vi_worst = -1

@@ -14,7 +14,7 @@ xwkp wake pbias vdd vdd sg13_lv_pmos w=0.6u l=0.3u ng=1 $ 3 ua
 xwkc wake vss cap_cmim w=7u l=7u $ 80 ff
 xwip wake_b wake vdd vdd sg13_lv_pmos w=0.5u l=0.5u ng=1 $ long, the input ramps slowly
 xwin wake_b wake vss vss sg13_lv_nmos w=0.5u l=0.5u ng=1 $ long
-xrbp1 rst_b wake_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ buffer
+xrbp1 rst_b wake_b vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 $ buffer; also drives the pmos halves of the integrators' reset switches
 xrbn1 rst_b wake_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ buffer
 xrbp2 reset rst_b vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 $ drives about 150 ff of switch gates within 0.1 ns
 xrbn2 reset rst_b vss vss sg13_lv_nmos w=4u l=0.13u ng=2 $ half the pmos
@@ -179,15 +179,19 @@ xvln vgn vgn vzr vss sg13_lv_nmos w=1u l=0.5u ng=1 $ matches xvlp
 * reset on the capacitors themselves: each shorted and held at the zero level, its amplifier then a follower of that level
 xrvp vgp reset intp vss sg13_lv_nmos w=10u l=0.13u ng=2 $ empties xcip within 0.1 ns; once open it leaks only the amplifier's offset
 xrop intp reset vzr vss sg13_lv_nmos w=4u l=0.13u ng=1 $ holds the output at the zero level while the amplifier wakes
+xrvpp vgp rst_b intp vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ pmos half of xrvp: at ss_cold the nmos alone, 0.5 v of gate over a 0.6 v level, left 0.12 v across it in reset, and the integrator left reset 55 mV below zero, where the v-to-i is off
+xropp intp rst_b vzr vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ pmos half of xrop, for the same reason
 xrvn vgn reset intn vss sg13_lv_nmos w=10u l=0.13u ng=2 $ matches xrvp
 xron intn reset vzr vss sg13_lv_nmos w=4u l=0.13u ng=1 $ matches xrop
+xrvnp vgn rst_b intn vdd sg13_lv_pmos w=10u l=0.13u ng=2 $ matches xrvpp
+xronp intn rst_b vzr vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ matches xropp
 
 * v-to-i input filter, near five times the fast crossing at the fast corners
 xrfp intp vip vss rppd w=0.5u l=38.5u $ 20 kohm
 xkfp vip vss cap_cmim w=10.3u l=10.3u $ 160 ff, 50 mhz: supply ripple that the integrators pass near 100 mhz must not reach the resistor
 xrfn intn vin vss rppd w=0.5u l=38.5u $ matches xrfp
 xkfn vin vss cap_cmim w=10.3u l=10.3u $ matches xkfp
-xrcp vip reset vzr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ empties xcfp in the gap
+xrcp vip reset vzr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ empties xkfp in the gap
 xrcn vin reset vzr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches xrcp
 
 * v-to-i: an nmos follower forces vip across the resistor, its drain current is copied into the core's mirror diode
