@@ -66,24 +66,38 @@ DEVICES = [
 ]
 
 OFFSET_LOOP = [
-    ("sense resistor, tracking", "ocl.spice", "ocl", ["xrsp", "xrsn"]),
-    ("sense resistor, fast paths", "ocl.spice", "ocl", ["xrfsp", "xrfsn"]),
-    ("tracking pair", "ocl.spice", "ocl", ["xtp", "xtn"]),
-    ("tracking load", "ocl.spice", "ocl", ["xtlp", "xtln"]),
-    ("tracking mirror into the integrator", "ocl.spice", "ocl", ["xtop", "xton"]),
-    ("dead-zone pair, narrow side", "ocl.spice", "ocl", ["xfap", "xfbn"]),
-    ("dead-zone pair, wide side", "ocl.spice", "ocl", ["xfan", "xfbp"]),
-    ("fast push", "ocl.spice", "ocl", ["xfao", "xfbo"]),
-    ("fast pull", "ocl.spice", "ocl", ["xfmo", "xfbmo"]),
-    ("rectifier hold-off", "ocl.spice", "ocl", ["xfath", "xfbth"]),
+    ("sense resistor, fast pair", "ocl.spice", "ocl", ["xrfsp", "xrfsn"]),
+    ("sense resistor, start detect", "ocl.spice", "ocl", ["xrdsp", "xrdsn"]),
+    ("sense resistor, slow pair", "ocl.spice", "ocl", ["xrssp", "xrssn"]),
+    ("slow pair", "ocl.spice", "ocl", ["xsa", "xsb"]),
+    ("slow pair's loads", "ocl.spice", "ocl", ["xsla", "xslb"]),
+    ("slow pair's 1:8 copies", "ocl.spice", "ocl", ["xs1p", "xs2p", "xs3p", "xs4p"]),
+    ("fast pair", "ocl.spice", "ocl", ["xfa", "xfb"]),
+    ("fast pair's sources", "ocl.spice", "ocl", ["xfpa1", "xfpa2", "xfpb1", "xfpb2"]),
+    ("fast pair's cascodes", "ocl.spice", "ocl", ["xfca1", "xfca2", "xfcb1", "xfcb2"]),
     ("integrating capacitor", "ocl.spice", "ocl", ["xcip", "xcin"]),
-    ("zero resistor", "ocl.spice", "ocl", ["xrzp", "xrzn"]),
-    ("common-mode pull", "ocl.spice", "ocl", ["xpullp", "xpulln"]),
-    ("replica sink", "ocl.spice", "ocl", ["xdref"]),
-    ("reset switch", "ocl.spice", "ocl", ["xrenp", "xrenn", "xrgdp", "xrgdn"]),
+    ("integrator's series resistor", "ocl.spice", "ocl", ["xczp", "xczn"]),
+    ("integrator's input pair", "ocl.spice", "ocl", ["xm1p", "xm2p", "xm1n", "xm2n"]),
+    ("integrator's mirror load", "ocl.spice", "ocl", ["xm3p", "xm4p", "xm3n", "xm4n"]),
+    ("integrator's second stage", "ocl.spice", "ocl", ["xm5p", "xm5n"]),
+    ("integrator's Miller capacitor", "ocl.spice", "ocl", ["xmcp", "xmcn"]),
+    ("V-to-I input filter resistor", "ocl.spice", "ocl", ["xrfp", "xrfn"]),
+    ("V-to-I input filter capacitor", "ocl.spice", "ocl", ["xkfp", "xkfn"]),
+    ("V-to-I follower", "ocl.spice", "ocl", ["xmfp", "xmfn"]),
+    ("V-to-I resistor", "ocl.spice", "ocl", ["xrtp", "xrtn"]),
+    ("V-to-I PMOS diode and copy", "ocl.spice", "ocl", ["xmrp", "xmop", "xmrn", "xmon"]),
+    ("common-mode reference resistor", "ocl.spice", "ocl", ["xcrr"]),
+    ("common-mode pair", "ocl.spice", "ocl", ["xcma", "xcmb", "xcmr"]),
+    ("fast-state timer capacitor", "ocl.spice", "ocl", ["xtfcap"]),
+    ("middle-state timer capacitor", "ocl.spice", "ocl", ["xtmcap"]),
+    ("start-detect comparator pair", "ocl.spice", "ocl", ["xcpa", "xcpb", "xcna", "xcnb"]),
+    ("start-detect timer capacitor", "ocl.spice", "ocl", ["xdpcap", "xdncap"]),
+    ("integrator reset switch, NMOS", "ocl.spice", "ocl", ["xrvp", "xrvn"]),
+    ("integrator reset switch, PMOS", "ocl.spice", "ocl", ["xrvpp", "xrvnp"]),
 ]
 
-SINKS = [("correction sink", "core.spice", "core", ["xsinkm", "xsinkr"])]
+SINKS = [("correction sink", "core.spice", "core", ["xsinkm", "xsinkr"]),
+         ("mirror diode", "core.spice", "core", ["xdiodem", "xdioder"])]
 
 COILS = [
     ("L1, shunt coil to vdd", "durmast_tia.spice", "durmast_tia_open", ["xl1p", "xl1n"]),
@@ -572,13 +586,15 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
             "the other input of the post-amplifier, so supply ripple reaches both outputs alike. The macro "
             "powers down between bursts and wakes from `en`. An offset-cancellation loop senses the outputs and "
             "sinks the photocurrent's mean and the offset at the two TIA inputs, so the output is centred on 0 V "
-            "for a decision there.", ""]
+            "for a decision there: two integrators set the current of two V-to-I converters, each copied 1:2 "
+            "onto a TIA input, at a rate chosen by a held state.", ""]
 
     out += ["## Pins", "", "| Pin | Direction | Function |", "|---|---|---|"]
     out += [f"| {', '.join(f'`{pin}`' for pin in names_.split(', '))} | {direction} | {function} |"
             for names_, direction, function in PINS]
     out += ["", "## Block diagram", "", "```", block_diagram(readme or ROOT / "README.md"), "```", "",
-            "The core (main and replica TIA, dummy network, post-amplifier, the loop's two sinks) is the drawn "
+            "The core (main and replica TIA, dummy network, post-amplifier, the loop's two sinks and their mirror "
+            "diodes) is the drawn "
             "block. The bias, start-up circuit, the loop block and the four coils are placed outside it.", ""]
 
     out += ["## Operating conditions", "",
@@ -600,7 +616,7 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
         out.append(spec_line(spec, values, source(bench), reasons.get(spec["name"])))
     out += ["",
             "Least and greatest are taken over every corner and sample. Where a testbench gives a row several "
-            "values at one corner (both TIA loops, the loop's two states, two light timings, two ramps or windows, "
+            "values at one corner (both TIA loops, the loop's three states and three means, three light timings, two ramps or windows, "
             "the mismatch samples), the typical "
             "column holds the one nearest the limit. A stretch row gates nothing. Rows from the testbench "
             "`model` come from the behavioural model. Every other testbench simulates the C-only extraction of "
@@ -646,12 +662,13 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
     else:
         out.append("The run has no mismatch samples, so no offset is given.")
     out += ["", "## Burst timing", "",
-            "The loop is reset to equal sink drives while `en` is low or the supply is not yet good, so every "
-            "burst starts from zero correction, whatever the length of the `en` gap before it. The burst's "
-            "light may start when `en` rises or later, and bits are valid from 100 ns after the later of "
-            "the two. While the error is large the loop integrates fast, and as the error falls it steps "
-            "down to tracking, so a soft burst after a loud one and light arriving late are acquired by the "
-            "error itself, without a timer.", ""]
+            "The loop is reset while `en` is low or the supply is not yet good, each integrating capacitor and "
+            "every timer on itself, so every burst starts from zero correction, whatever the length of the `en` "
+            "gap before it. The burst's light may start when `en` rises or later, and bits are valid from 100 ns "
+            "after the later of the two. The loop integrates fast for about 40 ns after `en` rises, steps to a "
+            "middle rate for about 25 ns and then tracks slowly until `en` falls; a start detect restarts the "
+            "fast state when the output stays past about 8 mV on one side, so light arriving late and a soft "
+            "burst after a loud one are acquired.", ""]
 
     out += ["## Power-on", "",
             "After the supply ramps up in 100 ns with `en` low, the start-up circuit holds `pre` while the "

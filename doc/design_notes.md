@@ -421,10 +421,11 @@ choice.
 
 ## Offset loop, second revision
 
-The second revision corrects in the current domain and chooses its rates by held states. It was
-built and run at the corners, but it does not yet hold every row that the first loop holds, so
-the product keeps the first loop. Its netlists, layout and testbenches are in the history at
-commit 498830f, and as reworked at commit 6d399bd (below). The figures of the next three subsections are from scratch runs (`signoff sim` of one testbench, or of a
+The second revision corrects in the current domain and chooses its rates by held states. It
+does not yet hold every locked row, so the product keeps the first loop ("Offset-cancellation
+loop" above). The revision was built first at commit 498830f, reworked at commit 6d399bd, and
+taken further in a third pass at commit 4027ffa; each stage is recorded below with the runs that
+gave its figures, and all three are in the history. The figures of the next three subsections are from scratch runs (`signoff sim` of one testbench, or of a
 copy of a testbench that saves more nodes) on the block as it stood at commit 7313486 and the
 edits made on it before 498830f. They were not repeated on 498830f itself, whose 160 fF filter
 at the V-to-I input was added last.
@@ -455,7 +456,7 @@ at the V-to-I input was added last.
 | powered-down current, worst window | 19.1 uA at ff_hot in the pre-charge hold | supply testbench, extracted core |
 | 72 identical bits, start detect in the dark | no wrong bit, no firing at tt | runs and wake testbenches |
 
-### What keeps it from the product
+### What kept it from the product at commit 498830f
 
 | Row | Figure | Cause |
 |---|---|---|
@@ -559,6 +560,112 @@ on 8 cores, against the whole CI's 60-minute budget.
 | supply rejection 0.68 uA over 30 samples at tt | 12 mV of ripple at the integrator output near 100 MHz through the 400 fF Miller capacitor from a node that follows vdd | 200 fF and 6 kohm: 0.327 uA; a dominant-pole capacitor to vdd removed the ripple but the integrators rang (a 55 mV oscillation at ff_cold) and was taken back |
 | supply rejection worse (0.40 uA nominal) | the level-shift PMOS devices' wells tied to their sources | taken back |
 | wake-up 120 to 141 ns at the ss corners | without the fast common-mode tail the lower output clipped at zero in the fast state | the tail restored |
+
+### Third pass: common mode on the resistors, the integrators' mirror, operating points
+
+This pass started from commit 6d399bd and ends at commit 4027ffa (branch point for the next pass). Its changes to the block are four. The common-mode
+loop now holds the lower of the two V-to-I resistor voltages (`rtp`, `rtn`) at that of a
+matched 3 kohm reference resistor carrying 10 uA from `pbias`, in place of the lower
+integrator output about 12 mV above the zero level; the followers that read the integrator
+outputs are gone. The integrators' first-stage mirror loads are 4 by 1 um in place of 2 by
+1 um, and the integrators' reset switches are transmission gates, their PMOS halves on `rst_b`.
+Two pairs of instances that shared a name (the V-to-I filter capacitors with the
+common-mode followers, the V-to-I resistors with the integrator reset switches) were renamed;
+ngspice had accepted them because the kit's devices are subcircuits whose inner names differ,
+and a scratch run of one mismatch sample gave the same figures after the renaming.
+
+The testbenches that take an ac or noise analysis after a power-on transient (ac, noise, psrr,
+loop, cmloop) now hold the supply at its level for the operating point, and those of the offset
+loop (ac, noise, psrr, residual) put 1 Tohm (0.1 Tohm in psrr) from every node to ground
+(`rshunt`). The psrr testbench tries source stepping alone first and gmin stepping only at its
+second attempt, and the power-on transients of ac, noise and psrr start from every node at 0 V
+(`uic`). The
+checks of the loop's state after an operating point read the V-to-I resistors (each between 5 mV
+and 0.4 V) in place of the integrator outputs against the zero level, which the common-mode loop
+no longer holds.
+
+Standing currents, from scratch operating-point runs of the schematic core with the slow state
+held, before the mirror loads were widened (sink current at the main TIA's input with no mean, and the idle side's V-to-I follower with
+100 uA of mean):
+
+| Corner | Before this pass | This pass |
+|---|---|---|
+| ss_cold | 29.5 uA; 6.7 uA | 36.8 uA; 11.4 uA |
+| ss_hot | 48.4 uA; 14.7 uA | 42.9 uA; 12.0 uA |
+| tt | not run | 44.5 uA; 12.1 uA |
+| ff_hot | not run | 49.2 uA; 11.6 uA |
+| ff_cold | not run | 46.4 uA; 12.5 uA |
+
+Design failures met in this pass:
+
+| Seen | Cause | Fix |
+|---|---|---|
+| supply rejection 0.570 uA in one mismatch sample at ss_cold, near 90 MHz | the integrators pass about 3 mV of ripple to the V-to-I inputs there, common to both sides; the idle side's follower ran at a few uA (its resistor 11.5 mV up in that sample, against 34 mV nominal), where its loop gain is a third of the busy side's, so the two resistors differed by 0.46 mV | the common-mode loop on the resistors against a matched reference: 0.240 uA in that sample, at most 0.295 uA over samples 1 to 10 at ss_cold (scratch psrr runs) |
+| bandwidth 2.964 GHz at ss_hot | the first try raised the common-mode level at the integrator outputs (a 0.3 reference device), which with no mean put about 70 uA of standing current on each TIA input | the matched reference: 3.021 GHz (scratch ac run at ss_hot) |
+| bandwidth 2.998 GHz at ss_hot | an 8 uA sink on each mirror diode, tried against the raised level, took back only part of the standing current | taken back |
+| supply rejection 0.499 uA in one mismatch sample at ss_hot, near 1 MHz | the integrators' 2 by 1 um mirror loads took 0.72 V of Vsg at ss_hot and left the input pair on that side 77 mV of drain to source, in triode, with 12 mV of offset; the two integrators' outputs then differed by 0.92 mV at 1 MHz | 4 by 1 um loads: 0.160 uA in that sample, 1 mV of offset; 0.284 uA at worst over 30 samples at ss_hot (scratch psrr runs) |
+| 3 of 30 mismatch samples at ss_cold without a supply-rejection figure, and 13 to 22 uA in 5 others | gmin stepping failed in every sample at ss_cold; ngspice then fell back to a transient operating point, which ramps the supply from the pwl's 0 V and ends powered down or short of settled; each ac analysis computes its own operating point, so the ripple and transimpedance sweeps stood on different points | the supply held at its level for the operating point, 1 Tohm shunts, with which source stepping converges; source stepping first (4.5 s against 11.5 s a point) |
+| the V-to-I amplifier's output 17 mV (tt) to 53 mV (ff_hot) off its input | its mirror side sits a PMOS Vsg below vdd and its output near 0.4 V, so the loads see different drain voltages | not changed: the common-mode loop on the resistors no longer depends on it |
+| a 0.5 pF capacitor from each integrator output to vss, tried against the 90 MHz ripple | the ripple rose (0.833 uA in the ss_cold sample) | taken back |
+| a 40 uA V-to-I amplifier tail, tried for loop gain | 0.727 uA in the same sample | taken back |
+| the level shifters' wells on their sources, with the zero level's well on vdd | 0.248 uA in the same sample, but 63 mV more across each resistor (about 21 uA more per side) | taken back; with the zero level's well on its source too, 1.25 uA |
+| capacitors on the slow pair's diode nodes read 0.168 uA in the ss_hot sample | instances added in the middle of the block redraw the mismatch of every later device (the kit draws it per instance, in netlist order); two unconnected capacitors at the same place read the same | scratch comparisons on one sample use size changes, or instances appended at the block's end, where the capacitors changed nothing |
+| one mismatch sample at ss_cold (sample 5) without a supply-rejection figure in the whole run at commit 9bf25c4 | with 1 Tohm shunts and source stepping alone, source stepping failed; ngspice's transient fallback then stopped (timestep too small), and an ngspice error voids the run | 0.1 Tohm shunts, with which source stepping converges: 0.224 uA in that sample (its deck run alone) |
+| one mismatch sample at ff_hot (sample 17) stopped at 143 ns of the power-on transient, timestep too small at the post-amplifier drain `dn` | the transient started from an operating point at the full supply, since ngspice takes a source's dc value for it, and the ramp's 0 V at the first step collapsed it | the power-on transients of the ac, noise and psrr testbenches start from every node at 0 V (`uic`): 0.192 uA in that sample (its deck run alone) |
+| the coil-swap fault's ac run at ss_cold stopped (timestep too small at `dn`), so that fault was not caught | the same collapse at the start of the power-on transient | with `uic`, 2.628 GHz at ss_cold, below the bandwidth row (scratch run on a patched copy) |
+| wake-up 223.6 ns at ss_cold, wake after a burst 188.1 ns, and no figure after power-on (offset still drifting 3.07 mV) in the whole run at commit 9bf25c4 | with the wider mirror loads the amplifier in reset sat about 60 mV low, and the NMOS reset switches, 0.5 V of gate over a 0.6 V level at ss_cold, left 0.12 V across them; the integrators left reset 55 mV below zero, where the V-to-I is off, and the loop did nothing for about 40 ns | transmission gates for the integrators' reset switches, their PMOS halves on `rst_b`: 84.5 ns (wake), 84.0 ns (after a burst) and 86.5 ns (after power-on) at ss_cold, 71.0 ns at ss_hot, 66.5 ns at ff_cold (scratch runs) |
+
+Figures of one whole `signoff run signoff/durmast_tia.toml` at commit 4027ffa (extracted core,
+schematic loop block; worst over the five corners and, where a row has them, over 30 samples):
+30 of 38 rows met; the rows took 2223 s.
+
+| Row | Figure |
+|---|---|
+| bandwidth, peaking (locked) | 3.022 GHz at ss_hot; 0.371 dB at ff_cold, met |
+| noise (locked) | 0.895 uA rms at ff_hot, met (1.019 in the rework's run) |
+| supply rejection, nominal and over 30 samples (locked) | 0.274 uA at ss_cold; 0.469 uA at ff_hot (sample 23), every one of 150 samples with a value, met |
+| output common mode over 30 samples (locked) | 0.704 V at ss_hot (sample 30), met |
+| wake-up, after a burst (locked) | 84.55 ns and 84.05 ns at ss_cold, met |
+| wake-up after power-on (locked) | missed: 103.05 ns at ff_hot, 68.05 to 86.55 ns at the other corners |
+| powered-down current, active power (locked) | 19.18 uA at ff_hot; 11.35 mW at tt, met |
+| PRBS at mid-eye (locked) | no error at any corner; 95.1 % at tt |
+| TIA and common-mode loop margins (locked) | 72.4 and 56.6 deg at ff_cold, met |
+| offset-loop phase margin | 60.2 deg at ff_cold, met |
+| high-pass corner; low-frequency peaking | 0.725 MHz at ff_cold, met; 3.67 dB at ff_cold, missed |
+| residual, 10 and 100 uA mean, nominal; slow-state dc gain | 0.119 uA at tt and 0.0056 uA at ff_hot, met; 11771 or more, met |
+| residual over 30 samples | 2.96 uA at worst of the samples that gave a value; 7 of 150 gave none (ss_hot, where the transient still stood more than 0.5 mV off the operating point) |
+| wrong bits at 0 V, light at en + 1, 60, 300 ns; 72 identical bits; burst pair | none at any corner, met |
+| eye about 0 V | 35.7 % at ff_hot, missed; 49.4 % at ss_cold with the light at en + 60 ns |
+| start detect in the dark; on the 72-bit runs | never in the dark, met; 2 firings at ff_hot on the runs, missed |
+| soft burst after a loud one with `en` held | 34 wrong bits at ff_hot, missed |
+| overload recovery | 114.8 to 149.0 ns at ss_cold, tt and ff_cold, missed; no value at ss_hot and ff_hot (bits still wrong at the record's end) |
+| supply ripple on the V-to-I resistors | 2.33 to 3.33 mV against 0.2 mV, missed |
+
+What still keeps it from the product is the locked wake-up after power-on at ff_hot, 103.05 ns
+against 100 ns. A scratch run of the loop's nodes in that case (power-on, `en` 500 ns after the
+ramp, 10 uA of mean) shows the cause: the integrators leave reset at the zero level, where at
+ff_hot the V-to-I resistors stand at about 0.18 V (about 60 uA a side), and within 10 ns the
+common-mode loop drives both outputs about 240 mV below the zero level, to where the resistors
+carry about 25 mV; the difference that acquires the 10 uA mean has built only to 3 to 5 mV
+across the resistors when the fast state ends, and the output stands 8 to 10 mV off for another
+40 ns. At ff_hot the V-to-I amplifier's output sits at 0.42 V, near its pair's tail, and its inputs stand
+53 mV apart (scratch operating-point run with no mean), so the resistor voltage at the zero level
+is far above the common-mode loop's 30 mV, and the distance the integrators travel after reset is
+largest there. Four attempts on a copy of the project, each run by the wake-after-power-on
+testbench at ff_hot:
+
+| Attempt | Wake-up after power-on at ff_hot |
+|---|---|
+| the zero level's push in reset halved to 10 uA | 102.55 ns |
+| the V-to-I amplifier's pair 1 um long in place of 0.5 um | 111.05 ns; its inputs then stood 126 mV apart at ff_hot |
+| fast-state timer 89 fF in place of 70 fF | 113.05 ns, and 102.05 ns at ss_cold |
+| fast-state timer 59.5 fF | 112.55 ns |
+
+The next step is a zero level that is a replica of the V-to-I at the common-mode loop's
+reference current, so that the integrators leave reset where they will work at every corner.
+The same whole run caught 7 of 7 faults (817 s, the coil-swap fault's ac run at ss_cold included),
+and took 3041 s in all on 8 cores, with scratch runs of single testbenches beside it for part of
+that time.
 
 ## Behavioural model
 
