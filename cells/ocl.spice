@@ -33,7 +33,7 @@ xnbwp nbw pbias vdd vdd sg13_lv_pmos w=4u l=0.3u ng=1 $ 20 ua more into nbias wh
 xnbws nbias rst_b nbw vdd sg13_lv_pmos w=4u l=0.13u ng=1 $ on in reset
 
 * zero level: a replica of the v-to-i level shift at zero correction, and the reset level of the integrator outputs
-xzrf vzr vss vss vdd sg13_lv_pmos w=16u l=0.3u ng=4 $ four of xlsp2 with its gate at 0 v
+xzrf vzr vss vss vdd sg13_lv_pmos w=8u l=0.3u ng=4 $ four of xlsp2 with its gate at 0 v
 xzrb vzr pbias vdd vdd sg13_lv_pmos w=8u l=0.3u ng=2 $ 40 ua, four of xlbp2, so the level charges its loads within the reset stretch
 xzrc vzr vss cap_cmim w=12u l=12u $ 216 ff
 xzro vzr en_b vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ parks the zero level, the integrators and the v-to-i inputs at vss in power-down, so the v-to-i pairs are off
@@ -196,7 +196,7 @@ xrcn vin reset vzr vss sg13_lv_nmos w=0.5u l=0.13u ng=1 $ matches xrcp
 
 * v-to-i: an nmos follower forces vip across the resistor, its drain current is copied into the core's mirror diode
 * the integrator output sits a pmos vsg above the resistor, where the miller stages and an nmos pair work
-xlsp2 rtpu rtp vss vdd sg13_lv_pmos w=4u l=0.3u ng=1 $ lifts rtp by a vsg, so vip = vzr is zero correction
+xlsp2 rtpu rtp vss vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ lifts rtp by a vsg, so vip = vzr is zero correction; 2 um, for a vsg that keeps the amplifier's inputs within its pair's range at ff_hot: at 4 um they sat near 0.47 v there with no mean, and after a reset the common-mode loop drove them down to 0.31 v, so the wake-up after power-on took 103 ns at ff_hot
 xlbp2 rtpu pbias vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ 10 ua
 xva1p va1p vip vatp vss sg13_lv_nmos w=8u l=0.5u ng=2 $ non-inverting side
 xva2p vaop rtpu vatp vss sg13_lv_nmos w=8u l=0.5u ng=2 $ inverting side
@@ -210,7 +210,7 @@ xmop ocp mdp vdd vdd sg13_lv_pmos w=24u l=0.3u ng=6 $ matches xmrp, into the cor
 xrtp rtp vss vss rppd w=1u l=11.5u $ 3 kohm: 0.67 ma/v with the 1:2 mirror; 100 ua of mean takes 0.17 v, which leaves the v-to-i amplifier's inputs in range at ss_hot
 xibp rtp nbias vss vss sg13_lv_nmos w=0.5u l=2u ng=1 $ 2.5 ua pedestal, keeps the mirrors and this loop alive at zero correction
 
-xlsn2 rtnu rtn vss vdd sg13_lv_pmos w=4u l=0.3u ng=1 $ matches xlsp2
+xlsn2 rtnu rtn vss vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ matches xlsp2
 xlbn2 rtnu pbias vdd vdd sg13_lv_pmos w=2u l=0.3u ng=1 $ matches xlbp2
 xva1n va1n vin vatn vss sg13_lv_nmos w=8u l=0.5u ng=2 $ matches xva1p
 xva2n vaon rtnu vatn vss sg13_lv_nmos w=8u l=0.5u ng=2 $ matches xva2p

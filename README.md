@@ -9,12 +9,15 @@ Extension Techniques for CMOS Amplifiers", Section III). A replica TIA with a du
 photodiode network makes the front end pseudo-differential, so supply ripple reaches both
 outputs alike. The macro powers down between bursts and wakes from `en` in under 100 ns.
 An offset-cancellation loop sinks the photocurrent's mean and the offset at the two TIA
-inputs, so the output is centred on 0 V, where the next stage decides. It integrates fast
-while the error is large and slowly once it is small, and it is reset while `en` is low.
-A burst's light may start when `en` rises or later, and its bits are valid from 100 ns after
-the later of the two. A second revision of the loop, which corrects in the current domain and
-chooses its rates by held states, is built but does not yet hold every locked row; it is in the history at
-commit 4027ffa, and `doc/design_notes.md` ("Offset loop, second revision") gives its state.
+inputs, so the output is centred on 0 V, where the next stage decides. It corrects in the
+current domain: two integrators set the voltage across a resistor to vss in each of two
+V-to-I converters, and a 1:2 mirror beside each TIA input copies that current onto the input.
+Its rate is chosen by a held state: fast for about 40 ns after `en` rises or after a start
+detect, a middle step for about 25 ns, then slow until `en` falls; it is reset while `en` is
+low. A burst's light may start when `en` rises or later, and its bits are valid from 100 ns
+after the later of the two. This is the loop's second revision; the first, a dead-zone design
+with sinks driven in the voltage domain, is in the history at commit d72e878, and
+`doc/design_notes.md` ("Offset-cancellation loop" and "Offset loop, second revision") gives both.
 
 The circuit is hand-written SPICE for ngspice with sg13_lv MOS devices, rppd, rsil and
 cap_cmim. The coils are lumped models with a Q of 8 at 4 GHz and are placed outside the core.
@@ -31,9 +34,9 @@ cap_cmim. The coils are lumped models with a Q of 8 at 4 GHz and are placed outs
               +------------------------------------------------------------------+                                     |
                   ^ en_b, vbp           ^ ocp, ocn          ^ en_buf, trim gate  | vcms                               |
               +---------+  pre  +-----------------------------------+   +------------------------------------+        |
-              | startup |------>| bias: mirror, 2/3 VDD reference,  |   | ocl: sense, tracking pair,         |<- sp, sn
-              |         |       | common-mode OTA, enable buffer    |   | dead-zone fast pairs, integrator,  |
-              |         |--good-------------------------------------+-->| reset while en or good is low      |
+              | startup |------>| bias: mirror, 2/3 VDD reference,  |   | ocl: sense, fast and slow pairs,   |<- sp, sn
+              |         |       | common-mode OTA, enable buffer    |   | state timers, two integrators,     |
+              |         |--good-------------------------------------+-->| V-to-I, start detect, reset        |
               +---------+       +-----------------------------------+   +------------------------------------+
                                   ^ ibias (100 uA), en                    ^ vbp, en_b
 ```
@@ -59,22 +62,22 @@ testbench or digital flow.
 | Block | File | Contents |
 |---|---|---|
 | durmast_tia | `cells/durmast_tia.spice` | top level: `durmast_tia_open` (core, bias, startup, the four coils) with its loops closed |
-| core | `cells/core.spice`, `layout/core.py` | main and replica TIA, dummy network, post-amplifier, the two correction sinks; the drawn block |
+| core | `cells/core.spice`, `layout/core.py` | main and replica TIA, dummy network, post-amplifier, the two correction sinks and their mirror diodes; the drawn block |
 | tia | `cells/tia.spice` | shunt-feedback common-source TIA with a PMOS source and a power-down header |
 | pd_dummy | `cells/pd_dummy.spice` | 150 fF cap_cmim in series with 20 ohm rsil |
 | postamp | `cells/postamp.spice` | NMOS pair, rppd loads, bridge capacitors, resistor tail with trim NMOS, common-mode sense |
 | coil | `cells/coil.spice` | lumped coil: L, series R for Q = 8 at 4 GHz, 2.5 fF/nH at each end |
 | bias | `cells/bias.spice` | enable buffer, bias mirror, 2/3 VDD reference with a capacitor to `vdd`, common-mode OTA |
 | startup | `cells/startup.spice` | supply-good detector with hysteresis (`good`) and a hold of `pre` of 5.9 to 8.4 us |
-| ocl | `cells/ocl.spice` | offset-cancellation loop: sense, tracking pair, dead-zone fast pairs, integrating capacitors, common-mode hold, reset |
+| ocl | `cells/ocl.spice` | offset-cancellation loop: sense, a folded fast pair steered by the state, a slow pair, two Miller integrators, V-to-I converters into the mirror diodes, common-mode hold on the V-to-I resistors, start detect, state timers, reset |
 
 ## Layout
 
 The core is drawn by `layout/core.py` (`make layout`) with the PDK's PCells and plain wires,
-102.4 by 78.2 um (8006 um2). The input devices of the main and replica TIAs stand in four
+106.7 by 78.2 um (8347 um2). The input devices of the main and replica TIAs stand in four
 columns ordered A B B A, each under two rows of PMOS source halves, with dummies at the end
 of every row. The two correction sinks stand mirrored in the middle of the input row, each
-drain under its own input track. The TIA sources' ground and the PMOS sources' supply are
+drain under its own input track, with each sink's mirror diode beside it. The TIA sources' ground and the PMOS sources' supply are
 strapped on Metal1 to Metal4 and fed from both ends, so the hand-calculated drop differs by
 0.26 and 0.50 mV between the A and B columns. RD and Rf are interleaved A B B A with shorted
 dummies, and both feedback returns leave the core 1.2 um from their inputs. The
@@ -140,15 +143,10 @@ in `signoff/pending` with its best figure and described, with the attempts made,
 `doc/design_notes.md`. No locked row of the specification is among them.
 
 The burst's timing is a condition of use. The loop is held in reset while `en` is low or the
-supply is not yet good, so every burst starts from zero correction, whatever the length of the
-gap before it. The light may arrive when `en` rises or later, and bits are valid from 100 ns
-after the later of the two. Bursts of 200 uA peak to peak are not acquired at ff_cold, where the
-loop limit-cycles (`doc/design_notes.md`); the bursts recorded without error there are of 20 uA. The loop costs about 0.1 mW. It adds no input noise that the noise
-testbench resolves (0.515 to 0.795 uA against 0.52 to 0.79 uA before it), but it takes the
-bandwidth at ss_hot from 3.21 GHz (the drawn sinks alone) to 3.07 GHz, 7 % below the 3.30 GHz
-of the core before the sinks, over the loop's own budget of 3 %. Scratch runs place
-the loss on `outp` and `outn`, in the capacitance of the loop's sense resistors and sense wires
-(`doc/design_notes.md`).
+supply is not yet good, each integrating capacitor and every timer emptied on itself, so every
+burst starts from zero correction, whatever the length of the gap before it. The light may
+arrive when `en` rises or later, and bits are valid from 100 ns after the later of the two.
+PLACEHOLDER_LOOPCOST
 
 ![Eye at tt, decided at 0 V](doc/eye_tt.png)
 
@@ -158,26 +156,20 @@ tabulated per corner in `doc/datasheet.md`. The untrimmed offset before the loop
 pre-charge divider draws 9.3 to 18.7 uA (averaged from 1 to 5 us) until `pre` falls, 5.9 to
 8.4 us after the 100 ns ramp starts, and the powered-down row judges that window as well.
 
-The sweeps outside CI were run on the final loop block, on the extracted core, and their
-tables are generated with the commands that made them. `doc/bursts.md` (`make bursts`): every
-`en` gap from 0.5 ns to 1 us and every pulse wakes within 90.1 ns, the longest after a 1 us gap at
-ss_hot, which the `burst` testbench now takes as its default. Of the 30 loud and soft burst
-pairs, 6 miss: the loop limit-cycles on a 200 uA peak-to-peak burst at ff_cold (114 to 126 wrong
-at 0 V), and 7 bits are wrong at ss_cold for 20 then 200 uA after a 20 ns gap; the hardest is the
-`pair` testbench's default. `doc/phases.md` (`make phases`): no wrong bit at 0 V at any of 16 PRBS
-starts at any corner, and the eye about 0 V at ss_hot is 39.1 to 40.1 %; the worst start is the
-`rx` testbench's default. `doc/startup_mean.md` (`make startup-mean`): start-up with the 10 uA
-mean within 482 ns over 30 samples at tt, ss_cold and ff_hot, with one run that ngspice stopped
-(listed there). The crossing runs (`doc/crossings.md`, `make crossings`) were made before the
-offset loop was wired and were not repeated with it.
+The sweeps outside CI were run on the first loop and have not been repeated on the second
+revision, so their tables record the first loop: `doc/bursts.md` (`make bursts`: `en` gaps from
+0.5 ns to 1 us, pulses, and loud and soft burst pairs), `doc/phases.md` (`make phases`: 16 PRBS
+starts), `doc/startup_mean.md` (`make startup-mean`) and `doc/crossings.md` (`make crossings`, made
+before any loop was wired). The defaults of the `burst`, `pair` and `rx` testbenches (a 1 us gap,
+20 then 200 uA with `en` low 20 ns, and the worst PRBS start) were chosen from those records.
 
-Six faults are planted as patches on a copy and must be caught: the replica's dummy network
+Seven faults are planted as patches on a copy and must be caught: the replica's dummy network
 left out of the schematic and the drawing fails supply_rejection, the OTA's output tied low
 fails the supply testbench, `pre` taken straight from the detector fails start_up_fast_ramp,
 L1 and L2 exchanged at the top level fail the bandwidth row on the transistors and the own
 row model_bandwidth in the model, the offset loop's sense inputs exchanged at the top level
-fail residual_offset, and the dummy network's capacitor drawn onto the replica's output
-fails LVS.
+fail residual_offset, the fast-state timer left without its reset fails wake_up, and the
+dummy network's capacitor drawn onto the replica's output fails LVS.
 
 ![Transimpedance at the five corners](doc/ac_response.png)
 
@@ -206,17 +198,14 @@ netlists, and prints both bandwidths, `bw_err_pct` and `eye_pct`. In the signoff
 peaking than the transistors, and its supply and offset terms are estimates
 (`doc/design_notes.md`).
 
-The model also holds the offset loop (`model/loop.py`). A block run drives the loop block in
-place at its sense inputs with the loop closed at dc, once with no light and once with the
-10 uA mean, and fits the transfer to the sink gates as an integrator with a finite gain and
-the sense pole, A0 / ((1 + s/w0)(1 + s/wp)). With the sinks' transconductance gs from the
-same run's operating point and the model's own transimpedance Z(s), the loop gain is
-T(s) = gs Z(s) H(s), and the closed-loop transimpedance Z/(1 + T) gives the high-pass corner.
-The residual offset is the mean's leftover, 10 uA/(1 + T(0)), beside the sigma of the loop
-block's offset from the mismatch of its tracking pair, loads, mirrors and pulls over the
-transimpedance. In the pre-CI runs of the model testbench at the five corners its corner
-agrees with the transistors' within 6 % (0.070 against 0.067 MHz at ss_cold, 3.34 against
-3.31 MHz at ff_hot), and at tt it gives a leftover of 0.31 uA and a sigma of 0.46 uA.
+The model also holds the offset loop (`model/loop.py`). The state's transconductor charges the
+integrator capacitor C, which leaks through G, and the V-to-I pushes V/R into each mirror diode,
+which its sink copies N times onto the TIA input, so the loop gain is
+T(s) = gm_T(s) / (s C + G) x N / R x Z(s) with the model's own transimpedance Z(s). Around a
+flat Z0, with K = gm_T N Z0 / R, the high-pass corner is sqrt((G + K)^2 - 2 G^2) / (2 pi C) and
+the mean and the input offset leave (mean + offset) / (1 + K/G) at the input. A block run
+drives the loop block in place at its sense inputs and fits the integrator as
+A0 / ((1 + s/w0)(1 + s/wp)), which gives gm_T and G at the corner.
 `tests/test_model.py` checks the bandwidth extension of 1.85 for shunt peaking at
 m = sqrt 2, equation (5) and the model's network against a nodal solution at the paper's
 and the project's values, and the measurement code.
