@@ -13,8 +13,8 @@ inputs, so the output is centred on 0 V, where the next stage decides. It integr
 while the error is large and slowly once it is small, and it is reset while `en` is low.
 A burst's light may start when `en` rises or later, and its bits are valid from 100 ns after
 the later of the two. A second revision of the loop, which corrects in the current domain and
-chooses its rates by held states, is built but does not yet hold every row; `doc/design_notes.md`
-("Offset loop, second revision") gives its state.
+chooses its rates by held states, is built but does not yet hold every row; it is in the history at
+commit 6d399bd, and `doc/design_notes.md` ("Offset loop, second revision") gives its state.
 
 The circuit is hand-written SPICE for ngspice with sg13_lv MOS devices, rppd, rsil and
 cap_cmim. The coils are lumped models with a Q of 8 at 4 GHz and are placed outside the core.

@@ -424,7 +424,7 @@ choice.
 The second revision corrects in the current domain and chooses its rates by held states. It was
 built and run at the corners, but it does not yet hold every row that the first loop holds, so
 the product keeps the first loop. Its netlists, layout and testbenches are in the history at
-commit 498830f. The figures below are from scratch runs (`signoff sim` of one testbench, or of a
+commit 498830f, and as reworked at commit 6d399bd (below). The figures of the next three subsections are from scratch runs (`signoff sim` of one testbench, or of a
 copy of a testbench that saves more nodes) on the block as it stood at commit 7313486 and the
 edits made on it before 498830f. They were not repeated on 498830f itself, whose 160 fF filter
 at the V-to-I input was added last.
@@ -493,6 +493,72 @@ because the fast state is over by about 60 ns after `en`.
 | a 30 uA fast common-mode tail, tried against the slow lift of both integrators after reset | it made the common-mode loop unstable at ff_cold (2.8 dB of gain drift) | taken back, the reset-level fixes above used instead |
 | 100 fF from the Miller first stage's output to vdd, tried against supply ripple | no change in the ripple across the V-to-I resistors | taken back; the 160 fF V-to-I filter of 498830f is the next attempt |
 | the psrr testbench read 8.8 mV on `vip` | `vip` sits on the zero level, so its ripple to vss is not the correction's | the testbench reads the V-to-I resistors (`rtp`, `rtn`), 7.6 mV at tt |
+
+### Rework at commit 6d399bd
+
+The block was reworked in a second pass, still outside the product. Its netlists, testbenches and
+drawn mirror diodes are in the history at commit 6d399bd (branch point for the next pass); the
+product keeps the first loop because that commit still fails locked rows. The figures in this
+subsection are from one whole `signoff run signoff/durmast_tia.toml` on 6d399bd's circuit before
+its last three testbench edits (extracted core, schematic loop block; 28 of 38 rows met, 6 of 7
+faults caught), and from scratch runs of single testbenches at one corner, each named.
+
+| Part | As reworked |
+|---|---|
+| sense | rhigh, 15 kohm a resistor (0.5 by 5 um), a fifth of rppd's length for the ohms: the fast pair and the detect ladder each on their own resistor |
+| V-to-I | 3 kohm rppd, so the 100 uA mean takes 0.17 V and the amplifier's inputs stay in range at ss_hot; the follower's PMOS diode and copy 24 by 0.3 um; the amplifier's loads 8 by 1 um |
+| fast transconductor | a 10 by 1 um NMOS pair in weak inversion with no degeneration, folded: PMOS sources of a whole tail on each drain, two PMOS cascodes a side, each with a sink of a quarter tail, so each cascode output carries half the side's signal and no standing current |
+| rates | the transconductor is always on (4.4 uA tail); transmission gates steer its four outputs into the integrators' virtual nodes (fast: all, middle: half) or into the zero level (slow), so a change of state changes no current |
+| integrators | 1 pF with 5 kohm in series, which nulls the right-half-plane zero that the fast state's current made through the capacitor into the second stage (near 27 MHz); Miller 200 fF with 6 kohm |
+| start detect | x = 0.8 uA x 10.5 kohm, about 8.5 mV; comparator tail 10 uA, 4 um2 loads, second-stage sink 1.5 times the balanced load; 45 fF timers; counts in the slow state only |
+| wake | nbias pushed by 20 uA and the sources' diode and the cascode bias pulled by 30 kohm while in reset; the zero level pushed by 20 uA |
+
+Figures of the whole run (worst over the five corners, and over 30 samples where a row has them):
+
+| Row | Figure |
+|---|---|
+| bandwidth (locked) | 3.009 GHz at ss_hot, met |
+| noise, supply rejection nominal (locked) | 1.019 uA rms at ff_hot; 0.315 uA at ss_cold, met |
+| wake-up, after power-on (locked) | 97.0 ns and 96.6 ns at ss_cold, met by 3 ns |
+| powered-down current (locked) | 19.18 uA at ff_hot, met |
+| supply rejection over 30 samples (locked) | 18 of 150 runs gave no value; worst of those that did at tt 0.327 uA (scratch psrr run at tt) |
+| wake after a burst (locked) | no value at ss_cold: the run ended while the offset still drifted 2.5 mV; a run 300 ns longer gave 97.5 ns (scratch burst run at ss_cold) |
+| offset-loop phase margin | 59.3 deg at ff_cold, met; fast state 10.5 MHz at tt, 24 MHz at ff_cold, 5.5 MHz at ss_hot |
+| high-pass corner | 0.753 MHz at ff_cold, met |
+| residual, 10 and 100 uA mean, nominal | 0.108 and 0.007 uA at ss_hot, met; slow-state dc gain 8791 or more |
+| residual over 30 samples | 11 of 150 runs gave no value; 2.00 uA at worst at tt (15 of 30 over 1 uA) |
+| wrong bits at 0 V, light at en + 1, 60, 300 ns | none at any corner; eye about 0 V 48.6 % at ff_hot |
+| 72 identical bits | none wrong; the start detect fires twice on the 200 uA pattern |
+| low-frequency peaking | 1.09 to 3.85 dB (ff_cold) against 1 dB |
+| supply ripple on the V-to-I resistors | 2.1 to 4.2 mV against 0.2 mV |
+| burst pairs, overload recovery | ngspice stopped at ss_cold (timestep too small); elsewhere no wrong bit in the pairs, recovery 137 ns at tt |
+
+What still keeps it from the product: at ss_cold the operating points of the supply-rejection and
+residual testbenches do not converge in some mismatch samples (ngspice's source stepping ends with
+every node near 0 V). In scratch runs of the supply-rejection testbench at ss_cold, 6 of 30
+samples gave no value with the supply-good output held to vdd for the operating point, and 3 of 30
+with a second attempt at ngspice's default tolerance added, not none. The residual testbench got
+the same hold but was not run again. The coil-swap fault's ac run stopped at ss_cold (timestep too small at the
+replica's drain), so that fault was reported as not caught. Faults took 18 minutes and the rows 36
+on 8 cores, against the whole CI's 60-minute budget.
+
+| Seen | Cause | Fix |
+|---|---|---|
+| the 100 uA mean stopped 35 to 40 mV short at ss_hot | the follower's PMOS diode needed 0.78 V of Vsg at 50 uA and left the follower in triode; then the V-to-I amplifier's pair left saturation at 1.0 V of input | diode and copy 24 by 0.3 um, a 3 kohm resistor, amplifier loads 8 by 1 um |
+| bandwidth 2.996 GHz at ss_hot | two 15 kohm rppd sense resistors a side | rhigh of a fifth the length: 3.03 GHz; a 7.5 kohm sense then cost 0.1 GHz (2.92), since above 1 GHz the sense loads the output with its resistance, so 15 kohm again |
+| the detect comparators did not trip at ss_hot with 100 mV of error | the pair's drains could fall only about 45 mV before the pair left saturation with its inputs at 0.72 to 0.85 V | wider, shorter loads and a 1.5 times sink |
+| fast-state offset 27.5 mV sigma, middle 40 mV, over 30 samples at tt; the loop cycled between the detect and the fast state in 18 to 20 of 30 samples | the degenerated pair's 0.375 V of I x R times its loads' 7 % mismatch | a weak-inversion pair without degeneration: 1.5 to 2.7 mV sigma |
+| -17 deg at 15 MHz | two mirror poles near 23 and 31 MHz, and the pair's drain 40 mV above its source at 1.2 V | a folded pair with cascodes into the virtual nodes |
+| the fold node collapsed | sources of one side current leave the cascode nothing to carry | sources of a whole tail, sinks of half a tail at the outputs |
+| 3 deg at 26 MHz at tt, -36 deg at ff_cold | the right-half-plane zero of the fast current through 1 pF into the second stage's 1/gm | 5 kohm in series with each capacitor and half the tail: 65 to 74 deg |
+| wake-up 301 ns at tt | the sources' diode (five 19 um2 gates) and nbias (1.3 pF) woke at 1.75 and 25 uA | smaller sources and the pulls in reset; an 80 uA push overshot nbias by 0.13 V at ss_hot |
+| late light caught after about 110 ns | x was 11.5 mV and the comparator's output node (250 fF) moved at 0.4 uA | x resistor 10.5 kohm, 4 um2 loads, a 10 uA tail, 45 fF timers |
+| -12 mV left after the fast state at ff_cold, wake-up 178 ns | the standing currents changed with the state (sinks at 0.6 uA against 0.875, from their 0.7 um width) and the common-mode loop took each step | one device for tail, sinks and diode; then the transconductor always on and its outputs steered |
+| no correction in the fast state at 1.08 V | NMOS steering switches did not pass a 0.6 V level | transmission gates |
+| wake-up 230 ns at ss_cold | the integrators were released at the boosted zero level (0.70 V against 0.63 V) and at the first stage's hold, and started 85 mV below zero, where the V-to-I is off | zero-level push 20 uA, the first stage's hold removed |
+| supply rejection 0.68 uA over 30 samples at tt | 12 mV of ripple at the integrator output near 100 MHz through the 400 fF Miller capacitor from a node that follows vdd | 200 fF and 6 kohm: 0.327 uA; a dominant-pole capacitor to vdd removed the ripple but the integrators rang (a 55 mV oscillation at ff_cold) and was taken back |
+| supply rejection worse (0.40 uA nominal) | the level-shift PMOS devices' wells tied to their sources | taken back |
+| wake-up 120 to 141 ns at the ss corners | without the fast common-mode tail the lower output clipped at zero in the fast state | the tail restored |
 
 ## Behavioural model
 
