@@ -521,19 +521,19 @@ Figures of the whole run (worst over the five corners, and over 30 samples where
 | noise, supply rejection nominal (locked) | 1.019 uA rms at ff_hot; 0.315 uA at ss_cold, met |
 | wake-up, after power-on (locked) | 97.0 ns and 96.6 ns at ss_cold, met by 3 ns |
 | powered-down current (locked) | 19.18 uA at ff_hot, met |
-| supply rejection over 30 samples (locked) | 18 of 150 runs gave no value; worst of those that did at tt 0.327 uA (scratch psrr run at tt) |
+| supply rejection over 30 samples (locked) | missed: 0.570 uA at ss_cold and 0.497 uA at ss_hot at worst of the samples that gave a value; 18 of 150 gave none (11 at ss_cold, where the operating point failed, 7 at ss_hot, where it stood more than 1 mV off the transient's end) |
 | wake after a burst (locked) | no value at ss_cold: the run ended while the offset still drifted 2.5 mV; a run 300 ns longer gave 97.5 ns (scratch burst run at ss_cold) |
-| offset-loop phase margin | 59.3 deg at ff_cold, met; fast state 10.5 MHz at tt, 24 MHz at ff_cold, 5.5 MHz at ss_hot |
+| offset-loop phase margin | 59.3 deg at ff_cold, met; fast state with the 10 uA mean 10.2 MHz at tt, 22.0 MHz at ff_cold, 5.4 MHz at ss_hot |
 | high-pass corner | 0.753 MHz at ff_cold, met |
 | residual, 10 and 100 uA mean, nominal | 0.108 and 0.007 uA at ss_hot, met; slow-state dc gain 8791 or more |
-| residual over 30 samples | 11 of 150 runs gave no value; 2.00 uA at worst at tt (15 of 30 over 1 uA) |
+| residual over 30 samples | 2.49 uA at worst of the samples that gave a value; 11 of 150 gave none |
 | wrong bits at 0 V, light at en + 1, 60, 300 ns | none at any corner; eye about 0 V 48.6 % at ff_hot |
 | 72 identical bits | none wrong; the start detect fires twice on the 200 uA pattern |
 | low-frequency peaking | 1.09 to 3.85 dB (ff_cold) against 1 dB |
 | supply ripple on the V-to-I resistors | 2.1 to 4.2 mV against 0.2 mV |
-| burst pairs, overload recovery | ngspice stopped at ss_cold (timestep too small); elsewhere no wrong bit in the pairs, recovery 137 ns at tt |
+| burst pairs, overload recovery | ngspice stopped at ss_cold (timestep too small); 3 wrong bits at ff_hot for the soft burst after a loud one with `en` held, none in the other pairs; overload recovery 137 ns at tt and no value at the other four corners |
 
-What still keeps it from the product: at ss_cold the operating points of the supply-rejection and
+What still keeps it from the product: supply rejection over the mismatch run is 0.570 uA at ss_cold, and at ss_cold the operating points of the supply-rejection and
 residual testbenches do not converge in some mismatch samples (ngspice's source stepping ends with
 every node near 0 V). In scratch runs of the supply-rejection testbench at ss_cold, 6 of 30
 samples gave no value with the supply-good output held to vdd for the operating point, and 3 of 30
@@ -550,9 +550,9 @@ on 8 cores, against the whole CI's 60-minute budget.
 | fast-state offset 27.5 mV sigma, middle 40 mV, over 30 samples at tt; the loop cycled between the detect and the fast state in 18 to 20 of 30 samples | the degenerated pair's 0.375 V of I x R times its loads' 7 % mismatch | a weak-inversion pair without degeneration: 1.5 to 2.7 mV sigma |
 | -17 deg at 15 MHz | two mirror poles near 23 and 31 MHz, and the pair's drain 40 mV above its source at 1.2 V | a folded pair with cascodes into the virtual nodes |
 | the fold node collapsed | sources of one side current leave the cascode nothing to carry | sources of a whole tail, sinks of half a tail at the outputs |
-| 3 deg at 26 MHz at tt, -36 deg at ff_cold | the right-half-plane zero of the fast current through 1 pF into the second stage's 1/gm | 5 kohm in series with each capacitor and half the tail: 65 to 74 deg |
+| 3 deg at 26 MHz at tt, -36 deg at ff_cold | the right-half-plane zero of the fast current through 1 pF into the second stage's 1/gm | 5 kohm in series with each capacitor and half the tail: 71 deg at tt, 73 at ss_hot, 54.6 at ff_cold (10 uA mean, scratch offset-loop runs) |
 | wake-up 301 ns at tt | the sources' diode (five 19 um2 gates) and nbias (1.3 pF) woke at 1.75 and 25 uA | smaller sources and the pulls in reset; an 80 uA push overshot nbias by 0.13 V at ss_hot |
-| late light caught after about 110 ns | x was 11.5 mV and the comparator's output node (250 fF) moved at 0.4 uA | x resistor 10.5 kohm, 4 um2 loads, a 10 uA tail, 45 fF timers |
+| late light caught after about 110 ns | x was 11.5 mV (tt), and the comparator's first-stage output, about 250 fF by estimate, moved slowly at a few mV of overdrive | x resistor 10.5 kohm, 4 um2 loads, a 10 uA tail, 45 fF timers |
 | -12 mV left after the fast state at ff_cold, wake-up 178 ns | the standing currents changed with the state (sinks at 0.6 uA against 0.875, from their 0.7 um width) and the common-mode loop took each step | one device for tail, sinks and diode; then the transconductor always on and its outputs steered |
 | no correction in the fast state at 1.08 V | NMOS steering switches did not pass a 0.6 V level | transmission gates |
 | wake-up 230 ns at ss_cold | the integrators were released at the boosted zero level (0.70 V against 0.63 V) and at the first stage's hold, and started 85 mV below zero, where the V-to-I is off | zero-level push 20 uA, the first stage's hold removed |
