@@ -146,7 +146,9 @@ The burst's timing is a condition of use. The loop is held in reset while `en` i
 supply is not yet good, each integrating capacitor and every timer emptied on itself, so every
 burst starts from zero correction, whatever the length of the gap before it. The light may
 arrive when `en` rises or later, and bits are valid from 100 ns after the later of the two.
-PLACEHOLDER_LOOPCOST
+With the loop the input noise is 0.70 to 0.90 uA rms over the corners (0.90 uA at ff_hot,
+against 0.79 uA before any loop), and the bandwidth at ss_hot is 3.02 GHz (whole signoff run at
+commit 4027ffa, before the level shifters were narrowed).
 
 ![Eye at tt, decided at 0 V](doc/eye_tt.png)
 
