@@ -20,7 +20,10 @@ rhold_good xdut.xopen.good vdd 1e12
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option method=gear reltol=1e-4
+* a shunt of 0.1 tohm on every node (about 10 pa each), from the power-on on: without it the power-on transient
+* stopped at 128 ns (timestep too small at the post-amplifier drain dn) in one mismatch sample at tt, and the
+* operating points below need it
+option method=gear reltol=1e-4 rshunt=1e11
 save v(outp) v(outn) v(xdut.vtrim) i(vsupply) v(xdut.xopen.good) v(xdut.xopen.xocl.intp) v(xdut.xopen.xocl.intn) v(xdut.xopen.xocl.vzr) v(xdut.xopen.xocl.tfast) v(xdut.xopen.xocl.tmid) v(xdut.xopen.xocl.rtp) v(xdut.xopen.xocl.rtn)
 
 * dc levels from power-on with the 10 uA mean, from every node at 0 V as the supply's ramp starts: without uic
@@ -62,10 +65,10 @@ end
 alter @rhold_fast[resistance]=1
 alter @rhold_middle[resistance]=1
 alter @rhold_good[resistance]=1
-* a shunt of 0.1 tohm on every node (about 10 pa each) lets source stepping reach the operating point; gmin
-* stepping failed on this circuit in every sample at ss_cold, and took 7 of the operating point's 11 s there,
-* so it is tried only at the second attempt below; with 1 tohm one sample at ss_cold still failed
-option rshunt=1e11 gminsteps=0
+* with the shunts, source stepping reaches the operating point; gmin stepping failed on this circuit in every
+* sample at ss_cold, and took 7 of the operating point's 11 s there, so it is tried only at the second attempt
+* below; with shunts of 1 tohm one sample at ss_cold still failed
+option gminsteps=0
 set complete = 1
 set in_worst = -1
 set vi_worst = -1

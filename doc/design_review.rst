@@ -16,7 +16,8 @@ is the whole ``signoff run`` of ``signoff/durmast_tia.toml`` and ``signoff/core.
 extraction of its layout and the bias, start-up circuit, coils and top level as schematics.
 "Crossings" is ``make crossings`` (``doc/crossings.md``, made before the offset loop), and
 "bursts", "phases" and "startup-mean" are ``make bursts``, ``make phases`` and ``make startup-mean``
-(``doc/bursts.md``, ``doc/phases.md``, ``doc/startup_mean.md``), on the same netlists. "Scratch run" is a run on a patched copy of the
+(``doc/bursts.md``, ``doc/phases.md``, ``doc/startup_mean.md``), made on the first loop and not
+repeated on the second revision. "Scratch run" is a run on a patched copy of the
 project, made once and not kept.
 
 .. list-table::
@@ -276,7 +277,8 @@ project, made once and not kept.
        114 to 126 wrong at ff_cold in five of six pairs, where the loop limit-cycles on the loud
        burst, and 7 at ss_cold for 20 then 200 uA after 20 ns, none at tt, ss_hot and ff_hot
        (pending). ``make startup-mean`` (``doc/startup_mean.md``): within 482 ns over 30 samples at
-       tt, ss_cold and ff_hot; one run stopped by ngspice is listed there.
+       tt, ss_cold and ff_hot; one run stopped by ngspice is listed there. These runs are of the
+       first loop; in the second revision, now the product, the start detect of DR34 answers this.
    * - DR23
      - An abrupt end of a fast window freezes an error that depends on the pattern.
      - risks the eye about 0 V
@@ -284,7 +286,8 @@ project, made once and not kept.
        series, and nothing switches.
      - ``make phases`` (``doc/phases.md``), the PRBS start over 16 bits at five corners: no wrong
        bit at 0 V anywhere; the eye about 0 V is 39.1 to 40.1 % at ss_hot (pending) and 74 % or
-       more elsewhere. The worst start, 15, is the ``rx`` default.
+       more elsewhere. The worst start, 15, is the ``rx`` default. These runs are of the first
+       loop; the second revision steps its rates by held states (DR27).
    * - DR24
      - The bench's copy of the limiting stage has about 6 to 7 mV of offset sigma, three to four
        times the loop's 1 uA budget, so a row at the macro's output does not guarantee the next
@@ -314,7 +317,8 @@ project, made once and not kept.
      - No timer; the reset holds both integrator nodes at ``vss`` while ``en`` is low.
      - ``make bursts`` (``doc/bursts.md``) with gaps of 0.5, 1, 1.5, 2 and 3 ns at five corners:
        12 to 69 ns, within 100 ns; the longest of all gaps and pulses is 90 ns after a 1 us gap at
-       ss_hot, now the ``burst`` default.
+       ss_hot, now the ``burst`` default. These runs are of the first loop; the second revision
+       resets every state capacitor on itself (DR30).
    * - DR27
      - The fast path is a dead-zone relay: a 72-bit run re-triggers it, it hands over 7 to 8 mV from
        centre at ss_hot, and it leaks at 1.32 V.

@@ -332,7 +332,8 @@ outputs' 54.5 and 55.1 fF (52.2 and 52.1 fF before).
 
 ## Offset-cancellation loop
 
-The loop block `ocl` senses `outp` and `outn` through `sp` and `sn`, integrates their difference on two capacitors
+This section is the first loop, the product's until commit 2e14fb4; its netlists are in the history
+at commit d72e878, and the second revision (next section) replaced it. The loop block `ocl` senses `outp` and `outn` through `sp` and `sn`, integrates their difference on two capacitors
 and drives the two sinks of the core, one on each TIA input, through `ocp` and `ocn`. The difference of the sink
 currents takes the photocurrent's mean and the input-referred offset, and the smaller sink is held near the current
 of a diode-connected replica sink by the integrator's common mode, so the correction scales with the burst. A
@@ -641,7 +642,7 @@ schematic loop block; worst over the five corners and, where a row has them, ove
 | overload recovery | 114.8 to 149.0 ns at ss_cold, tt and ff_cold, missed; no value at ss_hot and ff_hot (bits still wrong at the record's end) |
 | supply ripple on the V-to-I resistors | 2.33 to 3.33 mV against 0.2 mV, missed |
 
-What still keeps it from the product is the locked wake-up after power-on at ff_hot, 103.05 ns
+At commit 4027ffa the one locked row missed was the wake-up after power-on at ff_hot, 103.05 ns
 against 100 ns. A scratch run of the loop's nodes in that case (power-on, `en` 500 ns after the
 ramp, 10 uA of mean) shows the cause: the integrators leave reset at the zero level, where at
 ff_hot the V-to-I resistors stand at about 0.18 V (about 60 uA a side), and within 10 ns the
@@ -651,7 +652,7 @@ across the resistors when the fast state ends, and the output stands 8 to 10 mV 
 40 ns. At ff_hot the V-to-I amplifier's output sits at 0.42 V, near its pair's tail, and its inputs stand
 53 mV apart (scratch operating-point run with no mean), so the resistor voltage at the zero level
 is far above the common-mode loop's 30 mV, and the distance the integrators travel after reset is
-largest there. Four attempts on a copy of the project, each run by the wake-after-power-on
+largest there. Five attempts on a copy of the project, each run by the wake-after-power-on
 testbench at ff_hot:
 
 | Attempt | Wake-up after power-on at ff_hot |
@@ -660,10 +661,16 @@ testbench at ff_hot:
 | the V-to-I amplifier's pair 1 um long in place of 0.5 um | 111.05 ns; its inputs then stood 126 mV apart at ff_hot |
 | fast-state timer 89 fF in place of 70 fF | 113.05 ns, and 102.05 ns at ss_cold |
 | fast-state timer 59.5 fF | 112.55 ns |
+| the level shifters 2 um wide and the zero level's replica 8 um, in place of 4 and 16 um, so that the amplifier's inputs sit a step higher | 82.55 ns; 65.55 to 86.55 ns at the five corners |
 
-The next step is a zero level that is a replica of the V-to-I at the common-mode loop's
-reference current, so that the integrators leave reset where they will work at every corner.
-The same whole run caught 7 of 7 faults (817 s, the coil-swap fault's ac run at ss_cold included),
+Scratch runs of the fifth on the same copy: wake-up 73.05 ns at ss_cold, bandwidth 3.019 GHz at
+ss_hot, supply rejection 0.430 uA at worst over 30 samples at ff_hot (0.469 before), and no
+change in the own rows that missed at ff_hot (2 start-detect firings on the 72-bit runs, 36 wrong
+bits in the held pair, against 34). The fifth is in the product from commit 2e14fb4. A zero level that is a
+replica of the whole V-to-I at the common-mode loop's reference current, so that the integrators
+leave reset where they will work at every corner, remains the better fix and was not built.
+
+The whole run at 4027ffa caught 7 of 7 faults (817 s, the coil-swap fault's ac run at ss_cold included),
 and took 3041 s in all on 8 cores, with scratch runs of single testbenches beside it for part of
 that time.
 
