@@ -8,7 +8,7 @@ cases R1 and R2, again without simulation. A review of the first receiver on the
 with ``.ci/run`` and some testbenches at five extra corners, gave DR11 to DR16. A review of
 the drawn receiver gave DR17 to DR21, a review of the offset-cancellation loop's plan,
 before its design, gave DR22 to DR26, a review of the first loop block gave DR27 to DR33, a review
-of the second revision's plan gave DR34 to DR37, and a run outside the testbenches gave DR38.
+of the second revision's plan gave DR34 to DR37, and runs outside the testbenches gave DR38 and DR39.
 Each row
 names the testbench or run that covers it and what that run has shown so far. "Signoff run"
 is the whole ``signoff run`` of ``signoff/durmast_tia.toml`` and ``signoff/core.toml`` in
@@ -233,9 +233,9 @@ project, made once and not kept.
      - risks powered_down_current
      - The pre-charge divider is five times weaker (137 ns against 27 ns). The ``supply``
        testbench prints the hold window's current as another ``ipd_ua``.
-     - ``supply``: signoff run 9.3 to 18.7 uA inside the hold (ff_hot) and 2.0 to 4.4 uA after
-       it. ``startup``: 323 to 479 ns after the 100 ns ramp (was 63 to 161 ns), within the
-       1000 ns row; ``wake_poweron`` 45.5 to 88.0 ns.
+     - ``supply``: signoff run 9.3 to 18.7 uA averaged from 1 to 5 us in the hold (ff_hot) and
+       2.0 to 4.4 uA after it. ``startup``: 323 to 479 ns after the 100 ns ramp (was 63 to 161
+       ns), within the 1000 ns row; ``wake_poweron`` 45.5 to 88.0 ns.
    * - DR19
      - The TIA sources' ground and the PMOS sources' supply ran on 0.94 um Metal1 rails fed
        from one end, 21 to 42 mV at the A B B A columns, whose curved part a common-centroid
@@ -401,3 +401,9 @@ project, made once and not kept.
      - The integrator's swing bounded to the correction range.
      - Open in the product. The second revision stops its outputs near a PMOS threshold above the
        zero level; its overload testbench was not brought to a figure.
+   * - DR39
+     - The hold current, and the offset loop's margin and supply ripple without light, were
+       stated for more conditions than measured.
+     - misleads users
+     - The README and datasheet name each figure's conditions.
+     - Documents only, no new run.

@@ -83,6 +83,14 @@ OFFSET_LOOP = [
     ("reset switch", "ocl.spice", "ocl", ["xrenp", "xrenn", "xrgdp", "xrgdn"]),
 ]
 
+# conditions of a row's figures that its description in the configuration leaves out
+CONDITIONS = {
+    "supply_rejection": "with no photocurrent",
+    "supply_rejection_mismatch": "with no photocurrent",
+    "powered_down_current": "settled after the pre-charge hold, and in the hold averaged from 1 to 5 us",
+    "offset_loop_stability": "with no photocurrent",
+}
+
 SINKS = [("correction sink", "core.spice", "core", ["xsinkm", "xsinkr"])]
 
 COILS = [
@@ -226,7 +234,7 @@ def unmeasured_reasons(report):
     return reasons
 
 
-def spec_line(spec, values, source, reason=None):
+def spec_line(spec, values, source, reason=None, condition=None):
     found = summary(spec, values)
     if found is None:
         cells = ["not measured"] * 3
@@ -235,7 +243,8 @@ def spec_line(spec, values, source, reason=None):
         least, middle, greatest, met = found
         cells = [number(least), number(middle) if middle is not None else f"not run at {TYPICAL}", number(greatest)]
         status = "met" if met else "missed"
-    return (f"| {row_label(spec)} | {limit_text(spec)} | " + " | ".join(cells)
+    label = row_label(spec) + (f", {condition}" if condition else "")
+    return (f"| {label} | {limit_text(spec)} | " + " | ".join(cells)
             + f" | {spec.get('unit', '')} | {source} | {status} |")
 
 
@@ -597,7 +606,7 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
             "|---|---|---|---|---|---|---|---|"]
     for spec in merged["spec"]:
         bench = spec["figure"].split(".")[0]
-        out.append(spec_line(spec, values, source(bench), reasons.get(spec["name"])))
+        out.append(spec_line(spec, values, source(bench), reasons.get(spec["name"]), CONDITIONS.get(spec["name"])))
     out += ["",
             "Least and greatest are taken over every corner and sample. Where a testbench gives a row several "
             "values at one corner (both TIA loops, the loop's two states, two light timings, two ramps or windows, "
@@ -607,8 +616,17 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
             "the drawn core, with the bias, start-up circuit, loop block, coils and top level as schematics "
             "with estimated wire loads. signoff's values file labels these figures \"schematic\" because the "
             "bias, start-up circuit and loop block have no layout.", "",
+            "The powered_down_current row is met by the current settled after the pre-charge hold, and its "
+            "figure in the hold is the average from 1 to 5 us (Power-on). With the 10 uA mean of the 20 uA "
+            "stream the offset loop's small-error margin is below 45 degrees at ff_cold, and at ff_cold some "
+            "mismatch samples keep a small limit cycle after a wake-up. With the stream's 10 uA mean the supply "
+            "ripple referred to the input is higher at every corner, still within the limit.", "",
             "| Row | Figure | Measured as |", "|---|---|---|"]
-    out += [f"| {spec['name']} | `{spec['figure']}` | {spec.get('about', '')} |" for spec in merged["spec"]]
+    for spec in merged["spec"]:
+        about = spec.get("about", "")
+        if spec["name"] in CONDITIONS:
+            about += f", {CONDITIONS[spec['name']]}"
+        out.append(f"| {spec['name']} | `{spec['figure']}` | {about} |")
     out.append("")
 
     out += ["## Crossing corners", ""]
@@ -658,10 +676,11 @@ def render(run, merged, values, report, core, *, label, out_dir, cells="cells", 
             "pre-charge divider draws current. The powered-down row judges this current too, averaged from 1 "
             "to 5 us, as well as the current 17 us after the ramp, at least twice the longest hold. The hold is "
             "measured from the start of the ramp (supply testbench, `ipo_ua` and `pre_hold_us`).", "",
-            "| Corner | Current while `pre` is held (uA) | `pre` falls after (us) |", "|---|---|---|"]
+            "| Corner | Current averaged from 1 to 5 us (uA) | `pre` falls after (us) |", "|---|---|---|"]
     out += [f"| {corner} | {number(found['ipo_ua'])} | {number(found['pre_hold_us'])} |"
             for corner, found in power_on(spec_dir, names).items()]
-    out.append("")
+    out += ["", "Later in the hold, before `pre` falls, the supply current rises above 20 uA at ff_hot and "
+            "ff_cold, while the start-up circuit's trigger on its timer node conducts.", ""]
 
     out += ["## Typical characteristics", ""]
     for picture, bench, name, which, caption in PLOTS:

@@ -39,6 +39,8 @@ def test_known_answer_line():
     entries = [{"row": "output_cm_mismatch", "corner": "tt", "value": 0.79, "unit": "V", "netlist": "schematic"}]
     assert datasheet.spec_line(window, entries, "extracted core") == \
         "| output_cm_mismatch, 30 samples | 0.7 to 0.9 | 0.79 | 0.79 | 0.79 | V | extracted core | met |"
+    assert datasheet.spec_line(IDLE, values(), "extracted core", condition="settled") == \
+        "| powered_down_current, settled | at most 20 | 2.4 | 2.43 | 3.24 | uA | extracted core | met |"
 
 
 def test_row_absent_from_the_run_is_not_measured():
